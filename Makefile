@@ -1,0 +1,53 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+XSCHEM ?= xschem
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS = leith_rail_bias leith_rail_amp leith_rail_pass
+NETLIST_DIR = build/netlist
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+CONFIG = signoff/leith_rail.toml
+
+.PHONY: netlist clean venv test signoff check table size
+
+# xschem exits 1 without a netlist when HOME has no .xschem, as in CI
+netlist:
+	mkdir -p $$HOME/.xschem $(NETLIST_DIR)
+	@set -e; for cell in $(CELLS); do \
+	  rm -f $(NETLIST_DIR)/$$cell.spice; \
+	  echo "xschem: $$cell"; \
+	  $(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(NETLIST_DIR) -N $$cell.spice xschem/$$cell.sch; \
+	  if [ ! -s $(NETLIST_DIR)/$$cell.spice ]; then echo "$$cell: no netlist written" >&2; exit 1; fi; \
+	  if ! grep -q "^\.subckt $$cell " $(NETLIST_DIR)/$$cell.spice; then echo "$$cell: no .subckt line" >&2; exit 1; fi; \
+	done
+
+clean:
+	rm -rf $(NETLIST_DIR)
+
+venv: $(PYTHON)
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet numpy pytest
+
+test: netlist $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+# every row at every corner; the pending list is printed first
+signoff: netlist
+	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
+	signoff run $(CONFIG)
+
+# CI's test command
+check: test signoff
+
+# benches at every corner, then the results table
+table: netlist
+	signoff run $(CONFIG) || true
+	cat build/signoff/leith_rail/spec/table.md
+
+# one counted sizing run; its record goes to runs/size
+size: $(PYTHON)
+	$(PYTHON) -m sizing --population 32 --generations 40 --batch 8 --workers 8 --seed 1

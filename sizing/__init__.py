@@ -1,0 +1,1 @@
+"""Transistor sizing for the leith-rail LDO: genetic optimizer, cost, measurements and deck runner."""

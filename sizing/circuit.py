@@ -1,0 +1,143 @@
+"""Leaf netlists of leith-rail written from a set of genes, in the form xschem gives them."""
+
+import math
+
+# gene name, low, high, unit
+GENES = [
+    ("pair_w", 0.5, 4.0, "um"),
+    ("pair_l", 2.0, 12.0, "um"),
+    ("load_w", 1.0, 12.0, "um"),
+    ("load_l", 0.5, 4.0, "um"),
+    ("bias_w", 1.0, 4.0, "um"),
+    ("bias_l", 1.0, 4.0, "um"),
+    ("mirror_w", 0.5, 3.0, "um"),
+    ("mirror_l", 2.0, 8.0, "um"),
+    ("pass_w", 20.0, 100.0, "um"),
+    ("res_l", 40.0, 120.0, "um"),
+    ("rz_l", 4.0, 40.0, "um"),
+    ("tail_ratio", 4, 14, ""),
+    ("bleed_ratio", 4, 16, ""),
+    ("cm_side", 25.0, 60.0, "um"),
+]
+INTEGER = {"tail_ratio", "bleed_ratio"}
+
+PASS_COUNT = 8
+PASS_FINGERS = 10
+PASS_L = 0.15
+RES_SEGMENTS = 4
+RES_W = 0.35
+BETA_K = 4
+SENSE_COUNT = 2
+KICK_SIDE = 5.0
+
+# wire loads until the leaves are drawn, in fF
+WIRES = {
+    "bias": {"nbias": 5, "pg": 4, "src": 3, "st": 2, "r1": 2, "r2": 2, "r3": 2},
+    "amp": {"vfb": 2, "vref": 2, "nbias": 3, "gate": 4, "drain": 3, "tail": 3},
+    "pass": {"gate": 10, "nbias": 3, "vout": 10, "zero": 3},
+}
+
+
+def rounded(genes):
+    """Genes as the schematics hold them: sizes to 0.01 um, ratios to whole devices."""
+    out = {}
+    for name, low, high, _ in GENES:
+        value = min(max(float(genes[name]), low), high)
+        out[name] = int(round(value)) if name in INTEGER else round(value, 2)
+    return out
+
+
+def _mos(name, drain, gate, source, body, model, width, length, fingers=1):
+    # junction areas and perimeters as the kit's xschem symbols compute them
+    per = width / fingers
+    drains, sources = (fingers + 1) // 2, (fingers + 2) // 2
+    ad, as_ = drains * per * 0.29, sources * per * 0.29
+    pd, ps = 2 * drains * (per + 0.29), 2 * sources * (per + 0.29)
+    return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} L={length:g} W={width:g} nf={fingers} "
+            f"ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g} nrd={0.29 / width:.6g} nrs={0.29 / width:.6g} "
+            f"sa=0 sb=0 sd=0 mult=1 m=1")
+
+
+def _wires(cell):
+    return [f"Cwire_{net} {net} vss {load}f m=1" for net, load in WIRES[cell].items()]
+
+
+def bias(genes):
+    g = rounded(genes)
+    w, l = g["bias_w"], g["bias_l"]
+    lines = [".subckt leith_rail_bias vdd vss nbias"]
+    lines.append(_mos("XM1", "nbias", "nbias", "vss", "vss", "nfet_01v8", w, l))
+    lines += [_mos(f"XM2[{i}]", "pg", "nbias", "src", "vss", "nfet_01v8", w, l) for i in range(BETA_K)]
+    chain = ["src", "r1", "r2", "r3", "vss"]
+    lines += [f"XR1[{i}] {chain[i]} {chain[i + 1]} vss sky130_fd_pr__res_xhigh_po W={RES_W} L={g['res_l']:g} mult=1 m=1"
+              for i in range(RES_SEGMENTS)]
+    lines.append(_mos("XM3", "nbias", "pg", "vdd", "vdd", "pfet_01v8", g["mirror_w"], g["mirror_l"]))
+    lines.append(_mos("XM4", "pg", "pg", "vdd", "vdd", "pfet_01v8", g["mirror_w"], g["mirror_l"]))
+    lines.append(_mos("XM5", "st", "vdd", "vdd", "vdd", "pfet_01v8", 0.42, 0.15))
+    lines.append(f"XC1 st vdd sky130_fd_pr__cap_mim_m3_1 W={KICK_SIDE:g} L={KICK_SIDE:g} MF=1 m=1")
+    lines += [_mos(f"XM6[{i}]", "st", "nbias", "vss", "vss", "nfet_01v8", w, l) for i in range(SENSE_COUNT)]
+    lines.append(_mos("XM7", "pg", "st", "vss", "vss", "nfet_01v8", 0.42, 1))
+    lines += _wires("bias")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def amp(genes, tail_slots=None):
+    g = rounded(genes)
+    lines = [".subckt leith_rail_amp vdd vss vfb vref nbias gate"]
+    lines.append(_mos("XM1", "drain", "vfb", "tail", "vss", "nfet_01v8", g["pair_w"], g["pair_l"]))
+    lines.append(_mos("XM2", "gate", "vref", "tail", "vss", "nfet_01v8", g["pair_w"], g["pair_l"]))
+    lines.append(_mos("XM3", "drain", "drain", "vdd", "vdd", "pfet_01v8_lvt", g["load_w"], g["load_l"]))
+    lines.append(_mos("XM4", "gate", "drain", "vdd", "vdd", "pfet_01v8_lvt", g["load_w"], g["load_l"]))
+    lines += _units("XM5", "tail", g["tail_ratio"], tail_slots, g)
+    lines += _wires("amp")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def pass_device(genes, bleed_slots=None):
+    g = rounded(genes)
+    width = round(g["pass_w"], 2)
+    lines = [".subckt leith_rail_pass vdd vss gate nbias vout"]
+    lines += [_mos(f"XM1[{i}]", "vout", "gate", "vdd", "vdd", "pfet_01v8", width, PASS_L, PASS_FINGERS)
+              for i in range(PASS_COUNT)]
+    lines.append(f"XC1 gate zero sky130_fd_pr__cap_mim_m3_1 W={g['cm_side']:g} L={g['cm_side']:g} MF=1 m=1")
+    lines.append(f"XR1 zero vout vss sky130_fd_pr__res_xhigh_po W={RES_W} L={g['rz_l']:g} mult=1 m=1")
+    lines += _units("XM2", "vout", g["bleed_ratio"], bleed_slots, g)
+    lines += _wires("pass")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def _units(name, drain, count, slots, g):
+    """Mirror units from nbias. With slots, units past count are tied off to vss, so that every
+    candidate's deck holds the same devices in the same order and meets the same mismatch draws."""
+    slots = count if slots is None else slots
+    if count > slots:
+        raise ValueError(f"{name}: {count} units do not fit in {slots} slots")
+    return [_mos(f"{name}[{i}]", drain if i < count else "vss", "nbias" if i < count else "vss", "vss", "vss",
+                 "nfet_01v8", g["bias_w"], g["bias_l"]) for i in range(slots)]
+
+
+def leaves(genes, padded=False):
+    tail = max(h for n, _, h, _ in GENES if n == "tail_ratio") if padded else None
+    bleed = max(h for n, _, h, _ in GENES if n == "bleed_ratio") if padded else None
+    return bias(genes) + amp(genes, tail) + pass_device(genes, bleed)
+
+
+def gate_areas(genes):
+    """Gate area of every transistor, in um2."""
+    g = rounded(genes)
+    unit = g["bias_w"] * g["bias_l"]
+    areas = [unit] * (1 + BETA_K + SENSE_COUNT + g["tail_ratio"] + g["bleed_ratio"])
+    areas += [g["mirror_w"] * g["mirror_l"]] * 2 + [0.42 * 0.15, 0.42 * 1.0]
+    areas += [g["pair_w"] * g["pair_l"]] * 2 + [g["load_w"] * g["load_l"]] * 2
+    areas += [g["pass_w"] * PASS_L] * PASS_COUNT
+    return areas
+
+
+START = {
+    "pair_w": 1.5, "pair_l": 4.0, "load_w": 4.0, "load_l": 1.5, "bias_w": 2.0, "bias_l": 2.0,
+    "mirror_w": 1.0, "mirror_l": 4.0, "pass_w": 50.0, "res_l": 75.0, "rz_l": 15.0,
+    "tail_ratio": 8, "bleed_ratio": 9, "cm_side": 40.0,
+}

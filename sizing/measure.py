@@ -1,0 +1,166 @@
+"""Measurements on simulated waveforms and mismatch batches."""
+
+import math
+
+import numpy as np
+
+
+def _array(name, values, dtype=float):
+    array = np.asarray(values, dtype=dtype)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _pair(first_name, first, second_name, second, second_dtype=float):
+    first = _array(first_name, first)
+    second = _array(second_name, second, second_dtype)
+    if first.shape != second.shape:
+        raise ValueError(f"{first_name} has {first.size} points but {second_name} has {second.size}")
+    return first, second
+
+
+def _time_axis(t):
+    if np.any(np.diff(t) < 0.0):
+        raise ValueError("time must not decrease")
+
+
+def double_injection(tv, ti):
+    """Loop gain from the voltage and current injection ratios (Middlebrook)."""
+    tv = _array("tv", tv, complex)
+    ti = _array("ti", ti, complex)
+    if tv.shape != ti.shape:
+        raise ValueError(f"tv has {tv.size} points but ti has {ti.size}")
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def phase_margin(freq, loop_gain):
+    """Return (phase margin in degrees, crossover frequency in Hz) at the first unity-gain crossing."""
+    freq, loop_gain = _pair("freq", freq, "loop_gain", loop_gain, complex)
+    if freq.size < 2 or np.any(freq <= 0.0) or np.any(np.diff(freq) <= 0.0):
+        raise ValueError("freq must hold at least two positive, increasing points")
+
+    # Loop gain is positive real at low frequency for negative feedback, so PM = 180 + phase(T)
+    if loop_gain[0].real <= 0.0:
+        raise ValueError(
+            f"loop gain at {freq[0]:g} Hz is {loop_gain[0]:.3g}, not positive; "
+            "the injection sign is swapped or the loop is positive feedback"
+        )
+
+    magnitude = np.abs(loop_gain)
+    if np.any(magnitude == 0.0):
+        raise ValueError("loop gain is zero at some frequency")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    above = magnitude >= 1.0
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if not above[0] or falls.size == 0:
+        raise ValueError(
+            f"|T| never crosses 1 (from {magnitude[0]:.3g} to {magnitude[-1]:.3g} over the sweep)"
+        )
+
+    # Interpolate log|T| and phase in log f
+    index = falls[0]
+    log_freq = np.log(freq[index : index + 2])
+    log_magnitude = np.log(magnitude[index : index + 2])
+    share = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
+    crossover = math.exp(log_freq[0] + share * (log_freq[1] - log_freq[0]))
+    phase_at_crossover = phase[index] + share * (phase[index + 1] - phase[index])
+    return 180.0 + phase_at_crossover, crossover
+
+
+def settling_time(t, y, tolerance, final=None):
+    """Time from t[0] until y stays within +-tolerance*|final| of final.
+
+    The final value defaults to the mean of the samples in the last 2% of the record's time.
+    """
+    t, y = _pair("t", t, "y", y)
+    _time_axis(t)
+    tolerance = float(tolerance)
+    if not (math.isfinite(tolerance) and tolerance > 0.0):
+        raise ValueError(f"tolerance must be positive, got {tolerance}")
+    if t.size < 3 or t[-1] <= t[0]:
+        raise ValueError(f"record of {t.size} points over {t[-1] - t[0]:g} s is too short")
+
+    if final is None:
+        tail = t >= t[-1] - 0.02 * (t[-1] - t[0])
+        if np.count_nonzero(tail) < 2:
+            raise ValueError("the last 2% of the record holds fewer than two samples, so the final value is unknown")
+        final = float(np.mean(y[tail]))
+    final = float(final)
+    if not math.isfinite(final):
+        raise ValueError(f"final value must be finite, got {final}")
+    band = tolerance * abs(final)
+    if band == 0.0:
+        raise ValueError("final value is zero, so a relative band is empty")
+
+    outside = np.abs(y - final) > band
+    if outside[-1]:
+        raise ValueError(f"y ends {y[-1] - final:.3g} from the final value, outside the band of {band:.3g}")
+    if not outside.any():
+        return 0.0
+
+    # Interpolate the re-entry into the band after the last outside sample
+    last = int(np.nonzero(outside)[0][-1])
+    error_out = abs(y[last] - final)
+    error_in = abs(y[last + 1] - final)
+    share = (error_out - band) / (error_out - error_in) if error_out != error_in else 0.0
+    entry = t[last] + share * (t[last + 1] - t[last])
+    return float(entry - t[0])
+
+
+def _excursion(t, y, t_start, baseline, sign):
+    t, y = _pair("t", t, "y", y)
+    _time_axis(t)
+    t_start = float(t_start)
+    if not (t[0] <= t_start < t[-1]):
+        raise ValueError(f"t_start {t_start:g} lies outside the record [{t[0]:g}, {t[-1]:g})")
+    if baseline is None:
+        baseline = float(np.interp(t_start, t, y))
+    baseline = float(baseline)
+    if not math.isfinite(baseline):
+        raise ValueError(f"baseline must be finite, got {baseline}")
+    after = y[t >= t_start]
+    return max(0.0, float(np.max(sign * (after - baseline))))
+
+
+def undershoot(t, y, t_start, baseline=None):
+    """Largest drop of y below the baseline (y at t_start by default) from t_start on."""
+    return _excursion(t, y, t_start, baseline, -1.0)
+
+
+def overshoot(t, y, t_start, baseline=None):
+    """Largest rise of y above the baseline (y at t_start by default) from t_start on."""
+    return _excursion(t, y, t_start, baseline, 1.0)
+
+
+def _batch(values):
+    values = _array("values", values)
+    if values.size < 2:
+        raise ValueError("a spread needs at least two values")
+    return values
+
+
+def mean_plus_3sigma(values):
+    """Mean plus three sample standard deviations (ddof=1)."""
+    values = _batch(values)
+    return float(np.mean(values) + 3.0 * np.std(values, ddof=1))
+
+
+def mean_minus_3sigma(values):
+    """Mean minus three sample standard deviations (ddof=1)."""
+    values = _batch(values)
+    return float(np.mean(values) - 3.0 * np.std(values, ddof=1))
+
+
+def worst(values, kind="min"):
+    """Smallest value for kind='min', largest for kind='max'."""
+    values = _array("values", values)
+    if kind == "min":
+        return float(np.min(values))
+    if kind == "max":
+        return float(np.max(values))
+    raise ValueError(f"kind must be 'min' or 'max', got {kind!r}")

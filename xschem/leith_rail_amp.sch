@@ -1,0 +1,178 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {leith_rail_amp: nfet-input error amplifier with lvt mirror load} 0 -680 0 0 0.4 0.4 {}
+C {devices/iopin.sym} 40 -560 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 40 -530 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} 40 -500 0 0 {name=p3 lab=vfb}
+C {devices/ipin.sym} 40 -470 0 0 {name=p4 lab=vref}
+C {devices/ipin.sym} 40 -440 0 0 {name=p5 lab=nbias}
+C {devices/opin.sym} 20 -410 0 0 {name=p6 lab=gate}
+T {load mirror} 160 -500 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -320 0 1 {name=M3
+W=4
+L=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 280 -290 280 -250 {lab=drain}
+C {devices/lab_pin.sym} 280 -250 0 0 {name=l7 lab=drain}
+N 320 -320 360 -320 {lab=drain}
+C {devices/lab_pin.sym} 360 -320 0 1 {name=l8 lab=drain}
+N 280 -350 280 -390 {lab=vdd}
+C {devices/lab_pin.sym} 280 -390 0 0 {name=l9 lab=vdd}
+N 280 -320 200 -320 {lab=vdd}
+C {devices/lab_pin.sym} 200 -320 0 0 {name=l10 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -320 0 0 {name=M4
+W=4
+L=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 740 -290 740 -250 {lab=gate}
+C {devices/lab_pin.sym} 740 -250 0 1 {name=l11 lab=gate}
+N 700 -320 660 -320 {lab=drain}
+C {devices/lab_pin.sym} 660 -320 0 0 {name=l12 lab=drain}
+N 740 -350 740 -390 {lab=vdd}
+C {devices/lab_pin.sym} 740 -390 0 1 {name=l13 lab=vdd}
+N 740 -320 820 -320 {lab=vdd}
+C {devices/lab_pin.sym} 820 -320 0 1 {name=l14 lab=vdd}
+T {lvt load, W = 4, L = 1.5
+keeps the diode side above
+the floor at 1.4 V} 900 -380 0 0 0.3 0.3 {}
+T {input pair} 160 -160 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1
+W=1.5
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 320 -30 320 -70 {lab=drain}
+C {devices/lab_pin.sym} 320 -70 0 1 {name=l15 lab=drain}
+N 280 0 240 0 {lab=vfb}
+C {devices/lab_pin.sym} 240 0 0 0 {name=l16 lab=vfb}
+N 320 30 320 70 {lab=tail}
+C {devices/lab_pin.sym} 320 70 0 1 {name=l17 lab=tail}
+N 320 0 400 0 {lab=vss}
+C {devices/lab_pin.sym} 400 0 0 1 {name=l18 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 1 {name=M2
+W=1.5
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 700 -30 700 -70 {lab=gate}
+C {devices/lab_pin.sym} 700 -70 0 0 {name=l19 lab=gate}
+N 740 0 780 0 {lab=vref}
+C {devices/lab_pin.sym} 780 0 0 1 {name=l20 lab=vref}
+N 700 30 700 70 {lab=tail}
+C {devices/lab_pin.sym} 700 70 0 0 {name=l21 lab=tail}
+N 700 0 620 0 {lab=vss}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l22 lab=vss}
+T {W = 1.5, L = 4
+long narrow pair lifts Vgs
+so the gate floor stays low} 900 -60 0 0 0.3 0.3 {}
+T {tail} 160 180 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8.sym} 510 300 0 0 {name=M5[0:7]
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 530 270 530 230 {lab=tail}
+C {devices/lab_pin.sym} 530 230 0 1 {name=l23 lab=tail}
+N 490 300 450 300 {lab=nbias}
+C {devices/lab_pin.sym} 450 300 0 0 {name=l24 lab=nbias}
+N 530 330 530 370 {lab=vss}
+C {devices/lab_pin.sym} 530 370 0 1 {name=l25 lab=vss}
+N 530 300 610 300 {lab=vss}
+C {devices/lab_pin.sym} 610 300 0 1 {name=l26 lab=vss}
+T {8 units of the bias nfet
+8 x 25 nA = 200 nA tail sets gm and fu} 900 260 0 0 0.3 0.3 {}
+T {wire loads: estimated until drawn} 160 480 0 0 0.35 0.35 {}
+C {devices/capa.sym} 240 580 0 0 {name=Cwire_vfb
+m=1
+value=2f}
+N 240 550 240 530 {lab=vfb}
+C {devices/lab_pin.sym} 240 530 0 0 {name=l27 lab=vfb}
+N 240 610 240 630 {lab=vss}
+C {devices/lab_pin.sym} 240 630 0 0 {name=l28 lab=vss}
+C {devices/capa.sym} 360 580 0 0 {name=Cwire_vref
+m=1
+value=2f}
+N 360 550 360 530 {lab=vref}
+C {devices/lab_pin.sym} 360 530 0 0 {name=l29 lab=vref}
+N 360 610 360 630 {lab=vss}
+C {devices/lab_pin.sym} 360 630 0 0 {name=l30 lab=vss}
+C {devices/capa.sym} 480 580 0 0 {name=Cwire_nbias
+m=1
+value=3f}
+N 480 550 480 530 {lab=nbias}
+C {devices/lab_pin.sym} 480 530 0 0 {name=l31 lab=nbias}
+N 480 610 480 630 {lab=vss}
+C {devices/lab_pin.sym} 480 630 0 0 {name=l32 lab=vss}
+C {devices/capa.sym} 600 580 0 0 {name=Cwire_gate
+m=1
+value=4f}
+N 600 550 600 530 {lab=gate}
+C {devices/lab_pin.sym} 600 530 0 0 {name=l33 lab=gate}
+N 600 610 600 630 {lab=vss}
+C {devices/lab_pin.sym} 600 630 0 0 {name=l34 lab=vss}
+C {devices/capa.sym} 720 580 0 0 {name=Cwire_drain
+m=1
+value=3f}
+N 720 550 720 530 {lab=drain}
+C {devices/lab_pin.sym} 720 530 0 0 {name=l35 lab=drain}
+N 720 610 720 630 {lab=vss}
+C {devices/lab_pin.sym} 720 630 0 0 {name=l36 lab=vss}
+C {devices/capa.sym} 840 580 0 0 {name=Cwire_tail
+m=1
+value=3f}
+N 840 550 840 530 {lab=tail}
+C {devices/lab_pin.sym} 840 530 0 0 {name=l37 lab=tail}
+N 840 610 840 630 {lab=vss}
+C {devices/lab_pin.sym} 840 630 0 0 {name=l38 lab=vss}

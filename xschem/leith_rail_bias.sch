@@ -1,0 +1,256 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {leith_rail_bias: beta-multiplier bias, 25 nA unit current on nbias} 0 -680 0 0 0.4 0.4 {}
+C {devices/iopin.sym} 40 -560 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 40 -530 0 0 {name=p2 lab=vss}
+C {devices/opin.sym} 20 -500 0 0 {name=p3 lab=nbias}
+T {bias core} 160 -500 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -320 0 1 {name=M3
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 280 -290 280 -250 {lab=nbias}
+C {devices/lab_pin.sym} 280 -250 0 0 {name=l4 lab=nbias}
+N 320 -320 360 -320 {lab=pg}
+C {devices/lab_pin.sym} 360 -320 0 1 {name=l5 lab=pg}
+N 280 -350 280 -390 {lab=vdd}
+C {devices/lab_pin.sym} 280 -390 0 0 {name=l6 lab=vdd}
+N 280 -320 200 -320 {lab=vdd}
+C {devices/lab_pin.sym} 200 -320 0 0 {name=l7 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -320 0 0 {name=M4
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 740 -290 740 -250 {lab=pg}
+C {devices/lab_pin.sym} 740 -250 0 1 {name=l8 lab=pg}
+N 700 -320 660 -320 {lab=pg}
+C {devices/lab_pin.sym} 660 -320 0 0 {name=l9 lab=pg}
+N 740 -350 740 -390 {lab=vdd}
+C {devices/lab_pin.sym} 740 -390 0 1 {name=l10 lab=vdd}
+N 740 -320 820 -320 {lab=vdd}
+C {devices/lab_pin.sym} 820 -320 0 1 {name=l11 lab=vdd}
+T {1:1 pfet mirror, W = 1, L = 4
+long L so the core current
+moves little with vdd} 900 -380 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 1 {name=M1
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 280 -30 280 -70 {lab=nbias}
+C {devices/lab_pin.sym} 280 -70 0 0 {name=l12 lab=nbias}
+N 320 0 360 0 {lab=nbias}
+C {devices/lab_pin.sym} 360 0 0 1 {name=l13 lab=nbias}
+N 280 30 280 70 {lab=vss}
+C {devices/lab_pin.sym} 280 70 0 0 {name=l14 lab=vss}
+N 280 0 200 0 {lab=vss}
+C {devices/lab_pin.sym} 200 0 0 0 {name=l15 lab=vss}
+T {XM1: the unit nfet, W = 2, L = 2
+every nbias mirror in amp and pass
+is a copy of it, so they match} 120 110 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M2[0:3]
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 740 -30 740 -70 {lab=pg}
+C {devices/lab_pin.sym} 740 -70 0 1 {name=l16 lab=pg}
+N 700 0 660 0 {lab=nbias}
+C {devices/lab_pin.sym} 660 0 0 0 {name=l17 lab=nbias}
+N 740 30 740 70 {lab=src}
+C {devices/lab_pin.sym} 740 70 0 1 {name=l18 lab=src}
+N 740 0 820 0 {lab=vss}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l19 lab=vss}
+T {4 units of XM1
+K = 4 sets the PTAT slope} 900 -60 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 720 200 2 0 {name=R1[0:3]
+W=0.35
+L=75
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+N 720 170 720 150 {lab=src,r1,r2,r3}
+C {devices/lab_pin.sym} 720 150 0 1 {name=l20 lab=src,r1,r2,r3}
+N 720 230 720 250 {lab=r1,r2,r3,vss}
+C {devices/lab_pin.sym} 720 250 0 1 {name=l21 lab=r1,r2,r3,vss}
+N 740 200 760 200 {lab=vss}
+C {devices/lab_pin.sym} 760 200 0 1 {name=l22 lab=vss}
+T {4 x 75 um xhigh_po in series, about 1.7 Mohm
+sets the unit current near 25 nA
+(n VT ln K / R in weak inversion)} 900 160 0 0 0.3 0.3 {}
+T {start-up} 1360 -500 0 0 0.35 0.35 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 -320 2 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+N 1420 -290 1420 -270 {lab=st}
+C {devices/lab_pin.sym} 1420 -270 0 1 {name=l23 lab=st}
+N 1420 -350 1420 -370 {lab=vdd}
+C {devices/lab_pin.sym} 1420 -370 0 1 {name=l24 lab=vdd}
+T {MIM kick, 5 x 5 um
+couples the supply
+ramp onto st} 1360 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 -320 0 0 {name=M5
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1740 -290 1740 -250 {lab=st}
+C {devices/lab_pin.sym} 1740 -250 0 1 {name=l25 lab=st}
+N 1700 -320 1660 -320 {lab=vdd}
+C {devices/lab_pin.sym} 1660 -320 0 0 {name=l26 lab=vdd}
+N 1740 -350 1740 -390 {lab=vdd}
+C {devices/lab_pin.sym} 1740 -390 0 1 {name=l27 lab=vdd}
+N 1740 -320 1820 -320 {lab=vdd}
+C {devices/lab_pin.sym} 1820 -320 0 1 {name=l28 lab=vdd}
+T {off pfet (gate at vdd) only leaks
+pA at tt, a few nA at ff_hot
+sense overpowers it} 1900 -380 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 0 0 0 {name=M6[0:1]
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1740 -30 1740 -70 {lab=st}
+C {devices/lab_pin.sym} 1740 -70 0 1 {name=l29 lab=st}
+N 1700 0 1660 0 {lab=nbias}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l30 lab=nbias}
+N 1740 30 1740 70 {lab=vss}
+C {devices/lab_pin.sym} 1740 70 0 1 {name=l31 lab=vss}
+N 1740 0 1820 0 {lab=vss}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=l32 lab=vss}
+T {2 units of the bias nfet
+pull st low once the core runs} 1600 110 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2140 0 0 0 {name=M7
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2160 -30 2160 -70 {lab=pg}
+C {devices/lab_pin.sym} 2160 -70 0 1 {name=l33 lab=pg}
+N 2120 0 2080 0 {lab=st}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l34 lab=st}
+N 2160 30 2160 70 {lab=vss}
+C {devices/lab_pin.sym} 2160 70 0 1 {name=l35 lab=vss}
+N 2160 0 2240 0 {lab=vss}
+C {devices/lab_pin.sym} 2240 0 0 1 {name=l36 lab=vss}
+T {pulls pg down while st is high
+small on purpose, it only has to
+tip the core out of the zero state} 2040 110 0 0 0.3 0.3 {}
+T {wire loads: estimated until drawn} 160 340 0 0 0.35 0.35 {}
+C {devices/capa.sym} 240 440 0 0 {name=Cwire_nbias
+m=1
+value=5f}
+N 240 410 240 390 {lab=nbias}
+C {devices/lab_pin.sym} 240 390 0 0 {name=l37 lab=nbias}
+N 240 470 240 490 {lab=vss}
+C {devices/lab_pin.sym} 240 490 0 0 {name=l38 lab=vss}
+C {devices/capa.sym} 360 440 0 0 {name=Cwire_pg
+m=1
+value=4f}
+N 360 410 360 390 {lab=pg}
+C {devices/lab_pin.sym} 360 390 0 0 {name=l39 lab=pg}
+N 360 470 360 490 {lab=vss}
+C {devices/lab_pin.sym} 360 490 0 0 {name=l40 lab=vss}
+C {devices/capa.sym} 480 440 0 0 {name=Cwire_src
+m=1
+value=3f}
+N 480 410 480 390 {lab=src}
+C {devices/lab_pin.sym} 480 390 0 0 {name=l41 lab=src}
+N 480 470 480 490 {lab=vss}
+C {devices/lab_pin.sym} 480 490 0 0 {name=l42 lab=vss}
+C {devices/capa.sym} 600 440 0 0 {name=Cwire_st
+m=1
+value=2f}
+N 600 410 600 390 {lab=st}
+C {devices/lab_pin.sym} 600 390 0 0 {name=l43 lab=st}
+N 600 470 600 490 {lab=vss}
+C {devices/lab_pin.sym} 600 490 0 0 {name=l44 lab=vss}
+C {devices/capa.sym} 720 440 0 0 {name=Cwire_r1
+m=1
+value=2f}
+N 720 410 720 390 {lab=r1}
+C {devices/lab_pin.sym} 720 390 0 0 {name=l45 lab=r1}
+N 720 470 720 490 {lab=vss}
+C {devices/lab_pin.sym} 720 490 0 0 {name=l46 lab=vss}
+C {devices/capa.sym} 840 440 0 0 {name=Cwire_r2
+m=1
+value=2f}
+N 840 410 840 390 {lab=r2}
+C {devices/lab_pin.sym} 840 390 0 0 {name=l47 lab=r2}
+N 840 470 840 490 {lab=vss}
+C {devices/lab_pin.sym} 840 490 0 0 {name=l48 lab=vss}
+C {devices/capa.sym} 960 440 0 0 {name=Cwire_r3
+m=1
+value=2f}
+N 960 410 960 390 {lab=r3}
+C {devices/lab_pin.sym} 960 390 0 0 {name=l49 lab=r3}
+N 960 470 960 490 {lab=vss}
+C {devices/lab_pin.sym} 960 490 0 0 {name=l50 lab=vss}
