@@ -50,4 +50,4 @@ table: netlist
 
 # one counted sizing run; its record goes to runs/size
 size: $(PYTHON)
-	$(PYTHON) -m sizing --population 32 --generations 40 --batch 8 --workers 8 --seed 1
+	$(PYTHON) -m sizing --population 32 --generations 30 --batch 8 --workers 8 --seed 1

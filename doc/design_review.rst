@@ -24,7 +24,9 @@ names the run or part that now answers it.
    * - R2
      - At ss_cold, 1.4 V and 100 uA the pass gate has 1 mV above the amplifier's output floor.
      - serious
-     - Pass device at minimum L, pair sized so the floor stays at or below 0.55 V.
+     - Pass device near minimum L, pair sized so the floor stays at or below 0.55 V. The pass
+       device is drawn at L = 0.18 um, not 0.15 um, because the shorter one leaks enough at
+       ff_hot to lift vout at 1 uA (doc/failures.rst).
      - own row gate_margin (at least 50 mV, every corner); the sizing holds the same floor
    * - R3
      - Supply rejection at 1 kHz is fu/1 kHz; 30 kHz gives 27 dB at ss_cold.

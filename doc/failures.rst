@@ -18,3 +18,53 @@ weak at ss 0 C (0.2 pA), so a 5 um by 5 um MIM capacitor from vdd couples the su
 the injector's gate, and the sense devices pull that node low once the core runs. A supply ramp
 much slower than 100 us, where only the leakage is left to start the core at ss 0 C, has not
 been simulated.
+
+Sizing run stopped by a resistor node
+-------------------------------------
+
+The first sizing run (runs/size_stopped, its record up to generation 1) stopped in generation 2
+on an ngspice error. In the load-step transient of one candidate, one mismatch copy's bias
+resistor chain went singular ("check node x6.xbias.r1") and the kit's res_xhigh_po voltage
+expression overflowed ("1.29452e+175, 2 out of range for ^"). The sizing stops on any failed
+run, as it must, so the record kept what was written up to then.
+
+Fix: the sizing decks add 1 TOhm from every node to ground (rshunt). The same deck then ran to
+the end, and the copy's quiescent current moved by 0.3 nA (0.06%). The product netlists and
+the benches have no such option.
+
+Current-injection sign in the sizing
+------------------------------------
+
+The sizing record in runs/size was made with the current-injection ratio of the double
+injection taken with the wrong sign (Ti = -i_out/i_vfb for currents that both leave the joint).
+vfb is a gate, so Ti is above 1e3 over the whole sweep and T is close to Tv either way. Recomputed
+from the columns of the first tt deck of that run, the phase margin of three copies moved by
+0.04 degrees. The sign was fixed in sizing.evaluate.loop_gain, and tests/test_evaluate.py now
+holds a loaded loop with a known answer that the swapped sign fails.
+
+Pass leakage at ff_hot and 1 uA
+-------------------------------
+
+The first complete sizing run (runs/size_unverified) chose a pass device of 8 x 63.87 um at the
+minimum L of 0.15 um. On the schematic at ff_hot (signoff run of those sizes) the output sat at
+1.0208 V at 1 uA, so startup_final missed its 1.02 V limit and the loop bench found only
+18.8 dB of loop gain at 1 uA, too little to print a phase margin. The off-state leakage of a
+0.15 um pfet_01v8 at ff and 70 C is 1.4 nA per um at Vsd = 0.8 V (runs/pass_length, schematic),
+so 511 um leaks 0.7 uA. The pass device then needs only 44 mV of Vsg to carry the 1 uA load
+and the bleed, and the gate rises to 1.756 V, where the amplifier's lvt output device is out of
+saturation and the loop gain collapses.
+
+Fix: the pass device is drawn at L = 0.18 um. There it leaks 176 times less at ff 70 C and
+carries 3.1 times less at ss 0 C with Vsg = 0.8 V, so the sizing's width range was raised to
+80 to 300 um per unit. L = 0.20 um would cost another factor of 1.6 in on-current, and the
+gate margin at ss_cold is the limit on that.
+
+Sizing ranked a candidate on tt alone
+-------------------------------------
+
+In the same run the chosen candidate had never been simulated at ss_cold or ff_hot. Only two
+candidates a generation were sent to the corners, and one that was not sent kept its tt cost,
+which can be lower than any corner-checked cost, so it became the best. Its own decks at
+ff_hot would have shown the 1.02 to 1.04 V output above at 1 uA. Fix: every candidate whose tt
+cost would enter the elite now gets the second batch and both extreme corners, with no cap, so
+a cost from tt alone always ranks behind the corner-checked elite.

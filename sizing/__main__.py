@@ -39,7 +39,7 @@ def throughput(folder, genes, batch):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sizing")
     parser.add_argument("--population", type=int, default=32)
-    parser.add_argument("--generations", type=int, default=40)
+    parser.add_argument("--generations", type=int, default=30)
     parser.add_argument("--batch", type=int, default=8)
     parser.add_argument("--workers", type=int, default=8)
     parser.add_argument("--seed", type=int, default=1)

@@ -12,7 +12,7 @@ GENES = [
     ("bias_l", 1.0, 4.0, "um"),
     ("mirror_w", 0.5, 3.0, "um"),
     ("mirror_l", 2.0, 8.0, "um"),
-    ("pass_w", 20.0, 100.0, "um"),
+    ("pass_w", 80.0, 300.0, "um"),
     ("res_l", 40.0, 120.0, "um"),
     ("rz_l", 4.0, 40.0, "um"),
     ("tail_ratio", 4, 14, ""),
@@ -23,7 +23,7 @@ INTEGER = {"tail_ratio", "bleed_ratio"}
 
 PASS_COUNT = 8
 PASS_FINGERS = 10
-PASS_L = 0.15
+PASS_L = 0.18
 RES_SEGMENTS = 4
 RES_W = 0.35
 BETA_K = 4
@@ -54,7 +54,7 @@ def _mos(name, drain, gate, source, body, model, width, length, fingers=1):
     ad, as_ = drains * per * 0.29, sources * per * 0.29
     pd, ps = 2 * drains * (per + 0.29), 2 * sources * (per + 0.29)
     return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} L={length:g} W={width:g} nf={fingers} "
-            f"ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g} nrd={0.29 / width:.6g} nrs={0.29 / width:.6g} "
+            f"ad={ad:.10g} as={as_:.10g} pd={pd:.10g} ps={ps:.10g} nrd={0.29 / width:.10g} nrs={0.29 / width:.10g} "
             f"sa=0 sb=0 sd=0 mult=1 m=1")
 
 
@@ -138,6 +138,6 @@ def gate_areas(genes):
 
 START = {
     "pair_w": 1.5, "pair_l": 4.0, "load_w": 4.0, "load_l": 1.5, "bias_w": 2.0, "bias_l": 2.0,
-    "mirror_w": 1.0, "mirror_l": 4.0, "pass_w": 50.0, "res_l": 75.0, "rz_l": 15.0,
+    "mirror_w": 1.0, "mirror_l": 4.0, "pass_w": 175.0, "res_l": 75.0, "rz_l": 15.0,
     "tail_ratio": 8, "bleed_ratio": 9, "cm_side": 40.0,
 }

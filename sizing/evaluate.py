@@ -40,6 +40,14 @@ def _figure(figures, name, folder):
     return values[0]
 
 
+def loop_gain(v_out, v_feedback, i_out, i_feedback):
+    """Double injection at the vout to vfb joint. Voltages are those on either side of the series
+    source; currents are the ones that flow from the joint into the vout side and into the vfb side."""
+    tv = -np.asarray(v_out) / np.asarray(v_feedback)
+    ti = np.asarray(i_out) / np.asarray(i_feedback)
+    return measure.double_injection(tv, ti)
+
+
 def deck_figures(folder, figures, batch):
     """Per-copy figures of one candidate deck, or None where the deck screened the candidate out."""
     folder = Path(folder)
@@ -61,10 +69,9 @@ def deck_figures(folder, figures, batch):
     currents = currents[:, 0::2] + 1j * currents[:, 1::2]
     margins = []
     for k in copies:
-        tv = -voltages[:, 2 * k] / voltages[:, 2 * k + 1]
-        ti = -currents[:, 2 * k] / currents[:, 2 * k + 1]
+        gain = loop_gain(voltages[:, 2 * k], voltages[:, 2 * k + 1], currents[:, 2 * k], currents[:, 2 * k + 1])
         try:
-            margins.append(measure.phase_margin(frequency, measure.double_injection(tv, ti))[0])
+            margins.append(measure.phase_margin(frequency, gain)[0])
         except ValueError:
             # no unity crossing or an inverted loop: the copy does not regulate
             margins.append(-90.0)
@@ -120,13 +127,12 @@ def score(genes, parts):
 class Evaluator:
     """Batched cost for sizing.genetic.minimize. Any failed or unreadable run stops the sizing."""
 
-    def __init__(self, folder, batch=8, workers=8, seeds=(1, 2), elite=4, entries=2, corners=("ss_cold", "ff_hot")):
+    def __init__(self, folder, batch=8, workers=8, seeds=(1, 2), elite=4, corners=("ss_cold", "ff_hot")):
         self.folder = Path(folder)
-        self.batch, self.workers, self.seeds, self.corners = batch, workers, seeds, corners
-        self.elite, self.entries = elite, entries
+        self.batch, self.workers, self.seeds, self.corners, self.elite = batch, workers, seeds, corners, elite
         self.names = [name for name, *_ in circuit.GENES]
         self.decks = 0
-        self.kept = []
+        self.verified = []
 
     @property
     def circuits(self):
@@ -148,11 +154,10 @@ class Evaluator:
         results = [(SCREEN_PENALTY * (1 + index), {"screened": 0}) if part is None else score(one, [part])
                    for index, (one, part) in enumerate(zip(genes, first))]
 
-        # elite: a second batch and the extreme corners
-        cutoff = sorted(self.kept)[self.elite - 1] if len(self.kept) >= self.elite else math.inf
-        hopeful = sorted((value, index) for index, (value, _) in enumerate(results) if value < min(cutoff, SCREEN_PENALTY))
-        # at most a few entries a call, so one generation stays within two waves of decks
-        chosen = [index for _, index in hopeful[:self.entries]]
+        # elite: a second batch and the extreme corners for every candidate whose tt cost would
+        # enter it, so that no cost from tt alone can rank above a corner-checked one
+        cutoff = sorted(self.verified)[self.elite - 1] if len(self.verified) >= self.elite else math.inf
+        chosen = [index for index, (value, _) in enumerate(results) if value < min(cutoff, SCREEN_PENALTY)]
         requests = [(genes[index], corner, seed) for index in chosen
                     for corner, seed in [("tt", self.seeds[1])] + [(corner, self.seeds[0]) for corner in self.corners]]
         more = self._run(requests) if requests else []
@@ -163,5 +168,5 @@ class Evaluator:
             else:
                 value, terms = score(genes[index], parts)
                 results[index] = (value, terms | {"elite": 1})
-        self.kept += [value for value, _ in results]
+            self.verified.append(results[index][0])
         return results

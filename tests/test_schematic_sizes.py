@@ -1,4 +1,4 @@
-"""The drawn leaf schematics against the sizes in sizing/chosen.json."""
+"""The drawn leaf schematics against the sizes in runs/size/chosen.json."""
 
 import json
 import re
@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from sizing import circuit  # noqa: E402
 
 NETLIST_DIR = ROOT / "build" / "netlist"
-CHOSEN = ROOT / "sizing" / "chosen.json"
+CHOSEN = ROOT / "runs" / "size" / "chosen.json"
 CELLS = {
     "leith_rail_bias": circuit.bias,
     "leith_rail_amp": circuit.amp,

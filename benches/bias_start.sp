@@ -1,0 +1,41 @@
+* leith-rail bias cell start-up, loaded by one amplifier tail unit
+.include ../spice/leith_rail.spice
+
+vsup sup 0 pwl(0 0 100u {vdd})
+rsup sup vdd 10
+xbias vdd 0 nbias leith_rail_bias
+
+* tail unit copy, drain held at 0.4 V by its sense source
+vtail tail 0 0.4
+xtail tail nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+
+.control
+save i(vtail) v(nbias) v(xbias.src)
+tran 0.25u 500u 0 0.25u
+let ibias = -i(vtail)
+
+* bias alive and resistor sane
+meas tran nbias_v avg v(nbias) from=400u to=500u
+let vres_max_v = vecmax(v(xbias.src))
+print vres_max_v
+
+* end value, and whether it has stopped moving
+meas tran end_early avg ibias from=400u to=450u
+meas tran end_late avg ibias from=450u to=500u
+let ibias_na = end_late*1e9
+let settled_delta_na = (end_late - end_early)*1e9
+print ibias_na settled_delta_na
+
+* last time outside 5% of the end value
+* The current starts at zero, so the deviation always crosses the band at least once.
+let deviation = abs(ibias - end_late)
+let band = 0.05*end_late
+meas tran settle_time when deviation=band cross=last
+let settle_us = settle_time*1e6
+if nbias_v gt 0.2 and vres_max_v lt 1 and abs(settled_delta_na) lt 0.01*ibias_na
+  print settle_us
+else
+  echo "settle_us = failed"
+end
+.endc
+.end
