@@ -1,0 +1,16 @@
+"""Bench devices that copy a device of the regulator keep its size."""
+
+import json
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_bias_start_load_is_the_tail_unit():
+    genes = json.loads((ROOT / "runs" / "size" / "chosen.json").read_text())
+    deck = (ROOT / "benches" / "bias_start.sp").read_text()
+    line = next(line for line in deck.splitlines() if line.startswith("xtail "))
+    sizes = dict(re.findall(r"\b(W|L)=([0-9.]+)", line))
+    assert float(sizes["W"]) == genes["bias_w"]
+    assert float(sizes["L"]) == genes["bias_l"]

@@ -2,7 +2,7 @@
 
 leith-rail is a capacitor-less low-dropout regulator for SKY130. It holds a 1.0 V always-on rail
 for an energy-harvesting sensor hub from a 1.4 to 1.8 V supply, with 1 to 100 uA of load and
-5 to 50 pF of rail capacitance, from 0 to 70 C, and draws about 0.4 uA itself. An NMOS-input
+5 to 50 pF of rail capacitance, from 0 to 70 C, and draws 0.34 uA itself at the typical corner. An NMOS-input
 five-transistor amplifier drives the gate of a pfet_01v8 pass device, and a MIM Miller capacitor
 with a res_xhigh_po nulling resistor splits the poles. A PTAT beta multiplier biases the
 amplifier and a small output bleed. The sizes come from a genetic algorithm that scores every
@@ -24,7 +24,26 @@ candidate over a fixed-seed mismatch batch (`sizing/`, record in `runs/size`).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/leith_rail.toml` of the sizes in `runs/size`, made on 2026-12-24 on the schematic netlists with estimated wire loads; nothing is extracted yet. Worst is the worst value over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.8 V, 70 C, low), and over 30 mismatch samples where the row says so. The last three rows are the project's own checks that the bias, the gate drive and the start-up are alive.
+
+| Row | Limit | Worst | Where | Status | Source |
+|---|---|---|---|---|---|
+| Quiescent current at no load, 1.8 V | at most 0.8 uA | 0.3393 uA | tt | met | schematic, signoff run 2026-12-24 |
+| Quiescent current at no load, 1.8 V (stretch) | at most 0.4 uA | 0.3393 uA | tt | met (stretch) | schematic, signoff run 2026-12-24 |
+| Output at 1.8 V and 10 uA, typical corner | at least 0.97, at most 1.03 V | 0.9988 V | tt | met | schematic, signoff run 2026-12-24 |
+| Output at 1.8 V and 10 uA | at least 0.97, at most 1.03 V | 0.9987 V | ss_cold | met | schematic, signoff run 2026-12-24 |
+| Highest output over 1.4 to 1.8 V and 1 to 100 uA, untrimmed, mean plus three sigma | at least 0.97, at most 1.03 V | 1.011 V | ff_hot, 3sigma of 30 samples | met | schematic, signoff run 2026-12-24 |
+| Lowest output over 1.4 to 1.8 V and 1 to 100 uA, untrimmed, mean minus three sigma | at least 0.97, at most 1.03 V | 0.9871 V | ff_hot, 3sigma of 30 samples | met | schematic, signoff run 2026-12-24 |
+| Phase margin over 1 to 100 uA and 5 to 50 pF, Middlebrook double injection | at least 45 deg | 50.13 deg | ff_hot | met | schematic, signoff run 2026-12-24 |
+| Output within 2% of final after a 0 to 1.8 V supply ramp of 100 us, reference present | at most 500 us | 103.5 us | ss_cold vdd=1.8 | met | schematic, signoff run 2026-12-24 |
+| Bias current within 5% of final after a supply ramp of 100 us to the corner's supply | at most 200 us | 76.73 us | ss_cold | met | schematic, signoff run 2026-12-24 |
+| Supply rejection at 1 kHz, 10 uA load | at least 30 dB | 36.82 dB | ss_cold | met | schematic, signoff run 2026-12-24 |
+| Undershoot for a 1 to 5 uA load step with 5 us edges into 50 pF | at most 200 mV | 38.8 mV | ss_cold | met | schematic, signoff run 2026-12-24 |
+| Model against transistors, DC output at 10 uA | at most 5 mV | not measured | - | not measured | model bench not built (third release) |
+| Output noise from 10 Hz to 100 kHz at 10 uA, estimated from .noise densities | at most 300 uV | not measured | - | not measured (stretch) | model bench not built (third release) |
+| Mirrored bias unit current after start-up, 0.5 to 2 times its 15.7 nA design value at tt | at least 7.85, at most 31.4 nA | 11.39 nA | ss_cold | met | schematic, signoff run 2026-12-24 |
+| Pass gate above the amplifier's output floor at 1.4 V and 100 uA | at least 50 mV | 146.5 mV | ss_cold | met | schematic, signoff run 2026-12-24 |
+| Output at the end of the start-up run | at least 0.98, at most 1.02 V | 0.9969 V | ss_cold | met | schematic, signoff run 2026-12-24 |
 
 ## Ports
 
@@ -47,7 +66,7 @@ ngspice, xschem and `signoff`:
     make check      # CI's test command: pytest, then `signoff run signoff/leith_rail.toml`
 
 `bash .ci/run` installs the Python environment (numpy, pytest) and any missing system package,
-then runs `make check`. `make size` repeats the sizing run (about 40 minutes on 8 cores).
+then runs `make check`. `make size` repeats the sizing run (73 minutes on 8 cores for runs/size).
 
 `signoff` is a tool this project needs: it runs the benches of `signoff/leith_rail.toml` at the
 corners and mismatch samples of the locked limits and judges every row. Its last line is the

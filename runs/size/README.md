@@ -14,7 +14,7 @@ The counts are smaller than the first plan (population 40, batch 16, 40 generati
 16 copies took 37 s and one of 8 copies 18 s, and with eight decks at a time one generation of
 10 offspring plus the elite's corner decks took three waves. Population 32 gives 8 offspring, one
 wave, and batch 8 halves each deck. The generation count was set so that the run ends in about
-an hour.
+an hour; it took 73 minutes.
 
 Every candidate is simulated at tt on mismatch batch 1 (seed 1). A candidate whose tt cost would
 enter the best four is simulated again on batch 2 (seed 2) and at ss_cold and ff_hot (seed 1),
