@@ -155,7 +155,7 @@ class Evaluator:
                    for index, (one, part) in enumerate(zip(genes, first))]
 
         # elite: a second batch and the extreme corners for every candidate whose tt cost would
-        # enter it, so that no cost from tt alone can rank above a corner-checked one
+        # enter it, so that a cost from tt alone never ranks among the best four
         cutoff = sorted(self.verified)[self.elite - 1] if len(self.verified) >= self.elite else math.inf
         chosen = [index for index, (value, _) in enumerate(results) if value < min(cutoff, SCREEN_PENALTY)]
         requests = [(genes[index], corner, seed) for index in chosen
