@@ -22,6 +22,7 @@ netlist:
 	  if [ ! -s $(NETLIST_DIR)/$$cell.spice ]; then echo "$$cell: no netlist written" >&2; exit 1; fi; \
 	  if ! grep -q "^\.subckt $$cell " $(NETLIST_DIR)/$$cell.spice; then echo "$$cell: no .subckt line" >&2; exit 1; fi; \
 	done
+	cat $(foreach cell,$(CELLS),$(NETLIST_DIR)/$(cell).spice) spice/leith_rail_core.spice > $(NETLIST_DIR)/leith_rail_core.spice
 
 clean:
 	rm -rf $(NETLIST_DIR)

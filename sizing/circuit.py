@@ -27,8 +27,11 @@ PASS_L = 0.18
 RES_SEGMENTS = 4
 RES_W = 0.35
 BETA_K = 4
-SENSE_COUNT = 2
-KICK_SIDE = 5.0
+SENSE_COUNT = 6
+STACK_COUNT = 16
+STACK_W, STACK_L = 0.42, 20.0
+PAIR_UNITS = 2
+LOAD_UNITS = 2
 
 # wire loads until the leaves are drawn, in fF
 WIRES = {
@@ -58,11 +61,13 @@ def _mos(name, drain, gate, source, body, model, width, length, fingers=1):
             f"sa=0 sb=0 sd=0 mult=1 m=1")
 
 
-def _wires(cell):
+def _wires(cell, wires=True):
+    if not wires:
+        return []
     return [f"Cwire_{net} {net} vss {load}f m=1" for net, load in WIRES[cell].items()]
 
 
-def bias(genes):
+def bias(genes, wires=True):
     g = rounded(genes)
     w, l = g["bias_w"], g["bias_l"]
     lines = [".subckt leith_rail_bias vdd vss nbias"]
@@ -73,29 +78,31 @@ def bias(genes):
               for i in range(RES_SEGMENTS)]
     lines.append(_mos("XM3", "nbias", "pg", "vdd", "vdd", "pfet_01v8", g["mirror_w"], g["mirror_l"]))
     lines.append(_mos("XM4", "pg", "pg", "vdd", "vdd", "pfet_01v8", g["mirror_w"], g["mirror_l"]))
-    lines.append(_mos("XM5", "st", "vdd", "vdd", "vdd", "pfet_01v8", 0.42, 0.15))
-    lines.append(f"XC1 st vdd sky130_fd_pr__cap_mim_m3_1 W={KICK_SIDE:g} L={KICK_SIDE:g} MF=1 m=1")
+    stack = ["vdd"] + [f"s{i}" for i in range(1, STACK_COUNT)] + ["st"]
+    lines += [_mos(f"XM5[{i}]", stack[i + 1], "vss", stack[i], "vdd", "pfet_01v8", STACK_W, STACK_L)
+              for i in range(STACK_COUNT)]
     lines += [_mos(f"XM6[{i}]", "st", "nbias", "vss", "vss", "nfet_01v8", w, l) for i in range(SENSE_COUNT)]
     lines.append(_mos("XM7", "pg", "st", "vss", "vss", "nfet_01v8", 0.42, 1))
-    lines += _wires("bias")
+    lines += _wires("bias", wires)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
-def amp(genes, tail_slots=None):
+def amp(genes, tail_slots=None, wires=True):
     g = rounded(genes)
     lines = [".subckt leith_rail_amp vdd vss vfb vref nbias gate"]
-    lines.append(_mos("XM1", "drain", "vfb", "tail", "vss", "nfet_01v8", g["pair_w"], g["pair_l"]))
-    lines.append(_mos("XM2", "gate", "vref", "tail", "vss", "nfet_01v8", g["pair_w"], g["pair_l"]))
-    lines.append(_mos("XM3", "drain", "drain", "vdd", "vdd", "pfet_01v8_lvt", g["load_w"], g["load_l"]))
-    lines.append(_mos("XM4", "gate", "drain", "vdd", "vdd", "pfet_01v8_lvt", g["load_w"], g["load_l"]))
+    pair_w, load_w = g["pair_w"] / PAIR_UNITS, g["load_w"] / LOAD_UNITS
+    lines += [_mos(f"XM1[{i}]", "drain", "vfb", "tail", "vss", "nfet_01v8", pair_w, g["pair_l"]) for i in range(PAIR_UNITS)]
+    lines += [_mos(f"XM2[{i}]", "gate", "vref", "tail", "vss", "nfet_01v8", pair_w, g["pair_l"]) for i in range(PAIR_UNITS)]
+    lines += [_mos(f"XM3[{i}]", "drain", "drain", "vdd", "vdd", "pfet_01v8_lvt", load_w, g["load_l"]) for i in range(LOAD_UNITS)]
+    lines += [_mos(f"XM4[{i}]", "gate", "drain", "vdd", "vdd", "pfet_01v8_lvt", load_w, g["load_l"]) for i in range(LOAD_UNITS)]
     lines += _units("XM5", "tail", g["tail_ratio"], tail_slots, g)
-    lines += _wires("amp")
+    lines += _wires("amp", wires)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
-def pass_device(genes, bleed_slots=None):
+def pass_device(genes, bleed_slots=None, wires=True):
     g = rounded(genes)
     width = round(g["pass_w"], 2)
     lines = [".subckt leith_rail_pass vdd vss gate nbias vout"]
@@ -104,7 +111,7 @@ def pass_device(genes, bleed_slots=None):
     lines.append(f"XC1 gate zero sky130_fd_pr__cap_mim_m3_1 W={g['cm_side']:g} L={g['cm_side']:g} MF=1 m=1")
     lines.append(f"XR1 zero vout vss sky130_fd_pr__res_xhigh_po W={RES_W} L={g['rz_l']:g} mult=1 m=1")
     lines += _units("XM2", "vout", g["bleed_ratio"], bleed_slots, g)
-    lines += _wires("pass")
+    lines += _wires("pass", wires)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -130,8 +137,9 @@ def gate_areas(genes):
     g = rounded(genes)
     unit = g["bias_w"] * g["bias_l"]
     areas = [unit] * (1 + BETA_K + SENSE_COUNT + g["tail_ratio"] + g["bleed_ratio"])
-    areas += [g["mirror_w"] * g["mirror_l"]] * 2 + [0.42 * 0.15, 0.42 * 1.0]
-    areas += [g["pair_w"] * g["pair_l"]] * 2 + [g["load_w"] * g["load_l"]] * 2
+    areas += [g["mirror_w"] * g["mirror_l"]] * 2 + [STACK_W * STACK_L] * STACK_COUNT + [0.42 * 1.0]
+    areas += [g["pair_w"] / PAIR_UNITS * g["pair_l"]] * (2 * PAIR_UNITS)
+    areas += [g["load_w"] / LOAD_UNITS * g["load_l"]] * (2 * LOAD_UNITS)
     areas += [g["pass_w"] * PASS_L] * PASS_COUNT
     return areas
 

@@ -51,7 +51,7 @@ def deck(folder, genes, corner="tt", seed=1, batch=16):
     # rshunt: a load-step run once sent a resistor-chain node of one copy to 1e175 V and stopped
     # the sizing; 1 TOhm to ground on every node holds it and moves the quiescent current by 0.06%.
     lines = [f"* leith-rail sizing candidate at {corner}, seed {seed}", model_library(folder, corner),
-             f".option seed={seed} rshunt=1e12", f".temp {temp}", ".include leaves.spice", f".include {ROOT}/spice/leith_rail.spice",
+             f".option seed={seed} rshunt=1e12", f".temp {temp}", ".include leaves.spice", f".include {ROOT}/spice/leith_rail_core.spice", f".include {ROOT}/spice/leith_rail.spice",
              f"vsup sup 0 dc {vdd} ac 0", "vref ref 0 1.0"]
     step = f"pwl(0 0 {STEP_START} 0 {STEP_START + EDGE} {STEP} {STEP_BACK} {STEP} {STEP_BACK + EDGE} 0)"
 

@@ -96,7 +96,7 @@ def mismatches(cell, genes):
         pytest.fail(f"{path.relative_to(ROOT)} was not written by xschem, run make netlist")
 
     drawn_header, drawn = parse(deck)
-    wanted_header, wanted = parse(CELLS[cell](genes))
+    wanted_header, wanted = parse(CELLS[cell](genes, wires=False))
     problems = []
     if drawn_header != wanted_header:
         problems.append(f"{cell}: ports are {drawn_header}, expected {wanted_header}")

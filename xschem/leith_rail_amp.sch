@@ -13,8 +13,8 @@ C {devices/ipin.sym} 40 -470 0 0 {name=p4 lab=vref}
 C {devices/ipin.sym} 40 -440 0 0 {name=p5 lab=nbias}
 C {devices/opin.sym} 20 -410 0 0 {name=p6 lab=gate}
 T {load mirror} 160 -500 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -320 0 1 {name=M3
-W=5.57
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -320 0 1 {name=M3[0:1]
+W=2.785
 L=2.64
 nf=1
 mult=1
@@ -35,8 +35,8 @@ N 280 -350 280 -390 {lab=vdd}
 C {devices/lab_pin.sym} 280 -390 0 0 {name=l9 lab=vdd}
 N 280 -320 200 -320 {lab=vdd}
 C {devices/lab_pin.sym} 200 -320 0 0 {name=l10 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -320 0 0 {name=M4
-W=5.57
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -320 0 0 {name=M4[0:1]
+W=2.785
 L=2.64
 nf=1
 mult=1
@@ -57,12 +57,12 @@ N 740 -350 740 -390 {lab=vdd}
 C {devices/lab_pin.sym} 740 -390 0 1 {name=l13 lab=vdd}
 N 740 -320 820 -320 {lab=vdd}
 C {devices/lab_pin.sym} 820 -320 0 1 {name=l14 lab=vdd}
-T {lvt load, W = 5.57, L = 2.64
-keeps the diode side above
+T {lvt load, 2 units a side of W = 2.785, L = 2.64
+interdigitated; keeps the diode side above
 the floor at 1.4 V} 900 -380 0 0 0.3 0.3 {}
 T {input pair} 160 -160 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1
-W=1.92
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1[0:1]
+W=0.96
 L=6.59
 nf=1
 mult=1
@@ -83,8 +83,8 @@ N 320 30 320 70 {lab=tail}
 C {devices/lab_pin.sym} 320 70 0 1 {name=l17 lab=tail}
 N 320 0 400 0 {lab=vss}
 C {devices/lab_pin.sym} 400 0 0 1 {name=l18 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 1 {name=M2
-W=1.92
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 1 {name=M2[0:1]
+W=0.96
 L=6.59
 nf=1
 mult=1
@@ -105,8 +105,8 @@ N 700 30 700 70 {lab=tail}
 C {devices/lab_pin.sym} 700 70 0 0 {name=l21 lab=tail}
 N 700 0 620 0 {lab=vss}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l22 lab=vss}
-T {W = 1.92, L = 6.59
-long narrow pair lifts Vgs
+T {2 units a side of W = 0.96, L = 6.59
+common centroid; long narrow pair lifts Vgs
 so the gate floor stays low} 900 -60 0 0 0.3 0.3 {}
 T {tail} 160 180 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 510 300 0 0 {name=M5[0:11]
@@ -133,46 +133,3 @@ N 530 300 610 300 {lab=vss}
 C {devices/lab_pin.sym} 610 300 0 1 {name=l26 lab=vss}
 T {12 units of the bias nfet
 12 x 16 nA = 190 nA tail sets gm and fu} 900 260 0 0 0.3 0.3 {}
-T {wire loads: estimated until drawn} 160 480 0 0 0.35 0.35 {}
-C {devices/capa.sym} 240 580 0 0 {name=Cwire_vfb
-m=1
-value=2f}
-N 240 550 240 530 {lab=vfb}
-C {devices/lab_pin.sym} 240 530 0 0 {name=l27 lab=vfb}
-N 240 610 240 630 {lab=vss}
-C {devices/lab_pin.sym} 240 630 0 0 {name=l28 lab=vss}
-C {devices/capa.sym} 360 580 0 0 {name=Cwire_vref
-m=1
-value=2f}
-N 360 550 360 530 {lab=vref}
-C {devices/lab_pin.sym} 360 530 0 0 {name=l29 lab=vref}
-N 360 610 360 630 {lab=vss}
-C {devices/lab_pin.sym} 360 630 0 0 {name=l30 lab=vss}
-C {devices/capa.sym} 480 580 0 0 {name=Cwire_nbias
-m=1
-value=3f}
-N 480 550 480 530 {lab=nbias}
-C {devices/lab_pin.sym} 480 530 0 0 {name=l31 lab=nbias}
-N 480 610 480 630 {lab=vss}
-C {devices/lab_pin.sym} 480 630 0 0 {name=l32 lab=vss}
-C {devices/capa.sym} 600 580 0 0 {name=Cwire_gate
-m=1
-value=4f}
-N 600 550 600 530 {lab=gate}
-C {devices/lab_pin.sym} 600 530 0 0 {name=l33 lab=gate}
-N 600 610 600 630 {lab=vss}
-C {devices/lab_pin.sym} 600 630 0 0 {name=l34 lab=vss}
-C {devices/capa.sym} 720 580 0 0 {name=Cwire_drain
-m=1
-value=3f}
-N 720 550 720 530 {lab=drain}
-C {devices/lab_pin.sym} 720 530 0 0 {name=l35 lab=drain}
-N 720 610 720 630 {lab=vss}
-C {devices/lab_pin.sym} 720 630 0 0 {name=l36 lab=vss}
-C {devices/capa.sym} 840 580 0 0 {name=Cwire_tail
-m=1
-value=3f}
-N 840 550 840 530 {lab=tail}
-C {devices/lab_pin.sym} 840 530 0 0 {name=l37 lab=tail}
-N 840 610 840 630 {lab=vss}
-C {devices/lab_pin.sym} 840 630 0 0 {name=l38 lab=vss}

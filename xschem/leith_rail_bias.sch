@@ -122,17 +122,9 @@ T {4 x 100.47 um xhigh_po in series, about 2.3 Mohm
 sets the unit current near 16 nA
 (n VT ln K / R in weak inversion)} 900 160 0 0 0.3 0.3 {}
 T {start-up} 1360 -500 0 0 0.35 0.35 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 -320 2 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-N 1420 -290 1420 -270 {lab=st}
-C {devices/lab_pin.sym} 1420 -270 0 1 {name=l23 lab=st}
-N 1420 -350 1420 -370 {lab=vdd}
-C {devices/lab_pin.sym} 1420 -370 0 1 {name=l24 lab=vdd}
-T {MIM kick, 5 x 5 um
-couples the supply
-ramp onto st} 1360 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1720 -320 0 0 {name=M5
+C {sky130_fd_pr/pfet_01v8.sym} 1720 -320 0 0 {name=M5[0:15]
 W=0.42
-L=0.15
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,18 +136,18 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 1740 -290 1740 -250 {lab=st}
-C {devices/lab_pin.sym} 1740 -250 0 1 {name=l25 lab=st}
-N 1700 -320 1660 -320 {lab=vdd}
-C {devices/lab_pin.sym} 1660 -320 0 0 {name=l26 lab=vdd}
-N 1740 -350 1740 -390 {lab=vdd}
-C {devices/lab_pin.sym} 1740 -390 0 1 {name=l27 lab=vdd}
+N 1740 -290 1740 -250 {lab=s1,s2,s3,s4,s5,s6,s7,s8,s9,s10,s11,s12,s13,s14,s15,st}
+C {devices/lab_pin.sym} 1740 -250 0 1 {name=l25 lab=s1,s2,s3,s4,s5,s6,s7,s8,s9,s10,s11,s12,s13,s14,s15,st}
+N 1700 -320 1660 -320 {lab=vss}
+C {devices/lab_pin.sym} 1660 -320 0 0 {name=l26 lab=vss}
+N 1740 -350 1740 -390 {lab=vdd,s1,s2,s3,s4,s5,s6,s7,s8,s9,s10,s11,s12,s13,s14,s15}
+C {devices/lab_pin.sym} 1740 -390 0 1 {name=l27 lab=vdd,s1,s2,s3,s4,s5,s6,s7,s8,s9,s10,s11,s12,s13,s14,s15}
 N 1740 -320 1820 -320 {lab=vdd}
 C {devices/lab_pin.sym} 1820 -320 0 1 {name=l28 lab=vdd}
-T {off pfet (gate at vdd) only leaks
-pA at tt, a few nA at ff_hot
-sense overpowers it} 1900 -380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 0 0 0 {name=M6[0:1]
+T {16 x 0.42 / 20 um in series, gates at vss
+always on, about 34 nA at tt into st
+static, so a held-off core starts at any supply slope} 1900 -380 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 0 0 0 {name=M6[0:5]
 W=1.94
 L=2.28
 nf=1
@@ -177,8 +169,9 @@ N 1740 30 1740 70 {lab=vss}
 C {devices/lab_pin.sym} 1740 70 0 1 {name=l31 lab=vss}
 N 1740 0 1820 0 {lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l32 lab=vss}
-T {2 units of the bias nfet
-pull st low once the core runs} 1600 110 0 0 0.3 0.3 {}
+T {6 units of the bias nfet
+sink twice the stack at ff_hot
+and hold st low once the core runs} 1600 110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2140 0 0 0 {name=M7
 W=0.42
 L=1
@@ -204,53 +197,3 @@ C {devices/lab_pin.sym} 2240 0 0 1 {name=l36 lab=vss}
 T {pulls pg down while st is high
 small on purpose, it only has to
 tip the core out of the zero state} 2040 110 0 0 0.3 0.3 {}
-T {wire loads: estimated until drawn} 160 340 0 0 0.35 0.35 {}
-C {devices/capa.sym} 240 440 0 0 {name=Cwire_nbias
-m=1
-value=5f}
-N 240 410 240 390 {lab=nbias}
-C {devices/lab_pin.sym} 240 390 0 0 {name=l37 lab=nbias}
-N 240 470 240 490 {lab=vss}
-C {devices/lab_pin.sym} 240 490 0 0 {name=l38 lab=vss}
-C {devices/capa.sym} 360 440 0 0 {name=Cwire_pg
-m=1
-value=4f}
-N 360 410 360 390 {lab=pg}
-C {devices/lab_pin.sym} 360 390 0 0 {name=l39 lab=pg}
-N 360 470 360 490 {lab=vss}
-C {devices/lab_pin.sym} 360 490 0 0 {name=l40 lab=vss}
-C {devices/capa.sym} 480 440 0 0 {name=Cwire_src
-m=1
-value=3f}
-N 480 410 480 390 {lab=src}
-C {devices/lab_pin.sym} 480 390 0 0 {name=l41 lab=src}
-N 480 470 480 490 {lab=vss}
-C {devices/lab_pin.sym} 480 490 0 0 {name=l42 lab=vss}
-C {devices/capa.sym} 600 440 0 0 {name=Cwire_st
-m=1
-value=2f}
-N 600 410 600 390 {lab=st}
-C {devices/lab_pin.sym} 600 390 0 0 {name=l43 lab=st}
-N 600 470 600 490 {lab=vss}
-C {devices/lab_pin.sym} 600 490 0 0 {name=l44 lab=vss}
-C {devices/capa.sym} 720 440 0 0 {name=Cwire_r1
-m=1
-value=2f}
-N 720 410 720 390 {lab=r1}
-C {devices/lab_pin.sym} 720 390 0 0 {name=l45 lab=r1}
-N 720 470 720 490 {lab=vss}
-C {devices/lab_pin.sym} 720 490 0 0 {name=l46 lab=vss}
-C {devices/capa.sym} 840 440 0 0 {name=Cwire_r2
-m=1
-value=2f}
-N 840 410 840 390 {lab=r2}
-C {devices/lab_pin.sym} 840 390 0 0 {name=l47 lab=r2}
-N 840 470 840 490 {lab=vss}
-C {devices/lab_pin.sym} 840 490 0 0 {name=l48 lab=vss}
-C {devices/capa.sym} 960 440 0 0 {name=Cwire_r3
-m=1
-value=2f}
-N 960 410 960 390 {lab=r3}
-C {devices/lab_pin.sym} 960 390 0 0 {name=l49 lab=r3}
-N 960 470 960 490 {lab=vss}
-C {devices/lab_pin.sym} 960 490 0 0 {name=l50 lab=vss}

@@ -85,32 +85,3 @@ C {devices/lab_pin.sym} 400 0 0 1 {name=l18 lab=vss}
 T {7 units of the bias nfet
 bleed keeps the output pole
 up at 1 uA} 480 -60 0 0 0.3 0.3 {}
-T {wire loads: estimated until drawn} 160 200 0 0 0.35 0.35 {}
-C {devices/capa.sym} 240 300 0 0 {name=Cwire_gate
-m=1
-value=10f}
-N 240 270 240 250 {lab=gate}
-C {devices/lab_pin.sym} 240 250 0 0 {name=l19 lab=gate}
-N 240 330 240 350 {lab=vss}
-C {devices/lab_pin.sym} 240 350 0 0 {name=l20 lab=vss}
-C {devices/capa.sym} 360 300 0 0 {name=Cwire_nbias
-m=1
-value=3f}
-N 360 270 360 250 {lab=nbias}
-C {devices/lab_pin.sym} 360 250 0 0 {name=l21 lab=nbias}
-N 360 330 360 350 {lab=vss}
-C {devices/lab_pin.sym} 360 350 0 0 {name=l22 lab=vss}
-C {devices/capa.sym} 480 300 0 0 {name=Cwire_vout
-m=1
-value=10f}
-N 480 270 480 250 {lab=vout}
-C {devices/lab_pin.sym} 480 250 0 0 {name=l23 lab=vout}
-N 480 330 480 350 {lab=vss}
-C {devices/lab_pin.sym} 480 350 0 0 {name=l24 lab=vss}
-C {devices/capa.sym} 600 300 0 0 {name=Cwire_zero
-m=1
-value=3f}
-N 600 270 600 250 {lab=zero}
-C {devices/lab_pin.sym} 600 250 0 0 {name=l25 lab=zero}
-N 600 330 600 350 {lab=vss}
-C {devices/lab_pin.sym} 600 350 0 0 {name=l26 lab=vss}

@@ -1,0 +1,7 @@
+* leith-rail core: bias, error amplifier and pass device, vfb brought out for loop injection
+
+.subckt leith_rail_core vdd vss vref vout vfb
+xbias vdd vss nbias leith_rail_bias
+xamp vdd vss vfb vref nbias gate leith_rail_amp
+xpass vdd vss gate nbias vout leith_rail_pass
+.ends
