@@ -49,6 +49,7 @@ table: netlist
 	signoff run $(CONFIG) || true
 	cat build/signoff/leith_rail/spec/table.md
 
-# one counted sizing run; its record goes to runs/size
+# one counted sizing run from the chosen sizes, written under build/size; a finished record is
+# copied into runs/ by hand
 size: $(PYTHON)
-	$(PYTHON) -m sizing --population 32 --generations 30 --batch 8 --workers 8 --seed 1
+	$(PYTHON) -m sizing --population 32 --generations 14 --batch 8 --workers 6 --seed 1 --start runs/size/chosen.json

@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import shlex
+import subprocess
 import sys
 import threading
 import time
@@ -36,6 +37,24 @@ def throughput(folder, genes, batch):
             "batched_circuits_per_core_s": batched, "single_circuits_per_core_s": single, "ratio": batched / single}
 
 
+def commit():
+    """The checked-out commit, and whether the work tree differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True,
+                               check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return {"commit": None, "modified": None}
+    return {"commit": head, "modified": bool(dirty)}
+
+
+def constants():
+    names = ["PASS_COUNT", "PASS_FINGERS", "PASS_L", "RES_SEGMENTS", "RES_W", "BETA_K", "SENSE_COUNT", "STACK_COUNT",
+             "STACK_W", "STACK_L", "PAIR_UNITS", "LOAD_UNITS", "WIRES"]
+    return {name: getattr(circuit, name) for name in names} | {"RES_SCALE": decks.RES_SCALE,
+                                                               "PHASE_ROOM_DEG": evaluate.PHASE_ROOM_DEG}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sizing")
     parser.add_argument("--population", type=int, default=32)
@@ -43,11 +62,13 @@ def main(argv=None):
     parser.add_argument("--batch", type=int, default=8)
     parser.add_argument("--workers", type=int, default=8)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--out", default="runs/size")
+    parser.add_argument("--start", help="JSON file of genes to start from (default: circuit.START)")
+    parser.add_argument("--out", default="build/size/record")
     parser.add_argument("--work", default="build/size")
     args = parser.parse_args(argv)
 
     out, work = Path(args.out), Path(args.work)
+    start = json.loads(Path(args.start).read_text()) if args.start else circuit.START
     out.mkdir(parents=True, exist_ok=True)
     path = out / "record.jsonl"
     if path.exists():
@@ -55,8 +76,9 @@ def main(argv=None):
     record.append_line(path, {"kind": "command", "command": "python -m sizing " + shlex.join(sys.argv[1:] if argv is None else argv),
                               "population": args.population, "offspring": args.population // 4, "generations": args.generations,
                               "batch": args.batch, "workers": args.workers, "seed": args.seed, "cores": os.cpu_count(),
-                              "genes": [list(gene) for gene in circuit.GENES], "start": circuit.START})
-    record.append_line(path, throughput(work / "throughput", circuit.START, args.batch))
+                              "genes": [list(gene) for gene in circuit.GENES], "start": start}
+                       | commit() | {"constants": constants()})
+    record.append_line(path, throughput(work / "throughput", start, args.batch))
 
     evaluator = evaluate.Evaluator(work / "decks", batch=args.batch, workers=args.workers)
     started = time.monotonic()
@@ -66,10 +88,12 @@ def main(argv=None):
                                   "terms": info["best_terms"], "genes": circuit.rounded(info["best_genes"]),
                                   "evaluations": info["evaluations"], "circuits": evaluator.circuits,
                                   "wall_time_s": time.monotonic() - started})
+        print(f"generation {info['generation']}: best cost {info['best_cost']:.4g}, "
+              f"{evaluator.circuits} circuits, {time.monotonic() - started:.0f} s", flush=True)
 
     result = genetic.minimize(evaluator, [(name, low, high) for name, low, high, _ in circuit.GENES],
                               population=args.population, generations=args.generations, seed=args.seed,
-                              start=circuit.START, on_generation=on_generation)
+                              start=start, on_generation=on_generation)
     wall = time.monotonic() - started
     chosen = circuit.rounded(result.genes)
     record.append_line(path, {"kind": "result", "cost": result.cost, "terms": result.terms, "genes": chosen,

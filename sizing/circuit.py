@@ -38,6 +38,7 @@ WIRES = {
     "bias": {"nbias": 5, "pg": 4, "src": 3, "st": 2, "r1": 2, "r2": 2, "r3": 2},
     "amp": {"vfb": 2, "vref": 2, "nbias": 3, "gate": 4, "drain": 3, "tail": 3},
     "pass": {"gate": 10, "nbias": 3, "vout": 10, "zero": 3},
+    "core": {"nbias": 15, "gate": 10, "vfb": 8, "vref": 5, "vout": 10},
 }
 
 
@@ -67,14 +68,14 @@ def _wires(cell, wires=True):
     return [f"Cwire_{net} {net} vss {load}f m=1" for net, load in WIRES[cell].items()]
 
 
-def bias(genes, wires=True):
+def bias(genes, wires=True, res_scale=1.0):
     g = rounded(genes)
     w, l = g["bias_w"], g["bias_l"]
     lines = [".subckt leith_rail_bias vdd vss nbias"]
     lines.append(_mos("XM1", "nbias", "nbias", "vss", "vss", "nfet_01v8", w, l))
     lines += [_mos(f"XM2[{i}]", "pg", "nbias", "src", "vss", "nfet_01v8", w, l) for i in range(BETA_K)]
     chain = ["src", "r1", "r2", "r3", "vss"]
-    lines += [f"XR1[{i}] {chain[i]} {chain[i + 1]} vss sky130_fd_pr__res_xhigh_po W={RES_W} L={g['res_l']:g} mult=1 m=1"
+    lines += [f"XR1[{i}] {chain[i]} {chain[i + 1]} vss sky130_fd_pr__res_xhigh_po W={RES_W} L={g['res_l'] * res_scale:.6g} mult=1 m=1"
               for i in range(RES_SEGMENTS)]
     lines.append(_mos("XM3", "nbias", "pg", "vdd", "vdd", "pfet_01v8", g["mirror_w"], g["mirror_l"]))
     lines.append(_mos("XM4", "pg", "pg", "vdd", "vdd", "pfet_01v8", g["mirror_w"], g["mirror_l"]))
@@ -102,14 +103,14 @@ def amp(genes, tail_slots=None, wires=True):
     return "\n".join(lines) + "\n"
 
 
-def pass_device(genes, bleed_slots=None, wires=True):
+def pass_device(genes, bleed_slots=None, wires=True, res_scale=1.0):
     g = rounded(genes)
     width = round(g["pass_w"], 2)
     lines = [".subckt leith_rail_pass vdd vss gate nbias vout"]
     lines += [_mos(f"XM1[{i}]", "vout", "gate", "vdd", "vdd", "pfet_01v8", width, PASS_L, PASS_FINGERS)
               for i in range(PASS_COUNT)]
     lines.append(f"XC1 gate zero sky130_fd_pr__cap_mim_m3_1 W={g['cm_side']:g} L={g['cm_side']:g} MF=1 m=1")
-    lines.append(f"XR1 zero vout vss sky130_fd_pr__res_xhigh_po W={RES_W} L={g['rz_l']:g} mult=1 m=1")
+    lines.append(f"XR1 zero vout vss sky130_fd_pr__res_xhigh_po W={RES_W} L={g['rz_l'] * res_scale:.6g} mult=1 m=1")
     lines += _units("XM2", "vout", g["bleed_ratio"], bleed_slots, g)
     lines += _wires("pass", wires)
     lines.append(".ends")
@@ -126,10 +127,22 @@ def _units(name, drain, count, slots, g):
                  "nfet_01v8", g["bias_w"], g["bias_l"]) for i in range(slots)]
 
 
-def leaves(genes, padded=False):
+def core(wires=True):
+    """The core as spice/leith_rail_core.spice joins the leaves, with the estimated wires between them."""
+    lines = [".subckt leith_rail_core vdd vss vref vout vfb", "xbias vdd vss nbias leith_rail_bias",
+             "xamp vdd vss vfb vref nbias gate leith_rail_amp", "xpass vdd vss gate nbias vout leith_rail_pass"]
+    lines += _wires("core", wires)
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def leaves(genes, padded=False, res_scale=1.0):
+    """Every leaf and the core. res_scale multiplies every res_xhigh_po length, since ngspice drops the
+    resistor's temperature coefficient."""
     tail = max(h for n, _, h, _ in GENES if n == "tail_ratio") if padded else None
     bleed = max(h for n, _, h, _ in GENES if n == "bleed_ratio") if padded else None
-    return bias(genes) + amp(genes, tail) + pass_device(genes, bleed)
+    return (bias(genes, res_scale=res_scale) + amp(genes, tail) + pass_device(genes, bleed, res_scale=res_scale)
+            + core())
 
 
 def gate_areas(genes):

@@ -14,6 +14,9 @@ CORNERS = {
     "ss_cold": ("ss", 1.4, 0, "high"),
     "ff_hot": ("ff", 1.8, 70, "low"),
 }
+
+# res_xhigh_po length against its 27 C value on silicon (about -2.5e-3/K), which ngspice drops
+RES_SCALE = {"tt": 1.0, "ss_cold": 1.063, "ff_hot": 0.894}
 LINE_LOAD = [(1.4, 1e-6), (1.4, 100e-6), (1.8, 1e-6), (1.8, 100e-6)]
 STEP_START, STEP_BACK, EDGE, STEP = 20e-6, 50e-6, 5e-6, 4e-6
 LOOP_LOAD, LOOP_CL, PSRR_LOAD = 1e-6, 50e-12, 10e-6
@@ -46,12 +49,12 @@ def deck(folder, genes, corner="tt", seed=1, batch=16):
     """Write the candidate's leaves into folder; return the deck's text and the figures it must print."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "leaves.spice").write_text(circuit.leaves(genes, padded=True))
+    (folder / "leaves.spice").write_text(circuit.leaves(genes, padded=True, res_scale=RES_SCALE[corner]))
     _, vdd, temp, _ = CORNERS[corner]
     # rshunt: a load-step run once sent a resistor-chain node of one copy to 1e175 V and stopped
     # the sizing; 1 TOhm to ground on every node holds it and moves the quiescent current by 0.06%.
     lines = [f"* leith-rail sizing candidate at {corner}, seed {seed}", model_library(folder, corner),
-             f".option seed={seed} rshunt=1e12", f".temp {temp}", ".include leaves.spice", f".include {ROOT}/spice/leith_rail_core.spice", f".include {ROOT}/spice/leith_rail.spice",
+             f".option seed={seed} rshunt=1e12", f".temp {temp}", ".include leaves.spice",
              f"vsup sup 0 dc {vdd} ac 0", "vref ref 0 1.0"]
     step = f"pwl(0 0 {STEP_START} 0 {STEP_START + EDGE} {STEP} {STEP_BACK} {STEP} {STEP_BACK + EDGE} 0)"
 

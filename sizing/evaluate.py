@@ -14,6 +14,10 @@ MARGIN_UNIT_MV = 10.0
 ERROR_BUDGET_MV = 25.0
 SCREEN_PENALTY = 1e3
 
+# The schematic's phase margin must clear the specification's floor by this much, because the
+# extracted gate and output wiring take a few degrees at ff_hot.
+PHASE_ROOM_DEG = 5.0
+
 
 class OutputError(RuntimeError):
     """A run finished but left a file or figure that can't be read."""
@@ -70,10 +74,11 @@ def deck_figures(folder, figures, batch):
     margins = []
     for k in copies:
         gain = loop_gain(voltages[:, 2 * k], voltages[:, 2 * k + 1], currents[:, 2 * k], currents[:, 2 * k + 1])
+        # A copy without a unity crossing does not regulate and scores -90 deg. A negative DC loop
+        # gain in a copy that passed the screen means miswired injection, which stops the sizing.
         try:
             margins.append(measure.phase_margin(frequency, gain)[0])
-        except ValueError:
-            # no unity crossing or an inverted loop: the copy does not regulate
+        except measure.NoCrossing:
             margins.append(-90.0)
 
     # load step
@@ -107,14 +112,15 @@ def score(genes, parts):
     g = circuit.rounded(genes)
     value, terms = cost.sizing_cost(
         total_capacitance=decks.LOOP_CL + MIM_F_PER_UM2 * g["cm_side"] ** 2,
-        output_deviation=max(figures["undershoot_v"], 1e-6),
-        quiescent_current=max(figures["quiescent_a"], 1e-12),
+        output_deviation=figures["undershoot_v"],
+        quiescent_current=figures["quiescent_a"],
         load_step=LOAD_STEP_A,
         dropout=figures["dropout_v"],
         line_error=figures["vout_error_v"],
         phase_margin_deg=figures["phase_margin_deg"],
         supply_rejection_db=figures["supply_rejection_db"],
         gate_areas=circuit.gate_areas(g),
+        phase_margin_floor_deg=cost.PHASE_MARGIN_FLOOR_DEG + PHASE_ROOM_DEG,
     )
     # The regulation term hardly moves inside the output window, so the window's budget less the
     # selection margin is held as a floor too, in 1 mV steps, as the phase margin is in degrees.

@@ -29,6 +29,10 @@ def _time_axis(t):
         raise ValueError("time must not decrease")
 
 
+class NoCrossing(ValueError):
+    """|T| never falls through 1 in the sweep: the loop does not regulate there."""
+
+
 def double_injection(tv, ti):
     """Loop gain from the voltage and current injection ratios (Middlebrook)."""
     tv = _array("tv", tv, complex)
@@ -58,7 +62,7 @@ def phase_margin(freq, loop_gain):
     above = magnitude >= 1.0
     falls = np.nonzero(above[:-1] & ~above[1:])[0]
     if not above[0] or falls.size == 0:
-        raise ValueError(
+        raise NoCrossing(
             f"|T| never crosses 1 (from {magnitude[0]:.3g} to {magnitude[-1]:.3g} over the sweep)"
         )
 
