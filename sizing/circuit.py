@@ -4,7 +4,7 @@ import math
 
 # gene name, low, high, unit
 GENES = [
-    ("pair_w", 0.5, 4.0, "um"),
+    ("pair_w", 0.9, 4.0, "um"),
     ("pair_l", 2.0, 12.0, "um"),
     ("load_w", 1.0, 12.0, "um"),
     ("load_l", 0.5, 4.0, "um"),
@@ -14,7 +14,7 @@ GENES = [
     ("mirror_l", 2.0, 8.0, "um"),
     ("pass_w", 80.0, 300.0, "um"),
     ("res_l", 40.0, 120.0, "um"),
-    ("rz_l", 4.0, 40.0, "um"),
+    ("rz_l", 4.0, 60.0, "um"),
     ("tail_ratio", 4, 14, ""),
     ("bleed_ratio", 4, 16, ""),
     ("cm_side", 25.0, 60.0, "um"),
