@@ -69,18 +69,19 @@ def main(argv=None):
 
     out, work = Path(args.out), Path(args.work)
     start = json.loads(Path(args.start).read_text()) if args.start else circuit.START
+    elite = genetic.elite_count(args.population, genetic.ELITE_FRACTION)
     out.mkdir(parents=True, exist_ok=True)
     path = out / "record.jsonl"
     if path.exists():
         path.unlink()
     record.append_line(path, {"kind": "command", "command": "python -m sizing " + shlex.join(sys.argv[1:] if argv is None else argv),
-                              "population": args.population, "offspring": args.population // 4, "generations": args.generations,
+                              "population": args.population, "offspring": args.population // 4, "elite": elite, "generations": args.generations,
                               "batch": args.batch, "workers": args.workers, "seed": args.seed, "cores": os.cpu_count(),
                               "genes": [list(gene) for gene in circuit.GENES], "start": start}
                        | commit() | {"constants": constants()})
     record.append_line(path, throughput(work / "throughput", start, args.batch))
 
-    evaluator = evaluate.Evaluator(work / "decks", batch=args.batch, workers=args.workers)
+    evaluator = evaluate.Evaluator(work / "decks", elite, batch=args.batch, workers=args.workers)
     started = time.monotonic()
 
     def on_generation(info):
@@ -93,7 +94,7 @@ def main(argv=None):
 
     result = genetic.minimize(evaluator, [(name, low, high) for name, low, high, _ in circuit.GENES],
                               population=args.population, generations=args.generations, seed=args.seed,
-                              start=start, on_generation=on_generation)
+                              start=start, on_generation=on_generation, elite_fraction=genetic.ELITE_FRACTION)
     wall = time.monotonic() - started
     chosen = circuit.rounded(result.genes)
     record.append_line(path, {"kind": "result", "cost": result.cost, "terms": result.terms, "genes": chosen,

@@ -2,8 +2,7 @@
 
 import math
 
-PHASE_MARGIN_FLOOR_DEG = 45.0
-SUPPLY_REJECTION_FLOOR_DB = 30.0
+from . import limits
 
 
 def _finite(name, value):
@@ -64,8 +63,8 @@ def sizing_cost(
     phase_margin_deg,
     supply_rejection_db,
     gate_areas,
-    phase_margin_floor_deg=PHASE_MARGIN_FLOOR_DEG,
-    supply_rejection_floor_db=SUPPLY_REJECTION_FLOOR_DB,
+    phase_margin_floor_deg=limits.PHASE_MARGIN_FLOOR_DEG,
+    supply_rejection_floor_db=limits.SUPPLY_REJECTION_FLOOR_DB,
 ):
     """Return (FoM_c, terms).
 
@@ -75,6 +74,11 @@ def sizing_cost(
     and supply rejection may take any finite value, because an unstable loop has a negative
     margin and a supply that gains at the output has negative rejection. Dropout and line
     error may be zero, and the other inputs must be above zero.
+
+    The constant A_c of Eq. III.1 is left out. It multiplies the whole regulation term, so it
+    scales every cost alike and cannot change a ranking. The supply rejection term has no test behind it in the dissertation. We add it
+    because the specification sets a floor on the rejection at 1 kHz, and it is applied as the
+    phase term is.
     """
     fom = figure_of_merit(total_capacitance, output_deviation, quiescent_current, load_step)
     dropout = _non_negative("dropout", dropout)

@@ -3,17 +3,12 @@
 import os
 from pathlib import Path
 
-from . import circuit
+from . import circuit, limits
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
-# name: process, vdd, temperature, passives
-CORNERS = {
-    "tt": ("tt", 1.8, 27, "typical"),
-    "ss_cold": ("ss", 1.4, 0, "high"),
-    "ff_hot": ("ff", 1.8, 70, "low"),
-}
+CORNERS = limits.CORNERS
 
 # res_xhigh_po length against its 27 C value on silicon (about -2.5e-3/K), which ngspice drops
 RES_SCALE = {"tt": 1.0, "ss_cold": 1.063, "ff_hot": 0.894}

@@ -5,13 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import circuit, cost, decks, measure, runner
+from . import circuit, cost, decks, limits, measure, runner
 
 MIM_F_PER_UM2 = 2e-15
 LOAD_STEP_A = decks.STEP
-MARGIN_FLOOR_MV = 50.0
 MARGIN_UNIT_MV = 10.0
-ERROR_BUDGET_MV = 25.0
+WINDOW_ROOM_MV = 5.0
+ERROR_BUDGET_MV = round(1e3 * min(limits.OUTPUT_HIGH_V - 1.0, 1.0 - limits.OUTPUT_LOW_V) - WINDOW_ROOM_MV, 6)
 SCREEN_PENALTY = 1e3
 
 # The schematic's phase margin must clear the specification's floor by this much, because the
@@ -53,7 +53,18 @@ def loop_gain(v_out, v_feedback, i_out, i_feedback):
 
 
 def deck_figures(folder, figures, batch):
-    """Per-copy figures of one candidate deck, or None where the deck screened the candidate out."""
+    """Per-copy figures of one candidate deck, or None where the deck screened the candidate out.
+
+    Four figures are read differently from the tests of "An Evolutionary-Algorithm-Based Tool
+    for CMOS Voltage Regulator Design" (Section II.2). The output error is the largest
+    |Vout - 1 V| over the nominal point and the four line and load points, not Test A's mean
+    distance over a supply sweep, because the specification holds every point inside the output
+    window. The dropout is the output lost from 1.8 V at 1 uA to 1.4 V at 100 uA, because the
+    supply range is fixed and only the bottom of it matters. The output deviation is the peak
+    undershoot of the load step, not Test D's mean distance from the target, because the
+    specification bounds the undershoot and a mean shrinks as the record grows. The quiescent
+    current is measured at the supply rather than taken as three times the bias current.
+    """
     folder = Path(folder)
     if _figure(figures, "screened", folder) != 1:
         return None
@@ -107,7 +118,12 @@ def _summary(parts):
 
 
 def score(genes, parts):
-    """FoM_c of a candidate from its decks' figures, with the gate margin held as a further floor."""
+    """FoM_c of a candidate from its decks' figures, with the gate margin held as a further floor.
+
+    C_tot is the 50 pF load plus the whole Miller capacitor, estimated from its area, where Test F
+    of the dissertation measures the capacitance at the output. The Miller capacitor is the only
+    on-chip capacitance a gene sets, and a measurement would need another AC run in every deck.
+    """
     figures = _summary(parts)
     g = circuit.rounded(genes)
     value, terms = cost.sizing_cost(
@@ -120,11 +136,11 @@ def score(genes, parts):
         phase_margin_deg=figures["phase_margin_deg"],
         supply_rejection_db=figures["supply_rejection_db"],
         gate_areas=circuit.gate_areas(g),
-        phase_margin_floor_deg=cost.PHASE_MARGIN_FLOOR_DEG + PHASE_ROOM_DEG,
+        phase_margin_floor_deg=limits.PHASE_MARGIN_FLOOR_DEG + PHASE_ROOM_DEG,
     )
     # The regulation term hardly moves inside the output window, so the window's budget less the
     # selection margin is held as a floor too, in 1 mV steps, as the phase margin is in degrees.
-    margin = cost.floor_penalty(figures["gate_margin_mv"] / MARGIN_UNIT_MV, MARGIN_FLOOR_MV / MARGIN_UNIT_MV)
+    margin = cost.floor_penalty(figures["gate_margin_mv"] / MARGIN_UNIT_MV, limits.GATE_MARGIN_FLOOR_MV / MARGIN_UNIT_MV)
     window = cost.floor_penalty(-1e3 * figures["vout_error_v"], -ERROR_BUDGET_MV)
     terms |= figures | {"margin_penalty": margin, "window_penalty": window, "cost": value * margin * window}
     return value * margin * window, terms
@@ -133,7 +149,7 @@ def score(genes, parts):
 class Evaluator:
     """Batched cost for sizing.genetic.minimize. Any failed or unreadable run stops the sizing."""
 
-    def __init__(self, folder, batch=8, workers=8, seeds=(1, 2), elite=4, corners=("ss_cold", "ff_hot")):
+    def __init__(self, folder, elite, batch=8, workers=8, seeds=(1, 2), corners=("ss_cold", "ff_hot")):
         self.folder = Path(folder)
         self.batch, self.workers, self.seeds, self.corners, self.elite = batch, workers, seeds, corners, elite
         self.names = [name for name, *_ in circuit.GENES]
@@ -161,7 +177,7 @@ class Evaluator:
                    for index, (one, part) in enumerate(zip(genes, first))]
 
         # elite: a second batch and the extreme corners for every candidate whose tt cost would
-        # enter it, so that a cost from tt alone never ranks among the best four
+        # enter it, so that a cost from tt alone never ranks among the optimizer's elite
         cutoff = sorted(self.verified)[self.elite - 1] if len(self.verified) >= self.elite else math.inf
         chosen = [index for index, (value, _) in enumerate(results) if value < min(cutoff, SCREEN_PENALTY)]
         requests = [(genes[index], corner, seed) for index in chosen

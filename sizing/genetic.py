@@ -6,6 +6,7 @@ from typing import NamedTuple
 import numpy as np
 
 SIGNIFICANT_DIGITS = 9
+ELITE_FRACTION = 0.1
 
 
 class Result(NamedTuple):
@@ -112,20 +113,25 @@ def mutate(rng, children, low, high, rate, fraction=0.3, steepness=4.0):
     return _settle(np.where(chosen, children + step, children), low, high)
 
 
-def replace(rng, population, costs, offspring, offspring_costs, elite_fraction=0.1):
+def elite_count(size, elite_fraction=ELITE_FRACTION):
+    """Members of a population of `size` that replacement never touches."""
+    return min(size, math.ceil(elite_fraction * size - 1e-9))
+
+
+def replace(rng, population, costs, offspring, offspring_costs, elite_fraction=ELITE_FRACTION):
     """Put the offspring in place of members outside the elite, picking worse members more often."""
     population = np.array(population, dtype=float)
     costs = np.array(costs, dtype=float)
-    size = len(costs)
-    elite = min(size, math.ceil(elite_fraction * size - 1e-9))
     order = np.argsort(costs, kind="stable")
-    candidates = order[elite:]
+    candidates = order[elite_count(len(costs), elite_fraction):]
     if len(offspring) > len(candidates):
         raise ValueError(f"{len(offspring)} offspring do not fit in {len(candidates)} free places")
 
-    # Roulette on rank, so infinite costs still get a finite weight. Drawing
-    # without replacement is done with exponential keys (Efraimidis-Spirakis),
-    # which matches repeated roulette spins and is much faster than rng.choice.
+    # The dissertation weights this roulette by cost (Section II.4.6). We weight it by rank, so
+    # that infinite costs still get a finite weight and the screen penalties, orders of magnitude
+    # above the rest, do not take nearly every draw. Drawing without replacement is done with
+    # exponential keys (Efraimidis-Spirakis), which matches repeated roulette spins and is much
+    # faster than rng.choice.
     weights = np.arange(1, len(candidates) + 1, dtype=float)
     keys = np.log(rng.random(len(candidates))) / weights
     slots = candidates[np.argsort(-keys, kind="stable")[: len(offspring)]]
@@ -198,7 +204,7 @@ def minimize(
     mutated_genes=3.0,
     fraction=0.3,
     steepness=4.0,
-    elite_fraction=0.1,
+    elite_fraction=ELITE_FRACTION,
 ):
     """Minimise a batched cost over real genes within bounds and return a Result.
 

@@ -76,47 +76,8 @@ def phase_margin(freq, loop_gain):
     return 180.0 + phase_at_crossover, crossover
 
 
-def settling_time(t, y, tolerance, final=None):
-    """Time from t[0] until y stays within +-tolerance*|final| of final.
-
-    The final value defaults to the mean of the samples in the last 2% of the record's time.
-    """
-    t, y = _pair("t", t, "y", y)
-    _time_axis(t)
-    tolerance = float(tolerance)
-    if not (math.isfinite(tolerance) and tolerance > 0.0):
-        raise ValueError(f"tolerance must be positive, got {tolerance}")
-    if t.size < 3 or t[-1] <= t[0]:
-        raise ValueError(f"record of {t.size} points over {t[-1] - t[0]:g} s is too short")
-
-    if final is None:
-        tail = t >= t[-1] - 0.02 * (t[-1] - t[0])
-        if np.count_nonzero(tail) < 2:
-            raise ValueError("the last 2% of the record holds fewer than two samples, so the final value is unknown")
-        final = float(np.mean(y[tail]))
-    final = float(final)
-    if not math.isfinite(final):
-        raise ValueError(f"final value must be finite, got {final}")
-    band = tolerance * abs(final)
-    if band == 0.0:
-        raise ValueError("final value is zero, so a relative band is empty")
-
-    outside = np.abs(y - final) > band
-    if outside[-1]:
-        raise ValueError(f"y ends {y[-1] - final:.3g} from the final value, outside the band of {band:.3g}")
-    if not outside.any():
-        return 0.0
-
-    # Interpolate the re-entry into the band after the last outside sample
-    last = int(np.nonzero(outside)[0][-1])
-    error_out = abs(y[last] - final)
-    error_in = abs(y[last + 1] - final)
-    share = (error_out - band) / (error_out - error_in) if error_out != error_in else 0.0
-    entry = t[last] + share * (t[last + 1] - t[last])
-    return float(entry - t[0])
-
-
-def _excursion(t, y, t_start, baseline, sign):
+def undershoot(t, y, t_start, baseline=None):
+    """Largest drop of y below the baseline (y at t_start by default) from t_start on."""
     t, y = _pair("t", t, "y", y)
     _time_axis(t)
     t_start = float(t_start)
@@ -128,17 +89,7 @@ def _excursion(t, y, t_start, baseline, sign):
     if not math.isfinite(baseline):
         raise ValueError(f"baseline must be finite, got {baseline}")
     after = y[t >= t_start]
-    return max(0.0, float(np.max(sign * (after - baseline))))
-
-
-def undershoot(t, y, t_start, baseline=None):
-    """Largest drop of y below the baseline (y at t_start by default) from t_start on."""
-    return _excursion(t, y, t_start, baseline, -1.0)
-
-
-def overshoot(t, y, t_start, baseline=None):
-    """Largest rise of y above the baseline (y at t_start by default) from t_start on."""
-    return _excursion(t, y, t_start, baseline, 1.0)
+    return max(0.0, float(np.max(baseline - after)))
 
 
 def _batch(values):
@@ -152,12 +103,6 @@ def mean_plus_3sigma(values):
     """Mean plus three sample standard deviations (ddof=1)."""
     values = _batch(values)
     return float(np.mean(values) + 3.0 * np.std(values, ddof=1))
-
-
-def mean_minus_3sigma(values):
-    """Mean minus three sample standard deviations (ddof=1)."""
-    values = _batch(values)
-    return float(np.mean(values) - 3.0 * np.std(values, ddof=1))
 
 
 def worst(values, kind="min"):

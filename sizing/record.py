@@ -3,7 +3,6 @@
 import json
 import math
 import os
-import time
 from pathlib import Path
 
 
@@ -31,19 +30,6 @@ def append_line(path, entry):
         os.fsync(stream.fileno())
 
 
-def write_generation(path, info, wall_time_s):
-    """Append a generation line from an optimizer `on_generation` info dict."""
-    append_line(path, {
-        "kind": "generation",
-        "generation": info["generation"],
-        "best_cost": info["best_cost"],
-        "terms": info["best_terms"],
-        "genes": info["best_genes"],
-        "evaluations": info["evaluations"],
-        "wall_time_s": wall_time_s,
-    })
-
-
 def write_summary(path, circuits, wall_time_s, cores):
     """Append the closing line with the count of circuits simulated and their rate per core-hour."""
     if cores < 1 or int(cores) != cores:
@@ -56,16 +42,6 @@ def write_summary(path, circuits, wall_time_s, cores):
         "cores": cores,
         "circuits_per_core_hour": rate,
     })
-
-
-def generation_writer(path, clock=time.monotonic):
-    """Return an `on_generation` callback that appends a line per generation, timed from now."""
-    start = clock()
-
-    def write(info):
-        write_generation(path, info, clock() - start)
-
-    return write
 
 
 def read_record(path):

@@ -105,11 +105,10 @@ def run_deck(folder, deck, expected=(), executable="ngspice", timeout=TIMEOUT_S)
             if all(isinstance(value, float) for value in values)}
 
 
-def run_decks(jobs, workers=8, executable="ngspice", timeout=TIMEOUT_S, return_errors=False):
+def run_decks(jobs, workers=8, executable="ngspice", timeout=TIMEOUT_S):
     """Run (folder, deck, expected names) jobs with at most `workers` at a time; results keep job order.
 
-    Every job runs to the end before the first failure, in job order, is raised. With
-    return_errors the SimulationError takes the failed job's place in the list instead.
+    Every job runs to the end before the first failure, in job order, is raised.
     """
     jobs = [(Path(folder), deck, tuple(expected)) for folder, deck, expected in jobs]
     folders = [folder.resolve() for folder, _, _ in jobs]
@@ -128,8 +127,7 @@ def run_decks(jobs, workers=8, executable="ngspice", timeout=TIMEOUT_S, return_e
             except SimulationError as error:
                 outcomes.append(error)
 
-    if not return_errors:
-        for outcome in outcomes:
-            if isinstance(outcome, SimulationError):
-                raise outcome
+    for outcome in outcomes:
+        if isinstance(outcome, SimulationError):
+            raise outcome
     return outcomes

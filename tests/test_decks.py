@@ -1,8 +1,14 @@
 """Candidate decks: every candidate meets the same devices in the same order."""
 
 import re
+import tomllib
+from pathlib import Path
 
-from sizing import circuit, decks
+import pytest
+
+from sizing import circuit, cost, decks, evaluate
+
+SIGNOFF = Path(__file__).resolve().parent.parent / "signoff"
 
 
 def devices(text):
@@ -41,3 +47,39 @@ def test_deck_seed_and_corner(tmp_path):
     assert "vnom2" in expected and "vnom3" not in expected
     models = (tmp_path / "ss" / "models_ss_cold.spice").read_text()
     assert "res_high" in models and "res_nom" not in models
+
+
+def test_corners_are_the_limits_file_s():
+    with open(SIGNOFF / "leith_rail.limits.toml", "rb") as stream:
+        rows = tomllib.load(stream)["corner"]
+    assert set(decks.CORNERS) == {row["name"] for row in rows} == {"tt", "ss_cold", "ff_hot"}
+    for row in rows:
+        assert decks.CORNERS[row["name"]] == (row["process"], row["vdd"], row["temp"], row.get("res", "typical"))
+        assert row.get("res") == row.get("cap")
+    assert set(decks.RES_SCALE) == set(decks.CORNERS)
+
+
+def test_floors_are_the_specification_s():
+    value, terms = cost.sizing_cost(total_capacitance=1e-12, output_deviation=0.01, quiescent_current=1e-6,
+                                    load_step=1e-6, dropout=0.0, line_error=0.0, phase_margin_deg=44.0,
+                                    supply_rejection_db=29.5, gate_areas=[1.0])
+    assert terms["phase_penalty"] == 4.0
+    assert terms["supply_penalty"] == 2.25
+    assert evaluate.ERROR_BUDGET_MV == pytest.approx(30.0 - evaluate.WINDOW_ROOM_MV)
+
+
+def test_quiescent_current_reads_the_sense_resistor(tmp_path):
+    text, _ = decks.deck(tmp_path, circuit.START, batch=2)
+    [ohms] = {float(line.split()[3]) for line in text.splitlines() if line.startswith("rs")}
+    [divisor] = {float(line.rsplit("/", 1)[1]) for line in text.splitlines() if line.startswith("let iq")}
+    assert ohms == divisor == 10.0
+
+
+def test_gate_areas_are_the_netlist_s():
+    genes = dict(circuit.START, tail_ratio=11, bleed_ratio=5)
+    areas = []
+    for line in circuit.leaves(genes).splitlines():
+        if line.startswith("XM"):
+            words = dict(word.split("=") for word in line.split() if "=" in word)
+            areas.append(float(words["W"]) * float(words["L"]))
+    assert sorted(circuit.gate_areas(genes)) == pytest.approx(sorted(areas), rel=1e-9)

@@ -227,6 +227,20 @@ def test_mutation_rate_is_mutated_genes_over_dimension():
     assert steps.max() > 0.3 * 2.0 * 2.0**-4
 
 
+def test_mutation_step_mean_magnitude():
+    # E|v_p| R 2**(-K_p v_a) of the interval is R/2 (1 - 2**-K_p)/(K_p ln 2) = 0.0507 at R = 0.3, K_p = 4
+    fraction = 0.3 * 0.5 * (1.0 - 2.0**-4) / (4.0 * math.log(2.0))
+    assert fraction == pytest.approx(0.0507, abs=1e-4)
+    rng = np.random.default_rng(6)
+    steps = genetic.mutate(rng, np.zeros((200000, 1)), np.array([-1.0]), np.array([1.0]), 1.0)
+    assert np.mean(np.abs(steps)) == pytest.approx(2.0 * fraction, rel=0.03)
+
+
+@pytest.mark.parametrize("size, elite", [(8, 1), (32, 4), (40, 4), (41, 5)])
+def test_elite_is_a_tenth_rounded_up(size, elite):
+    assert genetic.elite_count(size) == elite
+
+
 def test_replacement_keeps_best_tenth():
     rng = np.random.default_rng(2)
     for _ in range(200):

@@ -118,68 +118,7 @@ def test_phase_margin_rejects_bad_input(freq, gain):
         measure.phase_margin(freq, gain)
 
 
-# Settling time
-
-TAU = 1e-6
-
-
-def test_settling_time_of_first_order_rise():
-    t = np.linspace(0.0, 20 * TAU, 20001)
-    y = 1.0 - np.exp(-t / TAU)
-    assert measure.settling_time(t, y, 0.01, final=1.0) == pytest.approx(TAU * math.log(100.0), rel=1e-4)
-    assert measure.settling_time(t, y, 0.01) == pytest.approx(TAU * math.log(100.0), rel=1e-4)
-    assert measure.settling_time(t, y, 0.001) == pytest.approx(TAU * math.log(1000.0), rel=1e-4)
-
-
-def test_settling_band_is_relative_to_final():
-    t = np.linspace(0.0, 20 * TAU, 20001)
-    assert measure.settling_time(t, 2.0 * (1.0 - np.exp(-t / TAU)), 0.01) == pytest.approx(
-        TAU * math.log(100.0), rel=1e-4
-    )
-
-
-def test_settling_time_of_fall_counts_from_record_start():
-    t = 5e-6 + np.linspace(0.0, 20 * TAU, 20001)
-    y = 1.0 + 2.0 * np.exp(-(t - 5e-6) / TAU)
-    assert measure.settling_time(t, y, 0.01) == pytest.approx(TAU * math.log(200.0), rel=1e-4)
-
-
-def test_settling_time_is_zero_when_always_inside():
-    t = np.linspace(0.0, 1.0, 101)
-    assert measure.settling_time(t, 1.0 + 0.001 * np.sin(40 * t), 0.01) == 0.0
-
-
-def test_settling_time_takes_last_exit():
-    t = np.arange(0.0, 100.0)
-    y = np.ones(100)
-    y[10] = 1.5
-    y[60] = 0.5
-    assert measure.settling_time(t, y, 0.01, final=1.0) == pytest.approx(60.0 + 0.98, abs=1e-9)
-
-
-def test_settling_time_rejects_unsettled_end():
-    t = np.linspace(0.0, 1.0, 1001)
-    with pytest.raises(ValueError, match="ends"):
-        measure.settling_time(t, t, 0.01, final=0.5)
-
-
-def test_settling_time_rejects_short_or_coarse_records():
-    with pytest.raises(ValueError, match="too short"):
-        measure.settling_time([0.0, 1.0], [1.0, 1.0], 0.01)
-    with pytest.raises(ValueError, match="2%"):
-        measure.settling_time([0.0, 0.5, 1.0], [1.0, 1.0, 1.0], 0.01)
-
-
-@pytest.mark.parametrize(
-    "t, y",
-    [([], []), ([0.0, 1.0, 2.0], [1.0, 1.0]), ([0.0, 1.0, 2.0], [1.0, math.nan, 1.0]), ([0.0, 2.0, 1.0], [1.0] * 3)],
-)
-def test_settling_time_rejects_bad_input(t, y):
-    with pytest.raises(ValueError):
-        measure.settling_time(t, y, 0.01, final=1.0)
-
-
-# Undershoot and overshoot
+# Undershoot
 
 def dip_record(depth, centre, sign=-1.0):
     t = np.linspace(0.0, 10.0, 1001)
@@ -190,13 +129,15 @@ def test_undershoot_of_known_dip():
     t, y = dip_record(0.05, 3.0)
     assert measure.undershoot(t, y, 2.0) == pytest.approx(0.05, rel=1e-9)
     assert measure.undershoot(t, y, 2.0, baseline=1.01) == pytest.approx(0.06, rel=1e-9)
-    assert measure.overshoot(t, y, 2.0) == pytest.approx(0.0, abs=1e-12)
 
 
-def test_overshoot_of_known_bump():
+def test_undershoot_ignores_bump():
     t, y = dip_record(0.03, 6.0, sign=1.0)
-    assert measure.overshoot(t, y, 5.0) == pytest.approx(0.03, rel=1e-9)
     assert measure.undershoot(t, y, 5.0) == pytest.approx(0.0, abs=1e-12)
+
+    # a bump ahead of a smaller dip must not be read as the excursion
+    _, dip = dip_record(0.01, 8.0)
+    assert measure.undershoot(t, y + dip - 1.0, 5.0) == pytest.approx(0.01, rel=1e-6)
 
 
 def test_undershoot_ignores_dip_before_start():
@@ -208,16 +149,16 @@ def test_undershoot_ignores_dip_before_start():
 
 
 @pytest.mark.parametrize("t_start", [-1.0, 10.0, 11.0])
-def test_excursion_rejects_start_outside_record(t_start):
+def test_undershoot_rejects_start_outside_record(t_start):
     t, y = dip_record(0.05, 3.0)
     with pytest.raises(ValueError, match="outside"):
         measure.undershoot(t, y, t_start)
 
 
 @pytest.mark.parametrize("t, y", [([], []), ([0.0, 1.0], [1.0]), ([0.0, 1.0], [1.0, math.nan])])
-def test_excursion_rejects_bad_input(t, y):
+def test_undershoot_rejects_bad_input(t, y):
     with pytest.raises(ValueError):
-        measure.overshoot(t, y, 0.0)
+        measure.undershoot(t, y, 0.0)
 
 
 # Batch statistics
@@ -225,15 +166,13 @@ def test_excursion_rejects_bad_input(t, y):
 def test_three_sigma_uses_sample_deviation():
     spread = 3.0 * math.sqrt(5.0 / 3.0)
     assert measure.mean_plus_3sigma([1.0, 2.0, 3.0, 4.0]) == pytest.approx(2.5 + spread)
-    assert measure.mean_minus_3sigma([4.0, 3.0, 2.0, 1.0]) == pytest.approx(2.5 - spread)
+    assert measure.mean_plus_3sigma([4.0, 3.0, 2.0, 1.0]) == pytest.approx(2.5 + spread)
 
 
 @pytest.mark.parametrize("values", [[], [1.0], [1.0, math.nan]])
 def test_three_sigma_rejects_bad_batches(values):
     with pytest.raises(ValueError):
         measure.mean_plus_3sigma(values)
-    with pytest.raises(ValueError):
-        measure.mean_minus_3sigma(values)
 
 
 @pytest.mark.parametrize("values", [[52.0, 47.5], [47.5, 52.0]])

@@ -82,15 +82,15 @@ def test_missing_ngspice_raises(tmp_path, monkeypatch):
         runner.run_decks([(tmp_path / "nopath", rc_deck(), ["vmid"])])
 
 
-def test_failure_in_one_job_can_be_returned(tmp_path):
+def test_failure_in_one_job_raises_after_every_job(tmp_path):
     jobs = [
-        (tmp_path / "good", rc_deck(), ["vmid"]),
         (tmp_path / "bad", rc_deck(), ["vlost"]),
+        (tmp_path / "good", rc_deck(), ["vmid"]),
     ]
-    good, bad = runner.run_decks(jobs, workers=2, return_errors=True)
-    assert good["vmid"] == [pytest.approx(1.5, rel=1e-6)]
-    assert isinstance(bad, runner.SimulationError)
-    assert bad.folder == tmp_path / "bad"
+    with pytest.raises(runner.SimulationError, match="vlost") as caught:
+        runner.run_decks(jobs, workers=1)
+    assert caught.value.folder == tmp_path / "bad"
+    assert "vmid = " in (tmp_path / "good" / runner.LOG_NAME).read_text()
 
 
 def test_shared_folder_is_refused(tmp_path):
