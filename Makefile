@@ -9,7 +9,12 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 CONFIG = signoff/leith_rail.toml
 
-.PHONY: netlist clean venv test signoff check table size
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR = build/layout
+# leaves first: the core reads their cells
+LAYOUT_CELLS ?= leith_rail_bias leith_rail_amp leith_rail_pass leith_rail_core
+
+.PHONY: netlist clean venv test signoff check table size layout
 
 # xschem exits 1 without a netlist when HOME has no .xschem, as in CI
 netlist:
@@ -23,6 +28,16 @@ netlist:
 	  if ! grep -q "^\.subckt $$cell " $(NETLIST_DIR)/$$cell.spice; then echo "$$cell: no .subckt line" >&2; exit 1; fi; \
 	done
 	cat $(foreach cell,$(CELLS),$(NETLIST_DIR)/$(cell).spice) spice/leith_rail_core.spice > $(NETLIST_DIR)/leith_rail_core.spice
+
+# Magic draws each cell headless from its script; the GDS and .mag files stay under build/
+layout:
+	mkdir -p $(LAYOUT_DIR)
+	@set -e; for cell in $(LAYOUT_CELLS); do \
+	  echo "magic: $$cell"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > $(LAYOUT_DIR)/$$cell.log 2>&1 \
+	    || { tail -20 $(LAYOUT_DIR)/$$cell.log >&2; exit 1; }; \
+	  [ -s $(LAYOUT_DIR)/$$cell.mag ] || { echo "$$cell: no layout written" >&2; exit 1; }; \
+	done
 
 clean:
 	rm -rf $(NETLIST_DIR)

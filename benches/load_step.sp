@@ -16,14 +16,14 @@ xload_in load_gate load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as
 xload_out vout load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
-save v(vout) v(xdut.xcore.nbias) v(xdut.xcore.xbias.src)
+save v(vout) v(xdut.xcore.nbias) v(xdut.xcore.xbias_src)
 
 * The run starts from the operating point at 1 uA, checked below to be alive and still.
 tran 0.1u 500u 0 0.1u
 
 * bias alive and resistor sane
 meas tran nbias_v min v(xdut.xcore.nbias) from=0 to=500u
-let vres_max_v = vecmax(v(xdut.xcore.xbias.src))
+let vres_max_v = vecmax(v(xdut.xcore.xbias_src))
 print vres_max_v
 
 * level before the step, and whether it has stopped moving

@@ -1,64 +1,57 @@
 * leith-rail loop gain by double injection at the vout to vfb connection
 .include ../spice/leith_rail.spice
 
-* voltage injection copy: vfb = vout + vinj
-vsup_v sup_v 0 dc {vdd}
-rsup_v sup_v vdd_v 10
-vref_v ref_v 0 1.0
-rref_v ref_v vref_v 100k
-xv vdd_v 0 vref_v vout_v vfb_v leith_rail_core
-vinj vfb_v vout_v dc 0 ac 1
-cl_v vout_v 0 5p
-iload_v 0 gate_v dc 10u
-rload_v gate_v 0 100meg
-xload_v_in gate_v gate_v 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-xload_v_out vout_v gate_v 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+* one copy, so both injections see the same mismatch draw and operating point
+vsup sup 0 dc {vdd}
+rsup sup vdd 10
+vref_source ref_ideal 0 1.0
+rref ref_ideal vref 100k
+xdut vdd 0 vref vout vfb leith_rail_core
 
-* current injection copy: iinj into the joint, sensed on both sides
-vsup_i sup_i 0 dc {vdd}
-rsup_i sup_i vdd_i 10
-vref_i ref_i 0 1.0
-rref_i ref_i vref_i 100k
-xi vdd_i 0 vref_i vout_i vfb_i leith_rail_core
-vsense_out vout_i joint_i dc 0
-vsense_fb joint_i vfb_i dc 0
-iinj 0 joint_i dc 0 ac 1
-cl_i vout_i 0 5p
-iload_i 0 gate_i dc 10u
-rload_i gate_i 0 100meg
-xload_i_in gate_i gate_i 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-xload_i_out vout_i gate_i 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+* injection: vfb = joint + vinj, iinj into the joint, sensed on both sides
+vsense_out vout joint dc 0
+vinj fb_side joint dc 0 ac 1
+vsense_fb fb_side vfb dc 0
+iinj 0 joint dc 0 ac 0
+cl vout 0 5p
+
+* load mirror
+iload 0 load_gate dc 10u
+rload load_gate 0 100meg
+xload_in load_gate load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+xload_out vout load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
-save v(vout_v) v(vfb_v) i(vsense_out) i(vsense_fb) v(vout_i)
-+ v(xv.nbias) v(xi.nbias) v(xv.xbias.src) v(xi.xbias.src)
+save v(vout) v(joint) v(fb_side) i(vsense_out) i(vsense_fb) v(xdut.nbias) v(xdut.xbias_src)
 
 foreach load 1u 3u 10u 30u 100u
   foreach cap 5p 50p
     echo "load $load, rail capacitance $cap"
-    alter iload_v dc = $load
-    alter iload_i dc = $load
-    alter cl_v = $cap
-    alter cl_i = $cap
+    alter iload dc = $load
+    alter cl = $cap
 
-    * closed-loop operating point, checked before the sweep uses it
+    * closed-loop operating point, checked before the sweeps use it
     op
+    let nbias_v = v(xdut.nbias)
+    let vres_max_v = v(xdut.xbias_src)
+    let vout_v = v(vout)
+    print nbias_v vres_max_v vout_v
     set healthy = 1
-    foreach copy v i
-      let nbias_v = v(x{$copy}.nbias)
-      let vres_max_v = v(x{$copy}.xbias.src)
-      let vout_v = v(vout_$copy)
-      print nbias_v vres_max_v vout_v
-      if nbias_v lt 0.2 or vres_max_v gt 1 or abs(vout_v - 1) gt 0.1
-        set healthy = 0
-      end
+    if nbias_v lt 0.2 or vres_max_v gt 1 or abs(vout_v - 1) gt 0.1
+      set healthy = 0
     end
 
-    * T = (Tv Ti - 1)/(Tv + Ti + 2), positive at DC for negative feedback
-    * The sweep solves the same operating point again from the same start.
+    * voltage injection, then current injection on the same operating point
+    alter vinj acmag = 1
+    alter iinj acmag = 0
     ac dec 20 1 100meg
-    let tv = -v(vout_v)/v(vfb_v)
+    let tv = -v(joint)/v(fb_side)
+    set voltage_plot = $curplot
+    alter vinj acmag = 0
+    alter iinj acmag = 1
+    ac dec 20 1 100meg
     let ti = -i(vsense_out)/i(vsense_fb)
+    let tv = {$voltage_plot}.tv
     let loop_gain = (tv*ti - 1)/(tv + ti + 2)
     let magnitude_db = db(loop_gain)
     let phase_deg = cph(loop_gain)*180/pi

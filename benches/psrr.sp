@@ -27,14 +27,14 @@ xload_large_out vout_large gate_large 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 
 
 .control
 save v(vout_small) v(vout_large) v(xsmall.xcore.nbias) v(xlarge.xcore.nbias)
-+ v(xsmall.xcore.xbias.src) v(xlarge.xcore.xbias.src)
++ v(xsmall.xcore.xbias_src) v(xlarge.xcore.xbias_src)
 
 * closed-loop operating point, checked before the sweep uses it
 op
 set healthy = 1
 foreach copy small large
   let nbias_v = v(x{$copy}.xcore.nbias)
-  let vres_max_v = v(x{$copy}.xcore.xbias.src)
+  let vres_max_v = v(x{$copy}.xcore.xbias_src)
   let vout_v = v(vout_$copy)
   print nbias_v vres_max_v vout_v
   if nbias_v lt 0.2 or vres_max_v gt 1 or abs(vout_v - 1) gt 0.1

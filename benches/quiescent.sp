@@ -11,12 +11,12 @@ xdut vdd 0 vref vout leith_rail
 cl vout 0 5p
 
 .control
-save i(vsup) v(vout) v(xdut.xcore.nbias) v(xdut.xcore.xbias.src)
+save i(vsup) v(vout) v(xdut.xcore.nbias) v(xdut.xcore.xbias_src)
 tran 0.5u 800u 0 0.5u
 
 * bias alive and resistor sane
 meas tran nbias_v avg v(xdut.xcore.nbias) from=600u to=800u
-let vres_max_v = vecmax(v(xdut.xcore.xbias.src))
+let vres_max_v = vecmax(v(xdut.xcore.xbias_src))
 print vres_max_v
 
 * supply current after start-up, counted only while regulating

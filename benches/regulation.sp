@@ -24,12 +24,12 @@ xload_in load_gate load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as
 xload_out vout load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
-save v(vout) v(xdut.xcore.nbias) v(xdut.xcore.xbias.src) v(xdut.xcore.gate) v(xdut.xcore.xamp.tail)
+save v(vout) v(xdut.xcore.nbias) v(xdut.xcore.xbias_src) v(xdut.xcore.gate) v(xdut.xcore.xamp_tail)
 tran 0.5u 1150u 0 0.5u
 
 * bias alive and resistor sane
 meas tran nbias_v min v(xdut.xcore.nbias) from=300u to=1150u
-let vres_max_v = vecmax(v(xdut.xcore.xbias.src))
+let vres_max_v = vecmax(v(xdut.xcore.xbias_src))
 print vres_max_v
 
 * plateau levels, from the last 20 us of each
@@ -52,7 +52,7 @@ print settled_delta_mv
 
 * gate headroom at 1.4 V and 100 uA
 meas tran gate_v avg v(xdut.xcore.gate) from=580u to=600u
-meas tran tail_v avg v(xdut.xcore.xamp.tail) from=580u to=600u
+meas tran tail_v avg v(xdut.xcore.xamp_tail) from=580u to=600u
 
 let vout_nominal = level[0]
 let vout_max = vecmax(level)

@@ -27,7 +27,7 @@ xload_heavy_out vout_heavy gate_heavy 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 
 
 .control
 save v(vout_light) v(vout_heavy) v(xlight.xcore.nbias) v(xheavy.xcore.nbias)
-+ v(xlight.xcore.xbias.src) v(xheavy.xcore.xbias.src)
++ v(xlight.xcore.xbias_src) v(xheavy.xcore.xbias_src)
 tran 0.25u 900u 0 0.25u
 
 foreach copy light heavy
@@ -35,7 +35,7 @@ foreach copy light heavy
 
   * bias alive and resistor sane
   meas tran nbias_v avg v(x{$copy}.xcore.nbias) from=800u to=900u
-  let vres_max_v = vecmax(v(x{$copy}.xcore.xbias.src))
+  let vres_max_v = vecmax(v(x{$copy}.xcore.xbias_src))
   print vres_max_v
 
   * end value, and whether it has stopped moving

@@ -68,3 +68,37 @@ which can be lower than any corner-checked cost, so it became the best. Its own 
 ff_hot would have shown the 1.02 to 1.04 V output above at 1 uA. Fix: every candidate whose tt
 cost would enter the elite now gets the second batch and both extreme corners, with no cap, so
 a cost from tt alone always ranks behind the corner-checked elite.
+
+Start-up that depended on the supply's slope
+--------------------------------------------
+
+The first start-up pulled its injector's gate up with an off pfet and a 5 um by 5 um MIM kick
+from vdd. With the supply already at 1.4 V at ss_cold and the bias nodes held in the zero-current
+state through the operating point, st peaked at 0.15 V when released, the injector never
+conducted, and the core started from its own leakage only after about 0.2 s. On a 100 ms ramp
+the kick does nothing either. A supply slope is not something the harvester guarantees.
+
+Fix: st is pulled up by 16 pfet_01v8 devices of 0.42 um by 20 um in series, gates at vss. The
+stack is a channel current, not a leak, so it works at any supply slope. It carries about
+34 nA at tt into st while the core is off, and six bias units (about 94 nA at tt) hold st near
+10 mV once the core runs, so the injector is then off and the stack's current is counted in
+the quiescent current (0.372 uA at tt on the schematic, signoff sim quiescent). The static_start
+bench now holds the zero-current state through the operating point and releases it at t = 0.
+With the injector's drain moved off pg the bias never starts, so the bench can tell.
+
+Sizing run stopped by a pair unit below the least width
+-------------------------------------------------------
+
+When the input pair was split into two units a side for the common-centroid layout, each unit
+became W = pair_w/2 while the gene's lower bound stayed at 0.5 um. The next sizing run
+(runs/size_unit_width) drew a candidate with 0.385 um units in its first generation, and
+ngspice stopped with "could not find a valid modelname", since no nfet_01v8 bin covers that
+width. Fix: the lower bound of pair_w is 0.9 um.
+
+Trapezoidal ringing on a released node
+--------------------------------------
+
+The first static_start bench read the bias current as the current of the 0.4 V source that
+holds the copied tail unit's drain. After the nodes forced by .ic were released, the
+trapezoidal rule left a ringing of about 50 nA on that current, which never decayed, so its
+average was right but every level-crossing measure failed. The bench now integrates with Gear.

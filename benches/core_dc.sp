@@ -1,0 +1,33 @@
+* leith-rail core alone: output at 10 uA with vfb joined to vout at the pins
+vsup sup 0 pwl(0 0 100u {vdd})
+rsup sup vdd 10
+vref_source ref_ideal 0 1.0
+rref ref_ideal vref 100k
+xcore vdd 0 vref vout vout leith_rail_core
+cl vout 0 5p
+
+* load mirror
+iload 0 load_gate dc 10u
+rload load_gate 0 100meg
+xload_in load_gate load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+xload_out vout load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+
+.control
+save v(vout) v(xcore.nbias) v(xcore.xbias_src)
+
+* The operating point is taken as the end of a supply ramp, so that a failed
+* operating point can't pass as a settled one.
+tran 0.5u 400u 0 0.5u
+meas tran nbias_v avg v(xcore.nbias) from=350u to=400u
+let vres_max_v = vecmax(v(xcore.xbias_src))
+meas tran vout_early avg v(vout) from=300u to=350u
+meas tran vout_v avg v(vout) from=350u to=400u
+let settled_delta_mv = (vout_v - vout_early)*1e3
+print vres_max_v settled_delta_mv
+if nbias_v gt 0.2 and vres_max_v lt 1 and abs(settled_delta_mv) lt 0.5
+  print vout_v
+else
+  echo "vout_v = failed"
+end
+.endc
+.end
