@@ -11,6 +11,9 @@ xtail tail nbias 0 0 sky130_fd_pr__nfet_01v8 L=2.28 W=1.94 nf=1 ad=0.5626 as=0.5
 
 .control
 save i(vtail) v(nbias) v(xbias.src)
+
+* Gear, because the start-up kick leaves trapezoidal ringing on the sense source's current.
+option method=gear
 tran 0.25u 500u 0 0.25u
 let ibias = -i(vtail)
 

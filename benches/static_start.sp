@@ -18,7 +18,7 @@ save i(vtail) v(nbias) v(xbias.st) v(xbias.src)
 * Gear, because the released nodes leave trapezoidal ringing of about 50 nA on the
 * sense source's current that never dies out.
 option method=gear
-tran 0.1u 300u 0 0.1u
+tran 10n 300u 0 10n
 let ibias = -i(vtail)
 
 * bias alive and resistor sane
