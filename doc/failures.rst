@@ -102,3 +102,18 @@ The first static_start bench read the bias current as the current of the 0.4 V s
 holds the copied tail unit's drain. After the nodes forced by .ic were released, the
 trapezoidal rule left a ringing of about 50 nA on that current, which never decayed, so its
 average was right but every level-crossing measure failed. The bench now integrates with Gear.
+
+Resistor expression overflow in the extracted core
+--------------------------------------------------
+
+On the extracted core the loop bench stopped in one of 30 mismatch samples at ff_hot
+("7.31062e+247, 2 out of range for ^", three times at 3 uA). While ngspice solved the new
+operating point after a load change, a Newton step sent a bias resistor segment's voltage far
+out, and the kit's res_xhigh_po body expression squares it. The same run went through in
+ngspice's default mode and in the schematic, so it is a matter of the iteration's path, not of
+the circuit. A related false state came up in the first static_start run on the extracted bias
+cell, where src settled at 3e7 V after the release (the bench's resistor check caught it).
+
+Fix: both sign-off configurations set rshunt=1e12, 1 TOhm from every node to ground, which the
+sizing decks already had. It moved the phase margin of that sample by 0.0014 deg. The
+static_start bench also takes 10 ns steps, with which the release no longer trips the resistor.
