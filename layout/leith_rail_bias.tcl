@@ -18,7 +18,7 @@ set stack_count 16
 set res_segments 4
 set res_pieces 2
 set stack_w 0.42
-set stack_l 20
+set stack_l 19.5
 set injector_w 0.42
 set injector_l 1.0
 

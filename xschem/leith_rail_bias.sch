@@ -124,7 +124,7 @@ sets the unit current near 16 nA
 T {start-up} 1360 -500 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 -320 0 0 {name=M5[0:15]
 W=0.42
-L=20
+L=19.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,7 +144,7 @@ N 1740 -350 1740 -390 {lab=vdd,s1,s2,s3,s4,s5,s6,s7,s8,s9,s10,s11,s12,s13,s14,s1
 C {devices/lab_pin.sym} 1740 -390 0 1 {name=l27 lab=vdd,s1,s2,s3,s4,s5,s6,s7,s8,s9,s10,s11,s12,s13,s14,s15}
 N 1740 -320 1820 -320 {lab=vdd}
 C {devices/lab_pin.sym} 1820 -320 0 1 {name=l28 lab=vdd}
-T {16 x 0.42 / 20 um in series, gates at vss
+T {16 x 0.42 / 19.5 um in series, gates at vss
 always on, about 34 nA at tt into st
 static, so a held-off core starts at any supply slope} 1900 -380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 0 0 0 {name=M6[0:5]
