@@ -8,13 +8,14 @@ NETLIST_DIR = build/netlist
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 CONFIG = signoff/leith_rail.toml
+CORE_CONFIG = signoff/leith_rail_core.toml
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR = build/layout
 # leaves first: the core reads their cells
 LAYOUT_CELLS ?= leith_rail_bias leith_rail_amp leith_rail_pass leith_rail_core
 
-.PHONY: netlist clean venv test signoff check table size layout
+.PHONY: netlist clean venv test signoff check table size layout picture
 
 # xschem exits 1 without a netlist when HOME has no .xschem, as in CI
 netlist:
@@ -39,6 +40,11 @@ layout:
 	  [ -s $(LAYOUT_DIR)/$$cell.mag ] || { echo "$$cell: no layout written" >&2; exit 1; }; \
 	done
 
+# the layout picture in doc/, from the drawn core
+picture: layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gds.tcl < /dev/null > $(LAYOUT_DIR)/gds.log 2>&1
+	klayout -zz -r layout/picture.py
+
 clean:
 	rm -rf $(NETLIST_DIR)
 
@@ -51,16 +57,19 @@ $(PYTHON):
 test: netlist $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-# every row at every corner; the pending list is printed first
-signoff: netlist
+# the drawn core's DRC, LVS and own row, then every row at every corner on its extraction;
+# the pending list is printed first
+signoff: netlist layout
 	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 # CI's test command
 check: test signoff
 
 # benches at every corner, then the results table
-table: netlist
+table: netlist layout
+	signoff run $(CORE_CONFIG) || true
 	signoff run $(CONFIG) || true
 	cat build/signoff/leith_rail/spec/table.md
 

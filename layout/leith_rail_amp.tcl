@@ -1,15 +1,6 @@
 # Error amplifier layout, drawn from the chosen sizes
-package require json
-
 set top leith_rail_amp
-set sizes_file runs/size/chosen.json
-if {[info exists env(LEITH_SIZES)]} {set sizes_file $env(LEITH_SIZES)}
-set out_dir build/layout
-if {[info exists env(LEITH_LAYOUT_DIR)]} {set out_dir $env(LEITH_LAYOUT_DIR)}
-
-set handle [open $sizes_file]
-set sizes [json::json2dict [read $handle]]
-close $handle
+source [file join [file dirname [info script]] common.tcl]
 
 # unit order, row by row
 set pair_order {A B B A}
@@ -48,16 +39,6 @@ load $top
 box 0 0 0 0
 
 # drawing helpers
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
 proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
 }

@@ -1,7 +1,6 @@
 # Regulator core: bias, amplifier and pass cells side by side, joined on metal2 to metal4
 set top leith_rail_core
-set out_dir build/layout
-if {[info exists env(LEITH_LAYOUT_DIR)]} {set out_dir $env(LEITH_LAYOUT_DIR)}
+source [file join [file dirname [info script]] common.tcl]
 set leaves {leith_rail_bias leith_rail_amp leith_rail_pass}
 
 # wiring, in um
@@ -29,16 +28,6 @@ proc read_pins {file} {
             [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
     }
     return $pins
-}
-
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    paint $layer
 }
 
 # wires run past both ends by half their width

@@ -1,12 +1,6 @@
 # Magic script for leith_rail_pass, run from the repository root by `make layout`
 
-package require json
-
-set sizes_path runs/size/chosen.json
-if {[info exists env(LEITH_SIZES)]} {set sizes_path $env(LEITH_SIZES)}
-set channel [open $sizes_path]
-set sizes [json::json2dict [read $channel]]
-close $channel
+source [file join [file dirname [info script]] common.tcl]
 
 # structure constants, as in sizing/circuit.py
 set pass_count 8
@@ -21,15 +15,6 @@ foreach name {pass_w cm_side rz_l bias_w bias_l} {
 set bleed_ratio [expr {round([dict get $sizes bleed_ratio])}]
 
 # drawing helpers, in um on Magic's 5 nm grid
-proc grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
-
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -296,7 +281,8 @@ label_port nbias 4 0 [expr {$nbias_top - 0.6}] [expr {$gate_spine_x + 0.5}] [exp
 set vout_pin_y [expr {$pcy - 2.0}]
 label_port vout 5 0 [expr {$vout_pin_y - 0.6}] $spine_x2 [expr {$vout_pin_y + 0.6}]
 
-cd build/layout
+file mkdir $out_dir
+cd $out_dir
 select top cell
 puts "leith_rail_pass: [grid $width] x [grid $height] um"
 writeall force
