@@ -7,7 +7,7 @@ xbias vdd 0 nbias leith_rail_bias
 
 * tail unit copy, drain held at 0.4 V by its sense source
 vtail tail 0 0.4
-xtail tail nbias 0 0 sky130_fd_pr__nfet_01v8 L=2.28 W=1.94 nf=1 ad=0.5626 as=0.5626 pd=4.46 ps=4.46 nrd=0.149485 nrs=0.149485 sa=0 sb=0 sd=0 mult=1 m=1
+xtail tail nbias 0 0 sky130_fd_pr__nfet_01v8 L=1.82 W=1.58 nf=1 ad=0.4582 as=0.4582 pd=3.74 ps=3.74 nrd=0.183544 nrs=0.183544 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
 save i(vtail) v(nbias) v(xbias.src)

@@ -53,7 +53,8 @@ names the run or part that now answers it.
      - serious
      - One deck per candidate with its mismatch copies and every test, eight decks in parallel,
        DC screening before the small-signal and transient runs, corners for the elite only.
-     - runs/size (throughput ratio of the batched deck against one circuit a deck)
+     - runs/size_first_release and runs/size (throughput ratio of the batched deck against one
+       circuit a deck)
    * - R8
      - Candidates that meet different mismatch draws, and the selection of the best of many noisy
        estimates, read the winner's 3-sigma about 30% low.

@@ -39,7 +39,7 @@ The sizing run in runs/size_unverified was made with the current-injection ratio
 injection taken with the wrong sign (Ti = -i_out/i_vfb for currents that both leave the joint).
 vfb is a gate, so Ti is above 1e3 over the whole sweep and T is close to Tv either way. Recomputed
 from the columns of the first tt deck of that run, the phase margin of three copies moved by
-0.04 degrees. The sign was fixed in sizing.evaluate.loop_gain before runs/size was started, and tests/test_evaluate.py now
+0.04 degrees. The sign was fixed in sizing.evaluate.loop_gain before runs/size_first_release was started, and tests/test_evaluate.py now
 holds a loaded loop with a known answer that the swapped sign fails.
 
 Pass leakage at ff_hot and 1 uA

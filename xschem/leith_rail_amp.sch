@@ -14,8 +14,8 @@ C {devices/ipin.sym} 40 -440 0 0 {name=p5 lab=nbias}
 C {devices/opin.sym} 20 -410 0 0 {name=p6 lab=gate}
 T {load mirror} 160 -500 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -320 0 1 {name=M3[0:1]
-W=2.785
-L=2.64
+W=1.83
+L=2.66
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -36,8 +36,8 @@ C {devices/lab_pin.sym} 280 -390 0 0 {name=l9 lab=vdd}
 N 280 -320 200 -320 {lab=vdd}
 C {devices/lab_pin.sym} 200 -320 0 0 {name=l10 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -320 0 0 {name=M4[0:1]
-W=2.785
-L=2.64
+W=1.83
+L=2.66
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -57,13 +57,13 @@ N 740 -350 740 -390 {lab=vdd}
 C {devices/lab_pin.sym} 740 -390 0 1 {name=l13 lab=vdd}
 N 740 -320 820 -320 {lab=vdd}
 C {devices/lab_pin.sym} 820 -320 0 1 {name=l14 lab=vdd}
-T {lvt load, 2 units a side of W = 2.785, L = 2.64
+T {lvt load, 2 units a side of W = 1.83, L = 2.66
 interdigitated; keeps the diode side above
 the floor at 1.4 V} 900 -380 0 0 0.3 0.3 {}
 T {input pair} 160 -160 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1[0:1]
-W=0.96
-L=6.59
+W=0.91
+L=4.99
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -84,8 +84,8 @@ C {devices/lab_pin.sym} 320 70 0 1 {name=l17 lab=tail}
 N 320 0 400 0 {lab=vss}
 C {devices/lab_pin.sym} 400 0 0 1 {name=l18 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 1 {name=M2[0:1]
-W=0.96
-L=6.59
+W=0.91
+L=4.99
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -105,13 +105,13 @@ N 700 30 700 70 {lab=tail}
 C {devices/lab_pin.sym} 700 70 0 0 {name=l21 lab=tail}
 N 700 0 620 0 {lab=vss}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l22 lab=vss}
-T {2 units a side of W = 0.96, L = 6.59
+T {2 units a side of W = 0.91, L = 4.99
 common centroid; long narrow pair lifts Vgs
 so the gate floor stays low} 900 -60 0 0 0.3 0.3 {}
 T {tail} 160 180 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 510 300 0 0 {name=M5[0:11]
-W=1.94
-L=2.28
+W=1.58
+L=1.82
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

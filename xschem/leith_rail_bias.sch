@@ -11,8 +11,8 @@ C {devices/iopin.sym} 40 -530 0 0 {name=p2 lab=vss}
 C {devices/opin.sym} 20 -500 0 0 {name=p3 lab=nbias}
 T {bias core} 160 -500 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -320 0 1 {name=M3
-W=1.56
-L=4.07
+W=2.31
+L=5.12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -33,8 +33,8 @@ C {devices/lab_pin.sym} 280 -390 0 0 {name=l6 lab=vdd}
 N 280 -320 200 -320 {lab=vdd}
 C {devices/lab_pin.sym} 200 -320 0 0 {name=l7 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -320 0 0 {name=M4
-W=1.56
-L=4.07
+W=2.31
+L=5.12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -54,12 +54,12 @@ N 740 -350 740 -390 {lab=vdd}
 C {devices/lab_pin.sym} 740 -390 0 1 {name=l10 lab=vdd}
 N 740 -320 820 -320 {lab=vdd}
 C {devices/lab_pin.sym} 820 -320 0 1 {name=l11 lab=vdd}
-T {1:1 pfet mirror, W = 1.56, L = 4.07
+T {1:1 pfet mirror, W = 2.31, L = 5.12
 long L so the core current
 moves little with vdd} 900 -380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 1 {name=M1
-W=1.94
-L=2.28
+W=1.58
+L=1.82
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -79,12 +79,12 @@ N 280 30 280 70 {lab=vss}
 C {devices/lab_pin.sym} 280 70 0 0 {name=l14 lab=vss}
 N 280 0 200 0 {lab=vss}
 C {devices/lab_pin.sym} 200 0 0 0 {name=l15 lab=vss}
-T {XM1: the unit nfet, W = 1.94, L = 2.28
+T {XM1: the unit nfet, W = 1.58, L = 1.82
 every nbias mirror in amp and pass
 is a copy of it, so they match} 120 110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M2[0:3]
-W=1.94
-L=2.28
+W=1.58
+L=1.82
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -108,7 +108,7 @@ T {4 units of XM1
 K = 4 sets the PTAT slope} 900 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 720 200 2 0 {name=R1[0:3]
 W=0.35
-L=100.47
+L=116.02
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
@@ -118,7 +118,7 @@ N 720 230 720 250 {lab=r1,r2,r3,vss}
 C {devices/lab_pin.sym} 720 250 0 1 {name=l21 lab=r1,r2,r3,vss}
 N 740 200 760 200 {lab=vss}
 C {devices/lab_pin.sym} 760 200 0 1 {name=l22 lab=vss}
-T {4 x 100.47 um xhigh_po in series, about 2.3 Mohm
+T {4 x 116.02 um xhigh_po in series, about 2.3 Mohm
 sets the unit current near 16 nA
 (n VT ln K / R in weak inversion)} 900 160 0 0 0.3 0.3 {}
 T {start-up} 1360 -500 0 0 0.35 0.35 {}
@@ -148,8 +148,8 @@ T {16 x 0.42 / 19.5 um in series, gates at vss
 always on, about 34 nA at tt into st
 static, so a held-off core starts at any supply slope} 1900 -380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 0 0 0 {name=M6[0:5]
-W=1.94
-L=2.28
+W=1.58
+L=1.82
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

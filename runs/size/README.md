@@ -1,23 +1,33 @@
 # Sizing run
 
-`make size` made this record on 8 cores:
+These are the sizes that the schematics and the layout scripts follow. The run was made on
+8 cores, with six decks at a time beside other work, from commit 1b12329 in a clean work tree:
 
-    build/venv/bin/python -m sizing --population 32 --generations 30 --batch 8 --workers 8 --seed 1
+    python -m sizing --population 32 --generations 14 --batch 8 --workers 6 --seed 1 --start runs/size/chosen.json
 
-`record.jsonl` has one JSON line per entry: the command and its counts, the throughput check,
-one line per generation (best cost, its terms, its genes, evaluations, circuits simulated and
-wall time), the result, and a summary with circuits per core-hour. `chosen.json` holds the
-chosen genes, rounded as the schematics hold them. tests/test_schematic_sizes.py fails if the
-schematics differ from it.
+Its start point was the first release's chosen sizes (runs/size_first_release/chosen.json, then
+at runs/size/chosen.json). `record.jsonl` has one JSON line per entry: the command with its
+counts, the commit and the circuit constants, the throughput check, one line per generation,
+the result and a summary. `stdout.txt` is what the run printed. `chosen.json` holds the chosen
+genes, and tests/test_schematic_sizes.py fails if the schematics differ from it.
 
-The counts are smaller than the first plan (population 40, batch 16, 40 generations). A deck of
-16 copies took 37 s and one of 8 copies 18 s, and with eight decks at a time one generation of
-10 offspring plus the elite's corner decks took three waves. Population 32 gives 8 offspring, one
-wave, and batch 8 halves each deck. The generation count was set so that the run ends in about
-an hour; it took 73 minutes.
+What changed from the first release's run:
 
-Every candidate is simulated at tt on mismatch batch 1 (seed 1). A candidate whose tt cost would
-enter the best four is simulated again on batch 2 (seed 2) and at ss_cold and ff_hot (seed 1),
-and its cost is taken from the worst figures of all four decks. Costs in the record's terms are
-FoM_c with the phase, supply-rejection, gate-margin and output-window floors; figures are from
-the schematic-level netlists that sizing/circuit.py writes, with mismatch.
+- The start-up is the static stack of the bias cell, and the input pair and mirror load are
+  split into two units a side for the common-centroid layout.
+- The ss_cold and ff_hot decks scale every res_xhigh_po length by 1.063 and 0.894, since
+  ngspice drops the resistor's temperature coefficient.
+- The phase floor is 50 deg, 5 deg above the specification's, to leave room for extraction.
+
+The run took 39 minutes for 144 evaluations and 489 decks (3912 circuits). The best cost fell
+from 3.46e-6 to 2.57e-6 by generation 6 and did not move after that. Against the first
+release's 4.50e-6 (scored without scaled resistors, with a 45 deg floor), the chosen candidate
+has a worst phase margin over the batch of 60.4 deg at ff_hot with scaled resistors, where the
+first release's sizes gave 46.1 deg. Its worst supply rejection is 30.25 dB, at ss_cold with
+the resistors scaled, which sits on the floor of 30 dB; the sizing has no room on that floor.
+Iq is 0.354 uA at tt and the undershoot 57 mV (mean plus three sigma). Figures are from the
+schematic-level netlists that sizing/circuit.py writes, with mismatch.
+
+After the run the start-up stack was shortened from L = 20 um to 19.5 um, because the kit's ss
+parameters for the bin at 20 um are refused by ngspice outside its hsa compatibility mode. The
+record's constants still say 20 um. The change raises the stack's current by about 2.5%.
