@@ -13,18 +13,19 @@ xload_in load_gate load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as
 xload_out vout load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
-save v(vout) v(xcore.nbias) v(xcore.xbias_src)
+save v(vout) v(xcore.nbias) v(xcore.xbias_src) v(xcore.xpass_zero)
 
 * The operating point is taken as the end of a supply ramp, so that a failed
 * operating point can't pass as a settled one.
 tran 0.5u 400u 0 0.5u
 meas tran nbias_v avg v(xcore.nbias) from=350u to=400u
 let vres_max_v = vecmax(v(xcore.xbias_src))
+let vrz_max_v = vecmax(abs(v(xcore.xpass_zero) - v(vout)))
 meas tran vout_early avg v(vout) from=300u to=350u
 meas tran vout_v avg v(vout) from=350u to=400u
 let settled_delta_mv = (vout_v - vout_early)*1e3
-print vres_max_v settled_delta_mv
-if nbias_v gt 0.2 and vres_max_v lt 1 and abs(settled_delta_mv) lt 0.5
+print vres_max_v vrz_max_v settled_delta_mv
+if nbias_v gt 0.2 and vres_max_v lt 1 and vrz_max_v lt 2 and abs(settled_delta_mv) lt 0.5
   print vout_v
 else
   echo "vout_v = failed"

@@ -16,7 +16,10 @@ xload_in load_gate load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as
 xload_out vout load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
-save v(vout) v(xdut.xcore.nbias) v(xdut.xcore.xbias_src)
+* Source stepping for the operating point, not gmin stepping, whose steps through the kit's
+* res_xhigh_po expression can overflow it (4.8e265 out of range for ^).
+option gminsteps=0
+save v(vout) v(xdut.xcore.nbias) v(xdut.xcore.xbias_src) v(xdut.xcore.xpass_zero)
 
 * The run starts from the operating point at 1 uA, checked below to be alive and still.
 tran 0.1u 500u 0 0.1u
@@ -24,7 +27,8 @@ tran 0.1u 500u 0 0.1u
 * bias alive and resistor sane
 meas tran nbias_v min v(xdut.xcore.nbias) from=0 to=500u
 let vres_max_v = vecmax(v(xdut.xcore.xbias_src))
-print vres_max_v
+let vrz_max_v = vecmax(abs(v(xdut.xcore.xpass_zero) - v(vout)))
+print vres_max_v vrz_max_v
 
 * level before the step, and whether it has stopped moving
 meas tran before_early avg v(vout) from=20u to=60u
@@ -40,7 +44,7 @@ let undershoot_mv = (before_late - lowest)*1e3
 let overshoot_mv = (highest - before_late)*1e3
 let recovered_delta_mv = (after_late - before_late)*1e3
 print recovered_delta_mv
-if nbias_v gt 0.2 and vres_max_v lt 1 and abs(before_late - 1) lt 0.1 and abs(settled_delta_mv) lt 0.5
+if nbias_v gt 0.2 and vres_max_v lt 1 and vrz_max_v lt 2 and abs(before_late - 1) lt 0.1 and abs(settled_delta_mv) lt 0.5
   print undershoot_mv overshoot_mv
 else
   echo "undershoot_mv = failed"

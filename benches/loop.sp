@@ -22,7 +22,13 @@ xload_in load_gate load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as
 xload_out vout load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
-save v(vout) v(joint) v(fb_side) i(vsense_out) i(vsense_fb) v(xdut.nbias) v(xdut.xbias_src)
+* The loop gain is near 60 dB, so the default reltol leaves the gate's operating point loose
+* enough to move the phase margin by half a degree.
+option reltol=1e-5
+* Source stepping for the operating point, not gmin stepping, whose steps through the kit's
+* res_xhigh_po expression can overflow it (4.8e265 out of range for ^).
+option gminsteps=0
+save v(vout) v(joint) v(fb_side) i(vsense_out) i(vsense_fb) v(xdut.nbias) v(xdut.xbias_src) v(xdut.xpass_zero)
 
 foreach load 1u 3u 10u 30u 100u
   foreach cap 5p 50p
@@ -35,9 +41,10 @@ foreach load 1u 3u 10u 30u 100u
     let nbias_v = v(xdut.nbias)
     let vres_max_v = v(xdut.xbias_src)
     let vout_v = v(vout)
-    print nbias_v vres_max_v vout_v
+    let vrz_v = v(xdut.xpass_zero) - vout_v
+    print nbias_v vres_max_v vout_v vrz_v
     set healthy = 1
-    if nbias_v lt 0.2 or vres_max_v gt 1 or abs(vout_v - 1) gt 0.1
+    if nbias_v lt 0.2 or vres_max_v gt 1 or abs(vrz_v) gt 0.1 or abs(vout_v - 1) gt 0.1
       set healthy = 0
     end
 

@@ -26,8 +26,14 @@ xload_large_in gate_large gate_large 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 a
 xload_large_out vout_large gate_large 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
+* The loop gain is near 60 dB, so the default reltol leaves the gate's operating point loose
+* enough to move the phase margin by half a degree.
+option reltol=1e-5
+* Source stepping for the operating point, not gmin stepping, whose steps through the kit's
+* res_xhigh_po expression can overflow it (4.8e265 out of range for ^).
+option gminsteps=0
 save v(vout_small) v(vout_large) v(xsmall.xcore.nbias) v(xlarge.xcore.nbias)
-+ v(xsmall.xcore.xbias_src) v(xlarge.xcore.xbias_src)
++ v(xsmall.xcore.xbias_src) v(xlarge.xcore.xbias_src) v(xsmall.xcore.xpass_zero) v(xlarge.xcore.xpass_zero)
 
 * closed-loop operating point, checked before the sweep uses it
 op
@@ -36,8 +42,9 @@ foreach copy small large
   let nbias_v = v(x{$copy}.xcore.nbias)
   let vres_max_v = v(x{$copy}.xcore.xbias_src)
   let vout_v = v(vout_$copy)
-  print nbias_v vres_max_v vout_v
-  if nbias_v lt 0.2 or vres_max_v gt 1 or abs(vout_v - 1) gt 0.1
+  let vrz_v = v(x{$copy}.xcore.xpass_zero) - vout_v
+  print nbias_v vres_max_v vout_v vrz_v
+  if nbias_v lt 0.2 or vres_max_v gt 1 or abs(vrz_v) gt 0.1 or abs(vout_v - 1) gt 0.1
     set healthy = 0
   end
 end

@@ -24,13 +24,14 @@ xload_in load_gate load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as
 xload_out vout load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
-save v(vout) v(xdut.xcore.nbias) v(xdut.xcore.xbias_src) v(xdut.xcore.gate) v(xdut.xcore.xamp_tail)
+save v(vout) v(xdut.xcore.nbias) v(xdut.xcore.xbias_src) v(xdut.xcore.xpass_zero) v(xdut.xcore.gate) v(xdut.xcore.xamp_tail)
 tran 0.5u 1150u 0 0.5u
 
 * bias alive and resistor sane
 meas tran nbias_v min v(xdut.xcore.nbias) from=300u to=1150u
 let vres_max_v = vecmax(v(xdut.xcore.xbias_src))
-print vres_max_v
+let vrz_max_v = vecmax(abs(v(xdut.xcore.xpass_zero) - v(vout)))
+print vres_max_v vrz_max_v
 
 * plateau levels, from the last 20 us of each
 compose ends values 300u 400u 500u 600u 700u 850u 950u 1050u 1150u
@@ -58,7 +59,7 @@ let vout_nominal = level[0]
 let vout_max = vecmax(level)
 let vout_min = vecmin(level)
 let gate_margin_mv = (gate_v - tail_v - 0.1)*1e3
-if nbias_v gt 0.2 and vres_max_v lt 1 and settled_delta_mv lt 1
+if nbias_v gt 0.2 and vres_max_v lt 1 and vrz_max_v lt 2 and settled_delta_mv lt 1
   print vout_nominal vout_max vout_min gate_margin_mv
 else
   echo "vout_nominal = failed"

@@ -15,7 +15,10 @@ xload_in load_gate load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as
 xload_out vout load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
-save v(vout) v(xdut.xcore.nbias) v(xdut.xcore.xbias_src)
+* Source stepping for the operating point, not gmin stepping, whose steps through the kit's
+* res_xhigh_po expression can overflow it (4.8e265 out of range for ^).
+option gminsteps=0
+save v(vout) v(xdut.xcore.nbias) v(xdut.xcore.xbias_src) v(xdut.xcore.xpass_zero)
 
 foreach load 1 10 100
   foreach cap 5p 50p
@@ -29,10 +32,11 @@ foreach load 1 10 100
     * bias alive, resistor sane, and the rail still before the step
     meas tran nbias_v min v(xdut.xcore.nbias) from=0 to=220u
     let vres_max_v = vecmax(v(xdut.xcore.xbias_src))
+    let vrz_max_v = vecmax(abs(v(xdut.xcore.xpass_zero) - v(vout)))
     meas tran before_early avg v(vout) from=5u to=12u
     meas tran before_late avg v(vout) from=12u to=19u
     let settled_delta_uv = (before_late - before_early)*1e6
-    print vres_max_v settled_delta_uv
+    print vres_max_v vrz_max_v settled_delta_uv
 
     * peaks about the final level: the first undershoot, the overshoot after it, the next undershoot
     * Each search starts where the rail passes 99% of the peak before, on the way into it, since
@@ -57,7 +61,7 @@ foreach load 1 10 100
     let tail_pp_uv = (tail_high - tail_low)*1e6
     let first_peak_mv = -first_peak*1e3
 
-    if nbias_v gt 0.2 and vres_max_v lt 1 and abs(before_late - 1) lt 0.1 and abs(settled_delta_uv) lt 100
+    if nbias_v gt 0.2 and vres_max_v lt 1 and vrz_max_v lt 2 and abs(before_late - 1) lt 0.1 and abs(settled_delta_uv) lt 100
       print first_peak_mv peak_ratio tail_pp_uv
     else
       echo "first_peak_mv = failed"

@@ -27,7 +27,7 @@ xload_heavy_out vout_heavy gate_heavy 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 
 
 .control
 save v(vout_light) v(vout_heavy) v(xlight.xcore.nbias) v(xheavy.xcore.nbias)
-+ v(xlight.xcore.xbias_src) v(xheavy.xcore.xbias_src)
++ v(xlight.xcore.xbias_src) v(xheavy.xcore.xbias_src) v(xlight.xcore.xpass_zero) v(xheavy.xcore.xpass_zero)
 tran 0.25u 900u 0 0.25u
 
 foreach copy light heavy
@@ -36,7 +36,8 @@ foreach copy light heavy
   * bias alive and resistor sane
   meas tran nbias_v avg v(x{$copy}.xcore.nbias) from=800u to=900u
   let vres_max_v = vecmax(v(x{$copy}.xcore.xbias_src))
-  print vres_max_v
+  let vrz_max_v = vecmax(abs(v(x{$copy}.xcore.xpass_zero) - vout))
+  print vres_max_v vrz_max_v
 
   * end value, and whether it has stopped moving
   meas tran end_early avg vout from=800u to=850u
@@ -53,7 +54,7 @@ foreach copy light heavy
   meas tran settle_time when deviation=band cross=last
   let settle_us = settle_time*1e6
   let overshoot_mv = (vecmax(vout) - vout_final)*1e3
-  if nbias_v gt 0.2 and vres_max_v lt 1 and abs(settled_delta_mv) lt 1
+  if nbias_v gt 0.2 and vres_max_v lt 1 and vrz_max_v lt 2 and abs(settled_delta_mv) lt 1
     print settle_us overshoot_mv
   else
     echo "settle_us = failed"

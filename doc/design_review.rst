@@ -66,8 +66,9 @@ names the run or part that now answers it.
    * - R9
      - ngspice drops res_xhigh_po's temperature coefficient, so corners understate the bias spread.
      - serious
-     - Crossing runs outside CI with the resistor lengths scaled by 1.063 at 0 C and 0.894 at 70 C.
-     - not run yet: pending row crossings
+     - Crossing runs outside CI with the resistor lengths scaled by 1.063 at 0 C and 0.894 at 70 C,
+       and the sizing's extreme-corner decks scaled the same way (L2).
+     - runs/crossings (ss_cold_scaled, ff_hot_scaled), runs/size
    * - R10
      - The tail slews the gate 55 mV in 5.5 to 8.7 us at ss_cold, not 3 us.
      - minor
@@ -96,10 +97,11 @@ names the run or part that now answers it.
      - serious
      - DRC, LVS and extraction on the whole regulator, and the extracted rows on that netlist.
        The top level already brings vfb out in leith_rail_core, which the loop bench uses.
-     - not built yet: pending row layout
+     - signoff/leith_rail_core.toml (DRC, LVS, row core_output); every row of
+       signoff/leith_rail.toml runs on the extracted core
    * - S3
      - Scaling only the bias resistor in the temperature runs leaves Rz 12% high at 70 C and
        overstates the phase margin by about 2 degrees.
      - serious
      - Scale the length of every res_xhigh_po device, Rz included, by the same factor.
-     - not run yet: pending row crossings holds the rule
+     - runs/crossings/prepare.py scales all 13 resistor segments of the extracted core

@@ -114,6 +114,15 @@ ngspice's default mode and in the schematic, so it is a matter of the iteration'
 the circuit. A related false state came up in the first static_start run on the extracted bias
 cell, where src settled at 3e7 V after the release (the bench's resistor check caught it).
 
-Fix: both sign-off configurations set rshunt=1e12, 1 TOhm from every node to ground, which the
-sizing decks already had. It moved the phase margin of that sample by 0.0014 deg. The
-static_start bench also takes 10 ns steps, with which the release no longer trips the resistor.
+First fix, withdrawn: both sign-off configurations set rshunt=1e12, 1 TOhm from every node to
+ground, as the sizing decks do. With the shunt in place, the loop bench's operating point at tt
+(sample 25) and at ff_hot with scaled resistors (sample 6) settled in a false state with the Rz
+node near 2e8 V: the shunt gives the resistor's expression, which has a negative-resistance
+branch far out, a second crossing to land on.
+
+Fix: no shunt in the sign-off configurations. The loop, psrr, load_step and ring benches take
+their operating point by source stepping (option gminsteps=0) instead of gmin stepping, and every
+bench checks the Rz node: within 0.1 V of vout at the operating point, within 2 V over a
+transient, or the bench prints failed. The static_start bench also takes 10 ns steps, with which
+the release no longer trips the resistor. The sizing decks keep the shunt; the sign-off benches,
+which have none, judge the sizes it chose.

@@ -15,14 +15,15 @@ xload_in load_gate load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as
 xload_out vout load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
-save v(vout) v(vdd) v(xdut.xcore.nbias) v(xdut.xcore.xbias_src)
+save v(vout) v(vdd) v(xdut.xcore.nbias) v(xdut.xcore.xbias_src) v(xdut.xcore.xpass_zero)
 option method=gear
 tran 2u 110m 0 2u
 
 * bias alive and resistor sane
 meas tran nbias_v avg v(xdut.xcore.nbias) from=105m to=110m
 let vres_max_v = vecmax(v(xdut.xcore.xbias_src))
-print vres_max_v
+let vrz_max_v = vecmax(abs(v(xdut.xcore.xpass_zero) - v(vout)))
+print vres_max_v vrz_max_v
 
 * supply at which the bias wakes, and the rail at the end of the ramp
 meas tran wake_at when v(xdut.xcore.nbias)=0.2 rise=1
@@ -34,7 +35,7 @@ let band = 0.02*vout_final
 meas tran settle_time when deviation=band cross=last
 let settle_ms = settle_time*1e3
 meas tran vdd_at_settle find v(vdd) at=$&settle_time
-if nbias_v gt 0.2 and vres_max_v lt 1
+if nbias_v gt 0.2 and vres_max_v lt 1 and vrz_max_v lt 2
   print vdd_at_wake vout_final overshoot_mv settle_ms vdd_at_settle
 else
   echo "vout_final = failed"

@@ -7,8 +7,8 @@ The first release's sizes came from this run, which `make size` made on 8 cores:
 `record.jsonl` has one JSON line per entry: the command and its counts, the throughput check,
 one line per generation (best cost, its terms, its genes, evaluations, circuits simulated and
 wall time), the result, and a summary with circuits per core-hour. `chosen.json` holds the
-chosen genes, rounded as the schematics hold them. tests/test_schematic_sizes.py fails if the
-schematics differ from it.
+chosen genes, rounded as the schematics held them. The schematics followed it until the
+second sizing run (runs/size).
 
 The counts are smaller than the first plan (population 40, batch 16, 40 generations). A deck of
 16 copies took 37 s and one of 8 copies 18 s, and with eight decks at a time one generation of
