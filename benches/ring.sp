@@ -38,21 +38,31 @@ foreach load 1 10 100
     let settled_delta_uv = (before_late - before_early)*1e6
     print vres_max_v vrz_max_v settled_delta_uv
 
-    * peaks about the final level: the first undershoot, the overshoot after it, the next undershoot
-    * Each search starts where the rail passes 99% of the peak before, on the way into it, since
-    * the time of a min or max is not kept as a vector.
+    * ring decay, read on the output's slope
+    * The global loop's slow recovery runs under the ring and can hide or invent an overshoot
+    * about the final level, but it barely moves the slope. The decay is the second rising-slope
+    * peak over the first, one ring period apart, which for a ring about a fixed level equals
+    * the second undershoot over the first. The slope's zero crossings bound the peaks: the first
+    * dip's bottom, the rebound's top and the next dip's bottom.
     meas tran final avg v(vout) from=200u to=220u
     let deviation = v(vout) - final
     meas tran first_peak min deviation from=20u to=220u
-    let near_first = 0.99*first_peak
-    meas tran first_at when deviation=$&near_first fall=1 td=20u
-    meas tran back_peak max deviation from=$&first_at to=220u
-    let peak_ratio = 0
-    if back_peak gt 0
-      let near_back = 0.99*back_peak
-      meas tran back_at when deviation=$&near_back rise=1 td=$&first_at
-      meas tran second_peak min deviation from=$&back_at to=220u
-      let peak_ratio = abs(second_peak/first_peak)
+    let slope = deriv(v(vout))
+    let decay_ratio = 0
+    let bottom_at = -1
+    let top_at = -1
+    let next_bottom_at = -1
+    meas tran bottom_at when slope=0 rise=1 td=20.1u
+    if bottom_at gt 0
+      meas tran top_at when slope=0 fall=1 td=$&bottom_at
+    end
+    if top_at gt 0
+      meas tran next_bottom_at when slope=0 rise=1 td=$&top_at
+    end
+    if next_bottom_at gt 0
+      meas tran first_rise max slope from=$&bottom_at to=$&top_at
+      meas tran second_rise max slope from=$&next_bottom_at to=220u
+      let decay_ratio = second_rise/first_rise
     end
 
     * peak-to-peak over the last 40 us of the window
@@ -62,10 +72,10 @@ foreach load 1 10 100
     let first_peak_mv = -first_peak*1e3
 
     if nbias_v gt 0.2 and vres_max_v lt 1 and vrz_max_v lt 2 and abs(before_late - 1) lt 0.1 and abs(settled_delta_uv) lt 100
-      print first_peak_mv peak_ratio tail_pp_uv
+      print first_peak_mv decay_ratio tail_pp_uv
     else
       echo "first_peak_mv = failed"
-      echo "peak_ratio = failed"
+      echo "decay_ratio = failed"
       echo "tail_pp_uv = failed"
     end
   end

@@ -126,3 +126,17 @@ bench checks the Rz node: within 0.1 V of vout at the operating point, within 2 
 transient, or the bench prints failed. The static_start bench also takes 10 ns steps, with which
 the release no longer trips the resistor. The sizing decks keep the shunt; the sign-off benches,
 which have none, judge the sizes it chose.
+
+Ring read about the final level
+-------------------------------
+
+With the sizes of runs/size, the first ring bench printed a decay of 0.34 on the extracted core
+at every corner, over row ring_decay's 0.25. It took the second undershoot over the first, both
+about the level at the end of the window. Below the 1.5 MHz ring of the pass device's local loop
+sits the global loop's slow recovery of about 2.5 mV, which pushed the rebound above or below that
+level. With Rz shortened from 59 to 40 um the ring hardly changed, yet the bench read 0
+(runs/ring_measure).
+
+Fix: the bench reads the ring on the output's slope, the second rising-slope peak over the first,
+on which the slow recovery hardly shows. The worst decay on the extracted core is then 0.185 at
+tt, 0.170 at ss_cold and 0.167 at ff_hot (signoff sim ring), and the drawn Rz stays.
