@@ -105,3 +105,146 @@ names the run or part that now answers it.
      - serious
      - Scale the length of every res_xhigh_po device, Rz included, by the same factor.
      - runs/crossings/prepare.py scales all 13 resistor segments of the extracted core
+
+Review of the first release
+---------------------------
+
+The first release met every binding row on the schematic at tt, ss_cold and ff_hot. A review of
+that design, made by simulating and reading it, found L1 to L9. Each fix is at the cause, and no
+limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Supply already at 1.4 V at ss_cold, bias held in its zero-current state through the
+       operating point and released at t = 0: st peaks at 0.15 V, the injector never conducts,
+       and the core starts from its own leakage after about 0.2 s. The start-up relied on the
+       supply's slope.
+     - serious
+     - st is pulled up by 16 series pfet_01v8 (0.42 um by 19.5 um, gates at vss), a channel
+       current at any slope. Six bias units pull st back down once the core runs, so the
+       injector turns off; the stack's current is part of the quiescent current.
+     - static_start bench, own row static_start (at most 200 us, every corner); planted fault
+       injector_on_nbias fails it; runs/crossings (static start and 100 ms ramp at ss_cold and
+       ff_hot)
+   * - L2
+     - ff_hot, 1 uA, 50 pF: 50.1 deg, 48.0 deg with every res_xhigh_po length scaled by 0.894,
+       mean minus 3 sigma 45.5 deg over 30 samples, before extraction.
+     - serious
+     - The sizing's extreme-corner decks carry the scaled lengths (1.063 at ss_cold, 0.894 at
+       ff_hot) and a phase floor 5 deg above the row. A sizing run started from the first
+       release's sizes and limited by counts chose the new sizes.
+     - runs/size; runs/crossings (loop over 30 samples at ss_cold_scaled and ff_hot_scaled on
+       the extracted core)
+   * - L3
+     - The loop bench's voltage- and current-injection copies drew different mismatch (outputs
+       at 1.0050 and 1.0026 V in one ff_hot sample), so the combination mixed two circuits.
+     - serious
+     - One copy, and two ac runs on the same operating point with the injection sources' ac
+       magnitudes swapped by alter.
+     - loop bench; own row phase_margin_mismatch (30 samples, every corner, each at least 45 deg)
+   * - L4
+     - The Miller loop through Cm and Rz stays closed at the loop break, so a local loop can ring
+       behind a good global phase margin.
+     - serious
+     - A ring bench: closed-loop operating point, a 10% load step with 100 ns edges at 1, 10 and
+       100 uA with 5 and 50 pF. It finds a 1.5 MHz ring of the pass device's local loop that
+       decays to 0.185 of itself in one period at worst (tt, extracted). The first form of the
+       bench read the ring about the final level and misjudged it (doc/failures.rst).
+     - ring bench, own rows ring_decay (at most 0.25) and ring_tail (at most 50 uV) at every
+       corner; runs/ring_measure
+   * - L5
+     - Mutants of the deck-to-cost path survived every test: worst taken as best over decks, the
+       rejection or dropout sign flipped, the Miller cap left out of C_tot, the undershoot read as
+       the overshoot, I_Q halved, the pass area counted once, the elite rule reverted, the
+       mutation step halved or K_p doubled.
+     - serious
+     - Golden tests on a stored deck output (tests/cases/deck_tt_batch2), worst over decks with
+       unequal values in both orders, the elite rule with a stubbed runner, and the mutation
+       step's mean magnitude against its closed form (0.0507 of the interval, within 3%).
+     - tests/test_evaluate.py, tests/test_measure.py, tests/test_genetic.py
+       (test_mutation_step_mean_magnitude), tests/test_cost.py
+   * - L6
+     - Clamps on the undershoot and I_Q ran before cost's positivity check, so a flipped I_Q sign
+       won; a catch of ValueError swallowed the injection-sign error.
+     - serious
+     - Clamps removed; only the no-crossing case is caught; a screened copy with a non-positive
+       DC loop gain stops the run.
+     - test_flipped_quiescent_sign_raises, test_zero_undershoot_raises,
+       test_negative_loop_gain_in_a_screened_copy_raises, test_swapped_current_sign_is_caught
+   * - L7
+     - The cost departed from the dissertation's FoM_c without saying so (undershoot for delta V,
+       dropout and V_LR taken differently, A_c left out, C_tot estimated, roulette by rank).
+     - serious
+     - Each departure and its reason is stated where the cost, the evaluation and the
+       optimizer are defined.
+     - sizing/cost.py, sizing/evaluate.py, sizing/genetic.py (read)
+   * - L8
+     - make size deleted the committed record before running, printed no line per generation,
+       hard-coded the elite count, and kept code used only by tests.
+     - minor
+     - Output to build/size by default, a finished record copied into runs/ by hand, one line per
+       generation, the elite from the optimizer's settings, dead code removed, the commit and
+       circuit constants in the record.
+     - runs/size (record.jsonl, stdout.txt); test_elite_count_is_the_optimizer_s
+   * - L9
+     - Corners and floors repeated the limits file; sizes had copies in the schematics and would
+       have a third in the layout.
+     - minor
+     - The sizing reads corners and floors from the sign-off files (tomllib); the layout scripts
+       read runs/size/chosen.json, which the schematics are tested against.
+     - test_corners_are_the_limits_file_s, test_floors_are_the_specification_s,
+       tests/test_schematic_sizes.py, layout/common.tcl
+
+Review of the start-up and floorplan
+------------------------------------
+
+One reviewer, given only the specification and the change, read the static start-up and the
+core's floorplan. The review ran while the leaf layouts were being drawn, not wholly before them,
+so its layout findings were fixed in the drawn cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The start-up stack at L = 20 um falls in a pfet_01v8 bin whose ss parameters ngspice's
+       default mode refuses, so every ss run would stop.
+     - fatal
+     - Stack drawn at L = 19.5 um.
+     - static_start and bias_start benches at ss_cold
+   * - P2
+     - The bias resistor segments do not fit beside the bias units as single strips.
+     - serious
+     - Each segment is drawn as two strips of half its length, side by side in one column with a
+       dummy strip at each side.
+     - DRC and LVS of signoff/leith_rail_core.toml
+   * - P3
+     - Cm needs a side above the MIM generator's 30 um limit.
+     - serious
+     - The generator's limits are raised to 60 um in the pass cell's call.
+     - DRC (KLayout and Magic) and LVS of signoff/leith_rail_core.toml
+   * - P4
+     - The pass cell uses metal3 and metal4 (MIM and its top plate), so core tracks could short
+       to it.
+     - serious
+     - The core keeps its metal3 tracks and metal4 crossing clear of the pass cell.
+     - DRC and LVS of signoff/leith_rail_core.toml
+   * - P5
+     - Trapezoidal integration rings on nodes released from .ic, so start-up measures read the
+       ringing.
+     - minor
+     - static_start and bias_start integrate with Gear.
+     - static_start and bias_start benches

@@ -78,7 +78,7 @@ state through the operating point, st peaked at 0.15 V when released, the inject
 conducted, and the core started from its own leakage only after about 0.2 s. On a 100 ms ramp
 the kick does nothing either. A supply slope is not something the harvester guarantees.
 
-Fix: st is pulled up by 16 pfet_01v8 devices of 0.42 um by 20 um in series, gates at vss. The
+Fix: st is pulled up by 16 pfet_01v8 devices of 0.42 um by 19.5 um in series, gates at vss. The
 stack is a channel current, not a leak, so it works at any supply slope. It carries about
 34 nA at tt into st while the core is off, and six bias units (about 94 nA at tt) hold st near
 10 mV once the core runs, so the injector is then off and the stack's current is counted in

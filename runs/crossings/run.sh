@@ -3,27 +3,52 @@
 set -euo pipefail
 config=runs/crossings/crossings.toml
 out=runs/crossings/results.txt
+parts=build/crossings/results
+crossings="ss_cold_typical_passives ff_hot_low_supply ff_hot_high_passives ss_cold_low_passives ss_cold_scaled ff_hot_scaled"
 
 signoff extract signoff/leith_rail_core.toml leith_rail_core leith_rail_bias
 python3 runs/crossings/prepare.py
+mkdir -p "$parts"
 
-: > "$out"
-crossings="ss_cold_typical_passives ff_hot_low_supply ff_hot_high_passives ss_cold_low_passives ss_cold_scaled ff_hot_scaled"
-for corner in $crossings; do
-  for bench in static_start bias_start regulation loop psrr load_step startup ring; do
-    echo "## $bench at $corner" >> "$out"
-    signoff sim "$config" "$bench" --corner "$corner" 2>&1 | grep -v '^Not a sign-off' >> "$out" || echo "$bench at $corner: signoff sim exited non-zero" >> "$out"
-  done
+# one ngspice run at a time for each bench, since a bench's run folder is shared by its corners
+simulate() {
+  local bench=$1 corner=$2 file=$3
+  shift 3
+  echo "## $bench at $corner $*" >> "$file"
+  signoff sim "$config" "$bench" --corner "$corner" "$@" 2>&1 | grep -v '^Not a sign-off' >> "$file" \
+    || echo "$bench at $corner: signoff sim exited non-zero" >> "$file"
+}
+
+for bench in static_start bias_start regulation loop psrr load_step startup ring; do
+  (
+    file=$parts/$bench.txt
+    : > "$file"
+    for corner in $crossings; do
+      simulate "$bench" "$corner" "$file"
+    done
+    # static start at the two extreme corners too
+    if [ "$bench" = static_start ]; then
+      for corner in ss_cold ff_hot; do
+        simulate static_start "$corner" "$file"
+      done
+    fi
+    # phase margin over 30 mismatch samples with scaled resistors
+    if [ "$bench" = loop ]; then
+      for corner in ss_cold_scaled ff_hot_scaled; do
+        simulate loop "$corner" "$file" --samples 30
+      done
+    fi
+  ) &
 done
 
 # slow supply ramp at the two extreme corners, scaled and not
-for corner in ss_cold ff_hot ss_cold_scaled ff_hot_scaled; do
-  echo "## slow_ramp at $corner" >> "$out"
-  signoff sim "$config" slow_ramp --corner "$corner" 2>&1 | grep -v '^Not a sign-off' >> "$out" || echo "slow_ramp at $corner: signoff sim exited non-zero" >> "$out"
-done
+(
+  file=$parts/slow_ramp.txt
+  : > "$file"
+  for corner in ss_cold ff_hot ss_cold_scaled ff_hot_scaled; do
+    simulate slow_ramp "$corner" "$file"
+  done
+) &
+wait
 
-# phase margin over 30 mismatch samples with scaled resistors
-for corner in ss_cold_scaled ff_hot_scaled; do
-  echo "## loop at $corner, 30 samples" >> "$out"
-  signoff sim "$config" loop --corner "$corner" --samples 30 2>&1 | grep -v '^Not a sign-off' >> "$out" || echo "loop at $corner: signoff sim exited non-zero" >> "$out"
-done
+cat "$parts"/{static_start,bias_start,regulation,loop,psrr,load_step,startup,ring,slow_ramp}.txt > "$out"
