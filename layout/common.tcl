@@ -19,3 +19,14 @@ proc rect {layer x1 y1 x2 y2} {
         [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
     paint $layer
 }
+
+# widen a routing track to reach x
+proc reach {track x} {
+    global track_from track_to
+    if {![info exists track_from($track)]} {
+        set track_from($track) $x
+        set track_to($track) $x
+    }
+    set track_from($track) [expr {min($track_from($track), $x)}]
+    set track_to($track) [expr {max($track_to($track), $x)}]
+}

@@ -202,16 +202,6 @@ foreach entry $stack {
 }
 set cell_height [grid $y]
 
-proc reach {track x} {
-    global track_from track_to
-    if {![info exists track_from($track)]} {
-        set track_from($track) $x
-        set track_to($track) $x
-    }
-    set track_from($track) [expr {min($track_from($track), $x)}]
-    set track_to($track) [expr {max($track_to($track), $x)}]
-}
-
 # metal1 from a device strip to its track, or to the vdd rail
 proc stub {channel net position x y} {
     global channels track_at rail_y stub_width

@@ -13,8 +13,7 @@ set stack_l 19.5
 set injector_w 0.42
 set injector_l 1.0
 
-# Fault tests move the start-up injector's drain to nbias by editing this line.
-# Both nets have a track under the drain stub, so either choice is DRC-clean.
+# start-up injector's drain net
 set injector_drain pg
 
 set rail 2.0
@@ -125,16 +124,6 @@ proc channel {name bottom nets} {
 proc channel_top {bottom nets} {
     global track_pitch channel_margin
     return [expr {$bottom + 2 * $channel_margin + [llength $nets] * $track_pitch}]
-}
-
-proc reach {track x} {
-    global track_from track_to
-    if {![info exists track_from($track)]} {
-        set track_from($track) $x
-        set track_to($track) $x
-    }
-    set track_from($track) [expr {min($track_from($track), $x)}]
-    set track_to($track) [expr {max($track_to($track), $x)}]
 }
 
 # A stub runs on metal1 from a device terminal to a track or a rail.
