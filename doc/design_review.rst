@@ -110,8 +110,8 @@ Review of the first release
 ---------------------------
 
 The first release met every binding row on the schematic at tt, ss_cold and ff_hot. A review of
-that design, made by simulating and reading it, found L1 to L9. Each fix is at the cause, and no
-limit was eased.
+that design, made by simulating and reading it, found L1 to L9, and the figures in the failing
+cases are the review's. Each fix is at the cause, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -156,8 +156,9 @@ limit was eased.
      - serious
      - A ring bench: closed-loop operating point, a 10% load step with 100 ns edges at 1, 10 and
        100 uA with 5 and 50 pF. It finds a 1.5 MHz ring of the pass device's local loop that
-       decays to 0.185 of itself in one period at worst (tt, extracted). The first form of the
-       bench read the ring about the final level and misjudged it (doc/failures.rst).
+       decays to 0.185 of itself in one period at worst (tt, extracted core, signoff sim ring).
+       The first form of the bench read the ring about the final level and misjudged it
+       (doc/failures.rst).
      - ring bench, own rows ring_decay (at most 0.25) and ring_tail (at most 50 uV) at every
        corner; runs/ring_measure
    * - L5

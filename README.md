@@ -27,7 +27,42 @@ every row is judged on its extracted transistors.
 
 ## Results
 
-RESULTS
+Every figure below comes from one `bash .ci/run` on a clean clone of commit ff74506, made on
+2026-12-25: `signoff run` of both configurations on the extracted core (Magic extraction of the
+drawn layout with its wire capacitance, without wire resistance). Worst is the worst value over the corners
+tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.8 V,
+70 C, low), and over 30 mismatch samples where the row says so. The rows after the two
+not-measured ones are the project's own: a live bias, gate drive and start-up, a static start at
+the supply's full value, the phase margin of every mismatch sample, and the ring of the local
+loop that the loop break leaves closed. The core configuration also passes DRC in KLayout and
+Magic, LVS, and both planted faults are caught (injector_on_nbias fails static_start,
+pair_unit_swapped fails LVS). The whole CI run took 8.6 minutes on 8 cores.
+
+| Row | Limit | Worst | Where | Status | Source |
+|---|---|---|---|---|---|
+| Quiescent current at no load, 1.8 V | at most 0.8 uA | 0.3397 uA | tt | met | extracted, signoff run ff74506 |
+| Quiescent current at no load, 1.8 V (stretch) | at most 0.4 uA | 0.3397 uA | tt | met (stretch) | extracted, signoff run ff74506 |
+| Output at 1.8 V and 10 uA, typical corner | at least 0.97, at most 1.03 V | 0.9989 V | tt | met | extracted, signoff run ff74506 |
+| Output at 1.8 V and 10 uA | at least 0.97, at most 1.03 V | 0.9989 V | ss_cold | met | extracted, signoff run ff74506 |
+| Highest output over 1.4 to 1.8 V and 1 to 100 uA, untrimmed, mean plus three sigma | at least 0.97, at most 1.03 V | 1.012 V | ff_hot, 3sigma of 30 samples | met | extracted, signoff run ff74506 |
+| Lowest output over 1.4 to 1.8 V and 1 to 100 uA, untrimmed, mean minus three sigma | at least 0.97, at most 1.03 V | 0.9855 V | ff_hot, 3sigma of 30 samples | met | extracted, signoff run ff74506 |
+| Phase margin over 1 to 100 uA and 5 to 50 pF, Middlebrook double injection | at least 45 deg | 66.43 deg | ff_hot | met | extracted, signoff run ff74506 |
+| Output within 2% of final after a 0 to 1.8 V supply ramp of 100 us, reference present | at most 500 us | 106.3 us | ss_cold vdd=1.8 | met | extracted, signoff run ff74506 |
+| Bias current within 5% of final after a supply ramp of 100 us to the corner's supply | at most 200 us | 110.6 us | ss_cold | met | extracted, signoff run ff74506 |
+| Supply rejection at 1 kHz, 10 uA load | at least 30 dB | 32.78 dB | ss_cold | met | extracted, signoff run ff74506 |
+| Undershoot for a 1 to 5 uA load step with 5 us edges into 50 pF | at most 200 mV | 43.45 mV | ss_cold | met | extracted, signoff run ff74506 |
+| Model against transistors, DC output at 10 uA | at most 5 mV | not measured | - | not measured | model bench not built (third release) |
+| Output noise from 10 Hz to 100 kHz at 10 uA, estimated from .noise densities | at most 300 uV | not measured | - | not measured (stretch) | model bench not built (third release) |
+| Mirrored bias unit current after start-up, 0.5 to 2 times its 15.7 nA design value at tt | at least 7.85, at most 31.4 nA | 9.711 nA | ss_cold | met | extracted, signoff run ff74506 |
+| Pass gate above the amplifier's output floor at 1.4 V and 100 uA | at least 50 mV | 157.1 mV | ss_cold | met | extracted, signoff run ff74506 |
+| Output at the end of the start-up run | at least 0.98, at most 1.02 V | 0.997 V | ss_cold | met | extracted, signoff run ff74506 |
+| Bias current within 5% of final after release from the zero-current state at the corner's supply | at most 200 us | 6.832 us | ss_cold | met | extracted, signoff run ff74506 |
+| Phase margin over 1 to 100 uA and 5 to 50 pF, every one of 30 mismatch samples | at least 45 deg | 64.64 deg | ff_hot sample 26 | met | extracted, signoff run ff74506 |
+| Ring decay per period, second rising-slope peak over the first, after a 10% load step with 100 ns edges, 1 to 100 uA, 5 and 50 pF | at most 0.25 | 0.1846 | tt | met | extracted, signoff run ff74506 |
+| Output peak-to-peak from 160 to 200 us after a 10% load step with 100 ns edges | at most 50 uV | 0 uV | tt | met | extracted, signoff run ff74506 |
+| Core output at 10 uA with vfb joined to vout, after a supply ramp to the corner's supply | at least 0.97, at most 1.03 V | 0.9986 V | ss_cold | met | extracted, signoff run ff74506 (core configuration) |
+
+The crossings beyond these corners, with the resistor temperature coefficient restored by scaling, are in `runs/crossings`; every figure there is inside its row too.
 
 ## Ports
 
