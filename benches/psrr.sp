@@ -26,8 +26,8 @@ xload_large_in gate_large gate_large 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 a
 xload_large_out vout_large gate_large 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
-* The loop gain is near 60 dB, so the default reltol leaves the gate's operating point loose
-* enough to move the phase margin by half a degree.
+* The loop gain is near 60 dB, so the default reltol leaves the gate's operating point loose,
+* and the small-signal gains taken at it loose with it.
 option reltol=1e-5
 * Source stepping for the operating point, not gmin stepping, whose steps through the kit's
 * res_xhigh_po expression can overflow it (4.8e265 out of range for ^).
