@@ -15,7 +15,7 @@ LAYOUT_DIR = build/layout
 # leaves first: the core reads their cells
 LAYOUT_CELLS ?= leith_rail_bias leith_rail_amp leith_rail_pass leith_rail_core
 
-.PHONY: netlist clean venv test signoff check table size layout picture
+.PHONY: netlist clean venv test signoff check table size layout picture plots model_temperature model_mismatch
 
 # xschem exits 1 without a netlist when HOME has no .xschem, as in CI
 netlist:
@@ -77,3 +77,17 @@ table: netlist layout
 # copied into runs/ by hand
 size: $(PYTHON)
 	$(PYTHON) -m sizing --population 32 --generations 14 --batch 8 --workers 6 --seed 1 --start runs/size/chosen.json
+
+# the model's long records, outside CI: each writes its record into runs/model_records/
+model_temperature: netlist layout $(PYTHON)
+	$(PYTHON) runs/model_records/run.py temperature
+
+model_mismatch: netlist layout $(PYTHON)
+	$(PYTHON) runs/model_records/run.py mismatch
+
+# the datasheet's curves on the extracted core (doc/curves/*.png and curves.txt); the noise
+# density is plotted from a model bench run at tt
+plots: netlist layout $(PYTHON)
+	$(VENV)/bin/pip install --quiet matplotlib
+	signoff sim $(CONFIG) model --corner tt --out build/plots_model
+	$(PYTHON) doc/curves/plot.py --noise build/plots_model/spec/model/tt/noise_density.txt

@@ -1,0 +1,346 @@
+"""The model's long records, too long for CI: the output error over 0 to 70 C at each process
+corner, and its distribution over 300 mismatch samples at tt, each spot-checked against the
+extracted regulator. Run from the repository's root, after `make netlist layout`, by
+`make model_temperature` or `make model_mismatch`; each writes its record into
+runs/model_records/ and exits non-zero if any run failed (the failures are recorded too)."""
+
+import argparse
+import datetime
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = ROOT / "runs" / "model_records"
+BUILD = ROOT / "build" / "model_records"
+CONFIG = BUILD / "records.toml"
+CELLS = ["leith_rail_core", "leith_rail_bias", "leith_rail_amp", "leith_rail_pass"]
+
+PROCESSES = {
+    "tt": {"process": "tt", "vdd": 1.8},
+    "ss": {"process": "ss", "vdd": 1.4, "res": "high", "cap": "high"},
+    "ff": {"process": "ff", "vdd": 1.8, "res": "low", "cap": "low"},
+}
+TEMPERATURES = list(range(0, 71, 10))
+TEMPERATURE_SPOTS = [("ss", 0), ("ff", 70)]
+MISMATCH_SAMPLES = 300
+# the output rows' batch: the first 30 fixed seeds
+SPOT_SAMPLES = 30
+
+# ngspice drops res_xhigh_po's temperature coefficient. Each corner's netlists carry every
+# res_xhigh_po length scaled to its temperature, on the quadratic through the factors that the
+# crossings and the sizing use: 1.063 at 0 C, 1 at 27 C and 0.894 at 70 C (about -2.4e-3/K).
+SCALE_POINTS = ([0.0, 27.0, 70.0], [1.063, 1.0, 0.894])
+LENGTH = re.compile(r"\b([lL])\s*=\s*([0-9.eE+-]+)(u?)")
+FIGURE = re.compile(r"^([a-z_]\w*) = (\S+)$")
+
+
+def scale(temperature):
+    return float(np.polyval(np.polyfit(*SCALE_POINTS, 2), temperature))
+
+
+def corner_name(process, temperature):
+    return f"{process}_{temperature}c"
+
+
+def corners():
+    """Every corner of the records: name, then its settings and resistor scale."""
+    table = {}
+    for process, settings in PROCESSES.items():
+        for temperature in TEMPERATURES:
+            table[corner_name(process, temperature)] = dict(settings, temp=temperature)
+    table["tt"] = dict(PROCESSES["tt"], temp=27)
+    return table
+
+
+def write_config(table):
+    lines = [
+        "# Corners of the model's long records, written by runs/model_records/run.py at each run;",
+        "# not a configuration that CI runs. Each corner reads netlists whose res_xhigh_po lengths",
+        "# are scaled to its temperature.",
+        'name = "model_records"',
+        'kind = "models"',
+        'kit = "sky130"',
+        "",
+        "[models]",
+        'no_liberty = "an analog regulator with no logic"',
+        "",
+        "[library]",
+        "cells = [" + ", ".join(f'"{cell}"' for cell in CELLS) + "]",
+        'netlist = "build/model_records/netlists/{corner}/{cell}.spice"',
+        "",
+        "[[bench]]",
+        'name = "blocks"',
+        'command = "build/venv/bin/python -m model --blocks-only"',
+        "cell = [" + ", ".join(f'"{cell}"' for cell in CELLS[1:]) + "]",
+        "minutes = 5",
+        "",
+        "[[bench]]",
+        'name = "model"',
+        'command = "build/venv/bin/python -m model"',
+        "cell = [" + ", ".join(f'"{cell}"' for cell in CELLS) + "]",
+        "minutes = 5",
+    ]
+    for name, settings in table.items():
+        lines += ["", "[[corner]]", f'name = "{name}"']
+        for key in ("process", "vdd", "temp", "res", "cap"):
+            if key in settings:
+                value = settings[key]
+                lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}")
+    BUILD.mkdir(parents=True, exist_ok=True)
+    CONFIG.write_text("\n".join(lines) + "\n")
+
+
+def scaled(text, factor):
+    lines, count = [], 0
+    for line in text.splitlines():
+        if "res_xhigh_po" in line and not line.lstrip().startswith("*"):
+            line, found = LENGTH.subn(lambda m: f"{m.group(1)}={float(m.group(2)) * factor:.6g}{m.group(3)}", line)
+            if found != 1:
+                raise SystemExit(f"no single length in resistor line: {line}")
+            count += 1
+        lines.append(line)
+    return "\n".join(lines) + "\n", count
+
+
+def prepare(table, cores):
+    extracted = BUILD / "extracted"
+    call(["signoff", "extract", "signoff/leith_rail_core.toml", *CELLS, "-j", str(cores),
+          "--out", str((BUILD / "extract").relative_to(ROOT)), "--to", str(extracted.relative_to(ROOT))])
+    for cell in CELLS:
+        text = (extracted / f"{cell}.spice").read_text()
+        for name, settings in table.items():
+            out, count = scaled(text, scale(settings["temp"]))
+            if count == 0 and cell != "leith_rail_amp":
+                raise SystemExit(f"{cell}: no res_xhigh_po to scale")
+            folder = BUILD / "netlists" / name
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / f"{cell}.spice").write_text(out)
+    write_config(table)
+
+
+def call(command):
+    print("$ " + " ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    return done.returncode
+
+
+def simulate(bench, out, cores, corner=None, samples=None):
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "-j", str(cores),
+               "--out", str(out.relative_to(ROOT))]
+    if corner:
+        command += ["--corner", corner]
+    if samples:
+        command += ["--samples", str(samples)]
+    status = call(command)
+    return " ".join(command), status
+
+
+def figures(out, bench):
+    """Every run folder's printed figures, by folder name; a run that printed none is None."""
+    found = {}
+    for folder in sorted((out / "spec" / bench).glob("*")):
+        log = folder / "command.log"
+        values = {}
+        if log.is_file():
+            for line in log.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line)
+                if match:
+                    values[match.group(1)] = None if match.group(2) == "failed" else float(match.group(2))
+        found[folder.name] = values or None
+    return found
+
+
+def stamp():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "xschem", "layout", "spice", "model", "signoff"],
+                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return f"{head or 'unknown'}{' with uncommitted changes to the design or model' if dirty else ''}"
+
+
+def number(value, digits=3):
+    return "failed" if value is None else f"{value:.{digits}f}"
+
+
+def header(title, commands, started, cores):
+    return [
+        f"# {title}",
+        "",
+        "Generated by runs/model_records/run.py; do not edit by hand. Made by",
+        "",
+        *[f"    {command}" for command in commands],
+        "",
+        f"at commit {stamp()}, {datetime.date.today().isoformat()}, in "
+        f"{(time.monotonic() - started) / 60:.1f} minutes on {cores} cores. Block figures come from the "
+        "model (`python -m model`) on the extracted blocks (Magic extraction of `make layout`); "
+        "regulator figures from the extracted core.",
+        "",
+    ]
+
+
+def temperature(cores):
+    started = time.monotonic()
+    table = corners()
+    prepare(table, cores)
+    out = BUILD / "temperature"
+    spots = BUILD / "temperature_spots"
+    commands, failures = ["make netlist layout", f"signoff extract signoff/leith_rail_core.toml {' '.join(CELLS)}"], []
+    names = [name for name in table if name != "tt"]
+    command, status = simulate("blocks", out, cores)
+    commands.append(command + "   (all corners; the tt corner at 27 C is the mismatch record's)")
+    if status:
+        failures.append(f"`{command}` exited {status}")
+    blocks = figures(out, "blocks")
+    spot = {}
+    for process, temp in TEMPERATURE_SPOTS:
+        name = corner_name(process, temp)
+        command, status = simulate("model", spots / name, cores, corner=name)
+        commands.append(command)
+        if status:
+            failures.append(f"`{command}` exited {status}")
+        spot[name] = figures(spots / name, "model").get(name)
+
+    lines = header("Model: output error over temperature", commands, started, cores)
+    lines += [
+        "Corners: tt at 1.8 V, ss at 1.4 V with high resistors and capacitors, ff at 1.8 V with low "
+        "ones, each from 0 to 70 C in 10 C steps, every res_xhigh_po length scaled to its "
+        "temperature (run.py, SCALE_POINTS). The model reads each error at 10 uA and the corner's "
+        "supply; line is 1.4 to 1.8 V and load 1 to 100 uA. The budget is the sum of the three "
+        "magnitudes; the worst is the largest output error over both supplies and the three loads. "
+        "No mismatch: the amplifier's offset is in the mismatch record.",
+        "",
+        "| Corner | Resistor scale | Output (V) | Error (mV) | Line (mV) | Load (mV) | Budget (mV) | Worst (mV) | Bias unit (nA) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for name in names:
+        values = blocks.get(name)
+        if not values:
+            failures.append(f"{name}: no figures (see {out.relative_to(ROOT)}/spec/blocks/{name}/command.log)")
+            lines.append(f"| {name} | {scale(table[name]['temp']):.4f} | failed | | | | | | |")
+            continue
+        lines.append(
+            f"| {name} | {scale(table[name]['temp']):.4f} | {number(values.get('vout_v'), 5)} | "
+            f"{number(values.get('error_mv'))} | {number(values.get('line_mv'))} | {number(values.get('load_mv'))} | "
+            f"{number(values.get('budget_mv'))} | {number(values.get('error_max_mv'))} | {number(values.get('unit_na'), 2)} |")
+    ok = [blocks[name] for name in names if blocks.get(name) and blocks[name].get("budget_mv") is not None]
+    if ok:
+        worst = max(ok, key=lambda values: values["budget_mv"])
+        where = next(name for name in names if blocks.get(name) is worst)
+        lines += ["", f"Largest budget: {worst['budget_mv']:.3f} mV at {where}; largest worst-point error "
+                  f"{max(values['error_max_mv'] for values in ok):.3f} mV, against the 30 mV either side of 1.0 V "
+                  "that the output rows allow."]
+    lines += ["", "## Spot check against the extracted regulator", "",
+              "The full model bench at two corners: the model's DC output at 10 uA and the extracted "
+              "regulator's at the same corner, supply and resistor scale.", "",
+              "| Corner | Model (V) | Extracted regulator (V) | Difference (mV) | Model noise (uV rms) | Transistor .noise (uV rms) |",
+              "|---|---|---|---|---|---|"]
+    for name, values in spot.items():
+        if not values:
+            failures.append(f"{name}: the full model bench printed no figures")
+            lines.append(f"| {name} | failed | | | | |")
+            continue
+        lines.append(f"| {name} | {number(values.get('vout_v'), 5)} | {number(values.get('regulator_vout_v'), 5)} | "
+                     f"{number(values.get('dc_error_mv'))} | {number(values.get('noise_uvrms'), 1)} | "
+                     f"{number(values.get('transistor_noise_uvrms'), 1)} |")
+    return finish("temperature.md", lines, failures)
+
+
+def statistics(values):
+    values = np.asarray(values, dtype=float)
+    return values.mean(), values.std(ddof=1)
+
+
+def mismatch(cores):
+    started = time.monotonic()
+    table = corners()
+    prepare(table, cores)
+    out = BUILD / "mismatch"
+    spots = BUILD / "mismatch_spots"
+    commands, failures = ["make netlist layout", f"signoff extract signoff/leith_rail_core.toml {' '.join(CELLS)}"], []
+    command, status = simulate("blocks", out, cores, corner="tt", samples=MISMATCH_SAMPLES)
+    commands.append(command)
+    if status:
+        failures.append(f"`{command}` exited {status}")
+    command, status = simulate("model", spots, cores, corner="tt", samples=SPOT_SAMPLES)
+    commands.append(command)
+    if status:
+        failures.append(f"`{command}` exited {status}")
+
+    samples = {name: values for name, values in figures(out, "blocks").items() if "_sample_" in name}
+    spot = {name: values for name, values in figures(spots, "model").items() if "_sample_" in name}
+    for name, values in list(samples.items()) + list(spot.items()):
+        if not values or values.get("vout_v") is None:
+            failures.append(f"{name}: no output figure")
+    if len(samples) != MISMATCH_SAMPLES:
+        failures.append(f"{len(samples)} sample folders of {MISMATCH_SAMPLES}")
+    good = [values for values in samples.values() if values and values.get("vout_v") is not None]
+
+    lines = header("Model: output error over mismatch at tt", commands, started, cores)
+    lines += [
+        f"tt at 1.8 V and 27 C, {MISMATCH_SAMPLES} mismatch samples with signoff's fixed seeds, of "
+        f"which the first {SPOT_SAMPLES} are the output rows' batch. In each sample the model reads "
+        "the amplifier's offset with the systematic error in its null input, and line and load "
+        "regulation from the same sample's blocks.", ""]
+    if good:
+        lines += ["| Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Least | Greatest |",
+                  "|---|---|---|---|---|---|---|"]
+        for key, label in (("vout_v", "Output at 10 uA, 1.8 V (V)"), ("error_mv", "Error at 10 uA, 1.8 V (mV)"),
+                           ("line_mv", "Line, 1.4 to 1.8 V (mV)"), ("load_mv", "Load, 1 to 100 uA (mV)"),
+                           ("budget_mv", "Budget (mV)"), ("error_max_mv", "Worst over line and load (mV)")):
+            column = [values[key] for values in good if values.get(key) is not None]
+            mean, sigma = statistics(column)
+            digits = 5 if key == "vout_v" else 3
+            lines.append(f"| {label} | {mean:.{digits}f} | {sigma:.{digits}f} | {mean - 3 * sigma:.{digits}f} | "
+                         f"{mean + 3 * sigma:.{digits}f} | {min(column):.{digits}f} | {max(column):.{digits}f} |")
+        error_mean, error_sigma = statistics([values["error_mv"] for values in good])
+        line = max(abs(values["line_mv"]) for values in good)
+        load = max(abs(values["load_mv"]) for values in good)
+        lines += ["", f"Error budget at three sigma: |mean error| + 3 sigma + largest |line| + largest |load| = "
+                  f"{abs(error_mean):.3f} + {3 * error_sigma:.3f} + {line:.3f} + {load:.3f} = "
+                  f"{abs(error_mean) + 3 * error_sigma + line + load:.3f} mV, against the 30 mV either side of "
+                  "1.0 V that the output rows allow."]
+
+    lines += ["", "## Spot check against the extracted regulator", "",
+              f"The full model bench over the first {SPOT_SAMPLES} samples: the model's output and the "
+              "extracted regulator's, at 10 uA and 1.8 V. ngspice draws each device's mismatch in the "
+              "order of the netlist it simulates, so a sample's block decks and its regulator deck draw "
+              "different values from the same seed: the two agree as distributions, not sample by "
+              "sample. The two points checked are the batch's mean and its sigma.", ""]
+    model = [values["vout_v"] for values in spot.values() if values and values.get("vout_v") is not None]
+    regulator = [values["regulator_vout_v"] for values in spot.values()
+                 if values and values.get("regulator_vout_v") is not None]
+    if len(model) >= 2 and len(regulator) >= 2:
+        model_mean, model_sigma = statistics(model)
+        regulator_mean, regulator_sigma = statistics(regulator)
+        lines += ["| Over the batch | Model | Extracted regulator | Difference |", "|---|---|---|---|",
+                  f"| Mean output (V) | {model_mean:.5f} | {regulator_mean:.5f} | {(model_mean - regulator_mean) * 1e3:+.3f} mV |",
+                  f"| Sigma (mV) | {model_sigma * 1e3:.3f} | {regulator_sigma * 1e3:.3f} | {(model_sigma - regulator_sigma) * 1e3:+.3f} mV |",
+                  "", f"{len(model)} model values and {len(regulator)} regulator values."]
+    else:
+        failures.append("the spot check has fewer than two values on a side")
+    return finish("mismatch.md", lines, failures)
+
+
+def finish(name, lines, failures):
+    lines += ["", "## Failures", ""]
+    lines += [f"- {failure}" for failure in failures] if failures else ["None: every run printed its figures."]
+    (HERE / name).write_text("\n".join(lines) + "\n")
+    print(f"wrote runs/model_records/{name}" + (f" with {len(failures)} failures" if failures else ""))
+    return 1 if failures else 0
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", choices=["temperature", "mismatch"])
+    parser.add_argument("--cores", type=int, default=os.cpu_count() or 2)
+    options = parser.parse_args(argv)
+    return temperature(options.cores) if options.record == "temperature" else mismatch(options.cores)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
