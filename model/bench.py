@@ -19,6 +19,7 @@ NOISE_BAND = (10.0, 100e3)
 
 # res_xhigh_po instances of the extracted netlists
 RESISTOR = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_xhigh_po\S*\s.*\bl=([0-9.eE+-]+)", re.IGNORECASE)
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
 
 
 class Corner:
@@ -52,6 +53,21 @@ def resistor_line(corner):
         return short + per_um * (length - 10) - heard
 
     return body, kit / np.sqrt(4 * eq.BOLTZMANN * corner.kelvin * long)
+
+
+def expanded(path, depth=0):
+    """A netlist's text with its .include lines replaced by the files they name: signoff hands a
+    bench its cells either as one file or as a file of includes."""
+    if depth > 4:
+        raise SimulationError(f"{path}: includes nest deeper than four")
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such netlist")
+    lines = []
+    for line in path.read_text().splitlines():
+        found = INCLUDE.match(line)
+        lines.append(expanded(path.parent / found.group(1), depth + 1) if found else line)
+    return "\n".join(lines)
 
 
 def with_resistor_noise(text, body):
@@ -182,7 +198,7 @@ def regulator_noise(corner, netlist):
 def model(corner, with_regulator=True):
     """Every figure of the model at one corner, and the transistors' where asked."""
     body, kit_ratio = resistor_line(corner)
-    noisy, count = with_resistor_noise(Path(corner.netlist).read_text(), body)
+    noisy, count = with_resistor_noise(expanded(corner.netlist), body)
     if count == 0:
         raise SimulationError("no res_xhigh_po in the netlists: nothing to put noise back into")
     netlist = corner.workdir / "cells_with_resistor_noise.spice"

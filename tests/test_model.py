@@ -219,3 +219,17 @@ def test_each_resistor_body_gets_its_noise_source():
     ]
     assert "X1 c c vss sky130_fd_pr__res_xhigh_po_0p35 l=50" in lines
     assert sum(line.startswith("f") for line in lines) == 1
+
+
+def test_a_file_of_includes_is_read_through(tmp_path):
+    (tmp_path / "bias.spice").write_text("X0 a b vss sky130_fd_pr__res_xhigh_po_0p35 l=50\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'* cells\n.include "{tmp_path / "bias.spice"}"\n')
+    assert bench.expanded(cells).splitlines() == ["* cells", "X0 a b vss sky130_fd_pr__res_xhigh_po_0p35 l=50"]
+
+
+def test_a_missing_include_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text('.include "gone.spice"\n')
+    with pytest.raises(SimulationError):
+        bench.expanded(cells)
