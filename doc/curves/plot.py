@@ -492,7 +492,7 @@ def noise_density(path, stamp, lines):
     footnote(figure, stamp, f"model and {source}", f"corner {corner}", date=f"{name} of {date}")
     save(figure, "noise_density.png")
 
-    lines += [f"Output noise at 10 uA, {corner}, from {path.name} ({source} under the .noise), dated {date}",
+    lines += [f"Output noise at 10 uA, {corner}, from the model bench's {name} of {date}, the transistors' .noise on the {source}",
               "| Source | At 1 kHz | 10 Hz to 100 kHz |", "|---|---|---|",
               f"| model | {at(frequency, model, 1e3) * 1e9:.0f} nV/rtHz | {rms(model) * 1e6:.1f} uV rms |",
               f"| transistors | {at(frequency, transistors, 1e3) * 1e9:.0f} nV/rtHz | {rms(transistors) * 1e6:.1f} uV rms |",
