@@ -415,6 +415,7 @@ def startup(runs, corners, stamp, lines):
     axes[0].set_ylabel("Voltage (V)")
     axes[0].legend(fontsize=6.5, loc="lower right")
     figure.suptitle(f"Start-up from a 0 to {STARTUP_SUPPLY:g} V ramp of 100 us", fontsize=9)
+    figure.subplots_adjust(top=0.86)
     footnote(figure, stamp, "extracted layout", "corners " + ", ".join(CORNERS) + f" at {STARTUP_SUPPLY:g} V")
     save(figure, "startup.png")
     lines.append("")
@@ -489,7 +490,7 @@ def noise_density(path, stamp, lines):
     axis.grid(True, which="major", color="0.85", linewidth=0.6)
     axis.legend(fontsize=7)
     name = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-    footnote(figure, stamp, f"model and {source}", f"corner {corner}", date=f"{name} of {date}")
+    footnote(figure, stamp, f"model and {source}", f"corner {corner}", date=f"model bench of {date}")
     save(figure, "noise_density.png")
 
     lines += [f"Output noise at 10 uA, {corner}, from the model bench's {name} of {date}, the transistors' .noise on the {source}",
