@@ -173,7 +173,9 @@ def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
                               capture_output=True, text=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, check=True,
+        # the script's own outputs don't count as changes
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)doc/curves/*.png",
+                                ":(exclude)doc/curves/curves.txt"], cwd=ROOT, check=True,
                                capture_output=True, text=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as failure:
         raise CurveError(f"cannot read the commit: {failure}") from None
