@@ -140,3 +140,18 @@ level. With Rz shortened from 59 to 40 um the ring hardly changed, yet the bench
 Fix: the bench reads the ring on the output's slope, the second rising-slope peak over the first,
 on which the slow recovery hardly shows. The worst decay on the extracted core is then 0.185 at
 tt, 0.170 at ss_cold and 0.167 at ff_hot (signoff sim ring), and the drawn Rz stays.
+
+Resistor bodies silent in .noise
+--------------------------------
+
+The kit's res_xhigh_po body is a resistor whose value is an expression of its own voltage, and
+ngspice gives such a resistor no noise. The model bench's resistor deck puts a 100 um strip
+through 1 TOhm and reads 1.7% of the thermal noise of its resistance at tt (figure
+kit_resistor_noise_ratio of the model bench), which is the noise of the two heads alone. Without
+a fix, a .noise run of the regulator would leave out the bias resistor and Rz, and so would a
+noise estimate built from the blocks.
+
+Fix: the model bench copies the netlists and adds beside every res_xhigh_po strip a current
+source of the body's thermal noise (a resistor of the body's value read through a 0 V source and
+a CCCS across the strip). The block decks and the regulator's own .noise run both read that copy.
+Every deck of the model bench sets option sparse, because KLU breaks .noise in this ngspice, and a log that names KLU fails the bench.
