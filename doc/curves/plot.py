@@ -51,6 +51,7 @@ EXPECTED = {
     "supply_rejection": {"psrr_1khz_db": 2},
     "startup": {"vout_final": 2, "settle_us": 2, "overshoot_mv": 2},
     "load_step": {"undershoot_mv": 1, "overshoot_mv": 1},
+    "quiescent": {"iq_1v4_ua": 1, "iq_1v8_ua": 1},
 }
 
 
@@ -449,6 +450,15 @@ def load_step(runs, corners, stamp, lines):
     lines.append("")
 
 
+def quiescent(runs, corners, lines):
+    lines += ["Quiescent current at no load, no plot", "| Corner | 1.4 V | 1.8 V |", "|---|---|---|"]
+    for corner in CORNERS:
+        run = runs[("quiescent", corner)]
+        (low,), (high,) = run.numbers("iq_1v4_ua"), run.numbers("iq_1v8_ua")
+        lines.append(f"| {corners.label(corner, supply=False)} | {low:.4f} uA | {high:.4f} uA |")
+    lines.append("")
+
+
 def noise_density(path, stamp, lines):
     what = "noise density"
     if not path.is_file():
@@ -506,7 +516,7 @@ def noise_density(path, stamp, lines):
 
 def plan():
     runs = []
-    for bench in ("load_regulation", "startup", "load_step", "line_regulation", "supply_rejection"):
+    for bench in ("load_regulation", "startup", "load_step", "line_regulation", "supply_rejection", "quiescent"):
         for corner in CORNERS:
             extra = ["--at", f"vdd={STARTUP_SUPPLY:g}"] if bench == "startup" else []
             runs.append(Run(bench, corner, extra))
@@ -541,6 +551,7 @@ def main(argv):
         supply_rejection(by_key, corners, stamp, lines)
         startup(by_key, corners, stamp, lines)
         load_step(by_key, corners, stamp, lines)
+        quiescent(by_key, corners, lines)
         if noise is None:
             print("noise_density.png skipped: no --noise FILE given")
             lines += ["Output noise: not plotted in this run (no --noise file).", ""]
