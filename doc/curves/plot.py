@@ -51,7 +51,7 @@ EXPECTED = {
     "supply_rejection": {"psrr_1khz_db": 2},
     "startup": {"vout_final": 2, "settle_us": 2, "overshoot_mv": 2},
     "load_step": {"undershoot_mv": 1, "overshoot_mv": 1},
-    "quiescent": {"iq_1v4_ua": 1, "iq_1v8_ua": 1},
+    "quiescent": {"iq_1v4_ua": 1, "iq_1v8_ua": 1, "vout_1v4_v": 1, "vout_1v8_v": 1},
 }
 
 
@@ -451,11 +451,15 @@ def load_step(runs, corners, stamp, lines):
 
 
 def quiescent(runs, corners, lines):
-    lines += ["Quiescent current at no load, no plot", "| Corner | 1.4 V | 1.8 V |", "|---|---|---|"]
+    lines += ["Quiescent current at no load, and the output it holds, no plot",
+              "| Corner | Current at 1.4 V | Current at 1.8 V | Output at 1.4 V | Output at 1.8 V |",
+              "|---|---|---|---|---|"]
     for corner in CORNERS:
         run = runs[("quiescent", corner)]
         (low,), (high,) = run.numbers("iq_1v4_ua"), run.numbers("iq_1v8_ua")
-        lines.append(f"| {corners.label(corner, supply=False)} | {low:.4f} uA | {high:.4f} uA |")
+        (vout_low,), (vout_high,) = run.numbers("vout_1v4_v"), run.numbers("vout_1v8_v")
+        lines.append(f"| {corners.label(corner, supply=False)} | {low:.4f} uA | {high:.4f} uA | "
+                     f"{vout_low:.4f} V | {vout_high:.4f} V |")
     lines.append("")
 
 

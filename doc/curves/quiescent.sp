@@ -30,7 +30,9 @@ meas tran supply_high avg i(vhigh) from=600u to=800u
 let iq_1v4_ua = -supply_low*1e6
 let iq_1v8_ua = -supply_high*1e6
 if nbias_low gt 0.2 and nbias_high gt 0.2 and abs(vout_low_v - 1) lt 0.1 and abs(vout_high_v - 1) lt 0.1
-  print iq_1v4_ua iq_1v8_ua
+  let vout_1v4_v = vout_low_v
+  let vout_1v8_v = vout_high_v
+  print iq_1v4_ua iq_1v8_ua vout_1v4_v vout_1v8_v
 else
   echo "iq_1v4_ua = failed"
   echo "iq_1v8_ua = failed"
