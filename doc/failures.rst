@@ -154,4 +154,5 @@ noise estimate built from the blocks.
 Fix: the model bench copies the netlists and adds beside every res_xhigh_po strip a current
 source of the body's thermal noise (a resistor of the body's value read through a 0 V source and
 a CCCS across the strip). The block decks and the regulator's own .noise run both read that copy.
-Every deck of the model bench sets option sparse, because KLU breaks .noise in this ngspice, and a log that names KLU fails the bench.
+Every deck of the model bench sets option sparse, because KLU breaks .noise in this ngspice, and
+a log that names KLU fails the bench.

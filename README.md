@@ -9,7 +9,8 @@ biases the amplifier and a small output bleed. Its start-up is static: a long st
 pfets pulls the injector's gate up at any supply slope, and the running bias pulls it back down.
 The sizes come from a genetic algorithm that scores every candidate over a fixed-seed mismatch
 batch (`sizing/`, record in `runs/size`). The whole core is drawn by one Magic script a cell, and
-every row is judged on its extracted transistors.
+every row is judged on its extracted transistors. The datasheet, with its curves, is
+[doc/datasheet.md](doc/datasheet.md).
 
 ```
   vdd ──┬────────────────┬─────────────────────────┐
@@ -27,42 +28,58 @@ every row is judged on its extracted transistors.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit ff74506, made on
+Every figure below comes from one `bash .ci/run` on a clean clone of commit 3e39bea, made on
 2026-12-25: `signoff run` of both configurations on the extracted core (Magic extraction of the
 drawn layout with its wire capacitance, without wire resistance). Worst is the worst value over the corners
 tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.8 V,
 70 C, low), and over 30 mismatch samples where the row says so. The rows after the two
-not-measured ones are the project's own: a live bias, gate drive and start-up, a static start at
+model rows are the project's own: a live bias, gate drive and start-up, a static start at
 the supply's full value, the phase margin of every mismatch sample, and the ring of the local
 loop that the loop break leaves closed. The core configuration also passes DRC in KLayout and
-Magic, LVS, and both planted faults are caught (injector_on_nbias fails static_start,
-pair_unit_swapped fails LVS). The whole CI run took 8.6 minutes on 8 cores.
+Magic, LVS, and the three planted faults are caught (injector_on_nbias fails static_start,
+amp_inputs_swapped fails model_agreement, pair_unit_swapped fails LVS). The whole CI run took
+5.6 minutes on 8 cores. The model rows come from the model bench, which builds the model from
+simulations of the extracted bias, amplifier and pass cells at each corner and simulates the
+extracted regulator beside it.
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
-| Quiescent current at no load, 1.8 V | at most 0.8 uA | 0.3397 uA | tt | met | extracted, signoff run ff74506 |
-| Quiescent current at no load, 1.8 V (stretch) | at most 0.4 uA | 0.3397 uA | tt | met (stretch) | extracted, signoff run ff74506 |
-| Output at 1.8 V and 10 uA, typical corner | at least 0.97, at most 1.03 V | 0.9989 V | tt | met | extracted, signoff run ff74506 |
-| Output at 1.8 V and 10 uA | at least 0.97, at most 1.03 V | 0.9989 V | ss_cold | met | extracted, signoff run ff74506 |
-| Highest output over 1.4 to 1.8 V and 1 to 100 uA, untrimmed, mean plus three sigma | at least 0.97, at most 1.03 V | 1.012 V | ff_hot, 3sigma of 30 samples | met | extracted, signoff run ff74506 |
-| Lowest output over 1.4 to 1.8 V and 1 to 100 uA, untrimmed, mean minus three sigma | at least 0.97, at most 1.03 V | 0.9855 V | ff_hot, 3sigma of 30 samples | met | extracted, signoff run ff74506 |
-| Phase margin over 1 to 100 uA and 5 to 50 pF, Middlebrook double injection | at least 45 deg | 66.43 deg | ff_hot | met | extracted, signoff run ff74506 |
-| Output within 2% of final after a 0 to 1.8 V supply ramp of 100 us, reference present | at most 500 us | 106.3 us | ss_cold vdd=1.8 | met | extracted, signoff run ff74506 |
-| Bias current within 5% of final after a supply ramp of 100 us to the corner's supply | at most 200 us | 110.6 us | ss_cold | met | extracted, signoff run ff74506 |
-| Supply rejection at 1 kHz, 10 uA load | at least 30 dB | 32.78 dB | ss_cold | met | extracted, signoff run ff74506 |
-| Undershoot for a 1 to 5 uA load step with 5 us edges into 50 pF | at most 200 mV | 43.45 mV | ss_cold | met | extracted, signoff run ff74506 |
-| Model against transistors, DC output at 10 uA | at most 5 mV | not measured | - | not measured | model bench not built (third release) |
-| Output noise from 10 Hz to 100 kHz at 10 uA, estimated from .noise densities | at most 300 uV | not measured | - | not measured (stretch) | model bench not built (third release) |
-| Mirrored bias unit current after start-up, 0.5 to 2 times its 15.7 nA design value at tt | at least 7.85, at most 31.4 nA | 9.711 nA | ss_cold | met | extracted, signoff run ff74506 |
-| Pass gate above the amplifier's output floor at 1.4 V and 100 uA | at least 50 mV | 157.1 mV | ss_cold | met | extracted, signoff run ff74506 |
-| Output at the end of the start-up run | at least 0.98, at most 1.02 V | 0.997 V | ss_cold | met | extracted, signoff run ff74506 |
-| Bias current within 5% of final after release from the zero-current state at the corner's supply | at most 200 us | 6.832 us | ss_cold | met | extracted, signoff run ff74506 |
-| Phase margin over 1 to 100 uA and 5 to 50 pF, every one of 30 mismatch samples | at least 45 deg | 64.64 deg | ff_hot sample 26 | met | extracted, signoff run ff74506 |
-| Ring decay per period, second rising-slope peak over the first, after a 10% load step with 100 ns edges, 1 to 100 uA, 5 and 50 pF | at most 0.25 | 0.1846 | tt | met | extracted, signoff run ff74506 |
-| Output peak-to-peak from 160 to 200 us after a 10% load step with 100 ns edges | at most 50 uV | 0 uV | tt | met | extracted, signoff run ff74506 |
-| Core output at 10 uA with vfb joined to vout, after a supply ramp to the corner's supply | at least 0.97, at most 1.03 V | 0.9986 V | ss_cold | met | extracted, signoff run ff74506 (core configuration) |
+| Quiescent current at no load, 1.8 V | at most 0.8 uA | 0.3397 uA | tt | met | extracted, signoff run 3e39bea |
+| Quiescent current at no load, 1.8 V (stretch) | at most 0.4 uA | 0.3397 uA | tt | met (stretch) | extracted, signoff run 3e39bea |
+| Output at 1.8 V and 10 uA, typical corner | at least 0.97, at most 1.03 V | 0.9989 V | tt | met | extracted, signoff run 3e39bea |
+| Output at 1.8 V and 10 uA | at least 0.97, at most 1.03 V | 0.9989 V | ss_cold | met | extracted, signoff run 3e39bea |
+| Highest output over 1.4 to 1.8 V and 1 to 100 uA, untrimmed, mean plus three sigma | at least 0.97, at most 1.03 V | 1.0125 V | ff_hot, 3sigma of 30 samples | met | extracted, signoff run 3e39bea |
+| Lowest output over 1.4 to 1.8 V and 1 to 100 uA, untrimmed, mean minus three sigma | at least 0.97, at most 1.03 V | 0.9855 V | ff_hot, 3sigma of 30 samples | met | extracted, signoff run 3e39bea |
+| Phase margin over 1 to 100 uA and 5 to 50 pF, Middlebrook double injection | at least 45 deg | 66.43 deg | ff_hot | met | extracted, signoff run 3e39bea |
+| Output within 2% of final after a 0 to 1.8 V supply ramp of 100 us, reference present | at most 500 us | 106.3 us | ss_cold vdd=1.8 | met | extracted, signoff run 3e39bea |
+| Bias current within 5% of final after a supply ramp of 100 us to the corner's supply | at most 200 us | 110.6 us | ss_cold | met | extracted, signoff run 3e39bea |
+| Supply rejection at 1 kHz, 10 uA load | at least 30 dB | 32.78 dB | ss_cold | met | extracted, signoff run 3e39bea |
+| Undershoot for a 1 to 5 uA load step with 5 us edges into 50 pF | at most 200 mV | 43.45 mV | ss_cold | met | extracted, signoff run 3e39bea |
+| Model against transistors, DC output at 10 uA | at most 5 mV | 0.0389 mV | ff_hot | met | model and extracted, signoff run 3e39bea |
+| Output noise from 10 Hz to 100 kHz at 10 uA, estimated from .noise densities | at most 300 uV | 71.62 uV | ff_hot | met (stretch) | model, signoff run 3e39bea |
+| Mirrored bias unit current after start-up, 0.5 to 2 times its 15.7 nA design value at tt | at least 7.85, at most 31.4 nA | 9.711 nA | ss_cold | met | extracted, signoff run 3e39bea |
+| Pass gate above the amplifier's output floor at 1.4 V and 100 uA | at least 50 mV | 157.1 mV | ss_cold | met | extracted, signoff run 3e39bea |
+| Output at the end of the start-up run | at least 0.98, at most 1.02 V | 0.997 V | ss_cold | met | extracted, signoff run 3e39bea |
+| Bias current within 5% of final after release from the zero-current state at the corner's supply | at most 200 us | 6.832 us | ss_cold | met | extracted, signoff run 3e39bea |
+| Phase margin over 1 to 100 uA and 5 to 50 pF, every one of 30 mismatch samples | at least 45 deg | 64.64 deg | ff_hot sample 26 | met | extracted, signoff run 3e39bea |
+| Ring decay per period, second rising-slope peak over the first, after a 10% load step with 100 ns edges, 1 to 100 uA, 5 and 50 pF | at most 0.25 | 0.1846 | tt | met | extracted, signoff run 3e39bea |
+| Output peak-to-peak from 160 to 200 us after a 10% load step with 100 ns edges | at most 50 uV | 0 uV | tt | met | extracted, signoff run 3e39bea |
+| Core output at 10 uA with vfb joined to vout, after a supply ramp to the corner's supply | at least 0.97, at most 1.03 V | 0.9986 V | ss_cold | met | extracted, signoff run 3e39bea (core configuration) |
 
 The crossings beyond these corners, with the resistor temperature coefficient restored by scaling, are in `runs/crossings`; every figure there is inside its row too.
+
+## Model
+
+`model/` builds the regulator's output error and noise from three block simulations at the corner
+being judged: the amplifier alone (gain, transconductance, input noise and the input at which its
+output current is zero), the pass cell with Cm and Rz (gain, output admittance, noise) and the
+bias cell (unit current and the noise on nbias). The output sits where the amplifier's output
+current is zero, at each supply and load, which gives the error at the operating point and the
+line and load changes. The loop gain is the amplifier's transconductance into its own output
+admittance and the pass cell's gate admittance, times the pass cell's gain from gate to vout.
+Each block's noise is referred to vout through that loop and integrated from 10 Hz to 100 kHz. The bench then simulates the extracted regulator at the same
+corner and prints the difference of the two DC outputs (row model_agreement). Its long records,
+over temperature and over 300 mismatch samples, are in `runs/model_records`.
 
 ## Ports
 
@@ -89,7 +106,10 @@ ngspice, xschem and `signoff`:
 `bash .ci/run` installs the Python environment (numpy, pytest) and any missing system package,
 then runs `make check`. It needs ngspice, xschem, Magic, Netgen, KLayout and `signoff` on the
 path. `make layout` draws the core under `build/layout` (the GDS is never committed), and
-`make picture` redraws `doc/layout.png` from it. `make size` repeats the sizing run from the
+`make picture` redraws `doc/layout.png` from it. `make plots` redraws the datasheet's curves in
+`doc/curves` on the extracted core (about a minute on 8 cores), and `make model_temperature` and
+`make model_mismatch` write the model's long records into `runs/model_records` (one and five
+minutes). `make size` repeats the sizing run from the
 chosen sizes into `build/size` (39 minutes on 8 cores for runs/size); a finished record is copied
 into `runs/` by hand.
 
@@ -126,6 +146,7 @@ Pins vref, vfb and vout are on metal3 at the bottom edge. Each leaf has its own 
 | `benches/` | one ngspice testbench per bench of the sign-off configuration |
 | `signoff/` | sign-off configurations of the regulator and the drawn core, the copy of the locked limits, the pending list |
 | `sizing/` | genetic algorithm, cost, candidate decks and measurements |
-| `runs/` | records of sizing, crossing and characterisation runs |
-| `tests/` | tests of the sizing package, stored deck outputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | design review and design failures |
+| `model/` | output-error and noise model, its block decks and its bench (`python -m model`) |
+| `runs/` | records of sizing, crossing, characterisation and model runs |
+| `tests/` | tests of the sizing package and the model, stored deck outputs (`cases/`) and planted faults (`faults/`) |
+| `doc/` | datasheet and its curves (`doc/curves`, with their script and decks), design review, design failures |
