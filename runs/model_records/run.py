@@ -15,6 +15,10 @@ from pathlib import Path
 
 import numpy as np
 
+# the crossings' resistor scaling
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "crossings"))
+from prepare import scaled  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 HERE = ROOT / "runs" / "model_records"
 BUILD = ROOT / "build" / "model_records"
@@ -36,7 +40,6 @@ SPOT_SAMPLES = 30
 # res_xhigh_po length scaled to its temperature, on the quadratic through the factors that the
 # crossings and the sizing use: 1.063 at 0 C, 1 at 27 C and 0.894 at 70 C (about -2.4e-3/K).
 SCALE_POINTS = ([0.0, 27.0, 70.0], [1.063, 1.0, 0.894])
-LENGTH = re.compile(r"\b([lL])\s*=\s*([0-9.eE+-]+)(u?)")
 FIGURE = re.compile(r"^([a-z_]\w*) = (\S+)$")
 
 
@@ -94,18 +97,6 @@ def write_config(table):
                 lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}")
     BUILD.mkdir(parents=True, exist_ok=True)
     CONFIG.write_text("\n".join(lines) + "\n")
-
-
-def scaled(text, factor):
-    lines, count = [], 0
-    for line in text.splitlines():
-        if "res_xhigh_po" in line and not line.lstrip().startswith("*"):
-            line, found = LENGTH.subn(lambda m: f"{m.group(1)}={float(m.group(2)) * factor:.6g}{m.group(3)}", line)
-            if found != 1:
-                raise SystemExit(f"no single length in resistor line: {line}")
-            count += 1
-        lines.append(line)
-    return "\n".join(lines) + "\n", count
 
 
 def prepare(table, cores):
