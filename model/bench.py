@@ -117,14 +117,13 @@ def pass_block(corner, netlist, bias):
 
     # gate voltage that delivers each load into vout at the reference
     gate = {}
-    slopes = {}
     for point, supply in enumerate(corner.supplies):
         sweep, (delivered,) = table(corner.workdir / f"pass_dc_{point}", complex_columns=False)
         for load in LOADS:
             level = eq.crossing(sweep, delivered, load)
             gate[(round(supply, 6), load)] = level
             if round(supply, 6) == round(corner.vdd, 6) and load == LOAD:
-                slopes["gm"] = -np.interp(level, sweep, np.gradient(delivered, sweep))
+                gm = -np.interp(level, sweep, np.gradient(delivered, sweep))
 
     through, held_gate, held_out = printed(log, "pass_op", 3)[0]
     if abs(through - LOAD) > 0.02 * LOAD or abs(held_out - REFERENCE) > 1e-3:
@@ -139,7 +138,7 @@ def pass_block(corner, netlist, bias):
     output = abs(impedance[0])
     pole = eq.crossing(frequency, np.abs(impedance), output / np.sqrt(2))
     return {
-        "gate": gate, "gm": slopes["gm"], "gds": 1 / output, "pole": pole,
+        "gate": gate, "gm": gm, "gds": 1 / output, "pole": pole,
         "frequency": frequency, "gain": gain, "admittance": admittance, "bleed": bleed,
         "noise": noise,
     }

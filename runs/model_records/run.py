@@ -51,14 +51,12 @@ def corner_name(process, temperature):
     return f"{process}_{temperature}c"
 
 
-def corners():
-    """Every corner of the records: name, then its settings and resistor scale."""
-    table = {}
-    for process, settings in PROCESSES.items():
-        for temperature in TEMPERATURES:
-            table[corner_name(process, temperature)] = dict(settings, temp=temperature)
-    table["tt"] = dict(PROCESSES["tt"], temp=27)
-    return table
+def corners(record):
+    """The corners of one record, by name, with their settings."""
+    if record == "mismatch":
+        return {"tt": dict(PROCESSES["tt"], temp=27)}
+    return {corner_name(process, temperature): dict(settings, temp=temperature)
+            for process, settings in PROCESSES.items() for temperature in TEMPERATURES}
 
 
 def write_config(table):
@@ -121,7 +119,8 @@ def call(command):
     return done.returncode
 
 
-def simulate(bench, out, cores, corner=None, samples=None):
+def simulate(bench, out, cores, commands, failures, corner=None, samples=None):
+    """One signoff sim run, written into the record's commands, and into its failures if it fails."""
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "-j", str(cores),
                "--out", str(out.relative_to(ROOT))]
     if corner:
@@ -129,7 +128,16 @@ def simulate(bench, out, cores, corner=None, samples=None):
     if samples:
         command += ["--samples", str(samples)]
     status = call(command)
-    return " ".join(command), status
+    commands.append(" ".join(command))
+    if status:
+        failures.append(f"`{commands[-1]}` exited {status}")
+
+
+def begin(record, cores):
+    """Netlists and configuration for one record, and its first commands."""
+    table = corners(record)
+    prepare(table, cores)
+    return table, ["make netlist layout", f"signoff extract signoff/leith_rail_core.toml {' '.join(CELLS)}"], []
 
 
 def figures(out, bench):
@@ -176,24 +184,16 @@ def header(title, commands, started, cores):
 
 def temperature(cores):
     started = time.monotonic()
-    table = corners()
-    prepare(table, cores)
+    table, commands, failures = begin("temperature", cores)
     out = BUILD / "temperature"
     spots = BUILD / "temperature_spots"
-    commands, failures = ["make netlist layout", f"signoff extract signoff/leith_rail_core.toml {' '.join(CELLS)}"], []
-    names = [name for name in table if name != "tt"]
-    command, status = simulate("blocks", out, cores)
-    commands.append(command + "   (all corners; the tt corner at 27 C is the mismatch record's)")
-    if status:
-        failures.append(f"`{command}` exited {status}")
+    names = list(table)
+    simulate("blocks", out, cores, commands, failures)
     blocks = figures(out, "blocks")
     spot = {}
     for process, temp in TEMPERATURE_SPOTS:
         name = corner_name(process, temp)
-        command, status = simulate("model", spots / name, cores, corner=name)
-        commands.append(command)
-        if status:
-            failures.append(f"`{command}` exited {status}")
+        simulate("model", spots / name, cores, commands, failures, corner=name)
         spot[name] = figures(spots / name, "model").get(name)
 
     lines = header("Model: output error over temperature", commands, started, cores)
@@ -248,19 +248,11 @@ def statistics(values):
 
 def mismatch(cores):
     started = time.monotonic()
-    table = corners()
-    prepare(table, cores)
+    _, commands, failures = begin("mismatch", cores)
     out = BUILD / "mismatch"
     spots = BUILD / "mismatch_spots"
-    commands, failures = ["make netlist layout", f"signoff extract signoff/leith_rail_core.toml {' '.join(CELLS)}"], []
-    command, status = simulate("blocks", out, cores, corner="tt", samples=MISMATCH_SAMPLES)
-    commands.append(command)
-    if status:
-        failures.append(f"`{command}` exited {status}")
-    command, status = simulate("model", spots, cores, corner="tt", samples=SPOT_SAMPLES)
-    commands.append(command)
-    if status:
-        failures.append(f"`{command}` exited {status}")
+    simulate("blocks", out, cores, commands, failures, corner="tt", samples=MISMATCH_SAMPLES)
+    simulate("model", spots, cores, commands, failures, corner="tt", samples=SPOT_SAMPLES)
 
     samples = {name: values for name, values in figures(out, "blocks").items() if "_sample_" in name}
     spot = {name: values for name, values in figures(spots, "model").items() if "_sample_" in name}
