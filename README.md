@@ -108,8 +108,8 @@ then runs `make check`. It needs ngspice, xschem, Magic, Netgen, KLayout and `si
 path. `make layout` draws the core under `build/layout` (the GDS is never committed), and
 `make picture` redraws `doc/layout.png` from it. `make plots` redraws the datasheet's curves in
 `doc/curves` on the extracted core (about a minute on 8 cores), and `make model_temperature` and
-`make model_mismatch` write the model's long records into `runs/model_records` (one and five
-minutes). `make size` repeats the sizing run from the
+`make model_mismatch` write the model's long records into `runs/model_records` (half a minute
+and four minutes). `make size` repeats the sizing run from the
 chosen sizes into `build/size` (39 minutes on 8 cores for runs/size); a finished record is copied
 into `runs/` by hand.
 

@@ -63,7 +63,7 @@ The figures come from four runs, each named in the table by its letter.
 | S | `bash .ci/run` on a clean clone of commit 3e39bea, 2026-12-25: `signoff run` of both configurations | extracted layout (Magic, wire capacitance, no wire resistance) |
 | C | `make plots` at commit 8d770b4, 2026-12-25 (`doc/curves/plot.py`, tables in `doc/curves/curves.txt`) | extracted layout |
 | M | the model bench (`python -m model`) inside run S | model built from the extracted blocks |
-| R | `make model_temperature` and `make model_mismatch` at commit c59fcab, 2026-12-25 (`runs/model_records/`) | model built from the extracted blocks, with spot checks on the extracted core |
+| R | `make model_temperature` and `make model_mismatch` at commit c695aae, 2026-12-25 (`runs/model_records/`) | model built from the extracted blocks, with spot checks on the extracted core |
 
 Min, typ and max are taken over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, 0 C, high
 resistors and capacitors) and ff_hot (ff, 1.8 V, 70 C, low resistors and capacitors). Typ is tt.

@@ -16,8 +16,8 @@ the temperature coefficient of res_xhigh_po, so `run.py` scales every res_xhigh_
 extracted netlists to each temperature, on the quadratic through 1.063 at 0 C, 1 at 27 C and
 0.894 at 70 C, the factors used in `runs/crossings`.
 
-Both records leave their runs under `build/model_records/`. The temperature record takes about a
-minute on 8 cores, the mismatch record about eight.
+Both records leave their runs under `build/model_records/`. The temperature record takes about
+half a minute on 8 cores, the mismatch record about four minutes.
 
 In a mismatch sample, ngspice draws each device's mismatch in the order of the netlist that it
 simulates. The block decks and the regulator deck hold their devices in different orders, so the
