@@ -3,19 +3,24 @@ export PDK_ROOT
 
 XSCHEM ?= xschem
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS = leith_rail_bias leith_rail_amp leith_rail_pass
+CELLS = leith_rail_bias leith_rail_amp leith_rail_pass leith_rail_boost
 NETLIST_DIR = build/netlist
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 CONFIG = signoff/leith_rail.toml
 CORE_CONFIG = signoff/leith_rail_core.toml
+TC_CONFIG = signoff/leith_rail_tc.toml
+
+# cells of the tc configuration, each with the res_xhigh_po bodies of its extraction (dummies
+# included); a cell whose extraction holds fewer fails tc_netlists
+TC_CELLS = leith_rail_core=13 leith_rail_bias=10 leith_rail_amp=0 leith_rail_pass=3 leith_rail_boost=0
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR = build/layout
 # leaves first: the core reads their cells
-LAYOUT_CELLS ?= leith_rail_bias leith_rail_amp leith_rail_pass leith_rail_core
+LAYOUT_CELLS ?= leith_rail_bias leith_rail_amp leith_rail_pass leith_rail_boost leith_rail_core
 
-.PHONY: netlist clean venv test signoff check table size layout picture plots model_temperature model_mismatch
+.PHONY: netlist clean venv test signoff check table size layout picture plots model_temperature model_mismatch tc_netlists
 
 # xschem exits 1 without a netlist when HOME has no .xschem, as in CI
 netlist:
@@ -57,21 +62,35 @@ $(PYTHON):
 test: netlist $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core's DRC, LVS and own row, then every row at every corner on its extraction;
-# the pending list is printed first
-signoff: netlist layout
+# the extracted cells for the tc configuration, each res_xhigh_po at its corner's temperature,
+# since ngspice drops the combined card's coefficient; corners come from the limits file
+tc_netlists: netlist layout
+	rm -rf build/tc
+	signoff extract $(CORE_CONFIG) $(foreach cell,$(TC_CELLS),$(firstword $(subst =, ,$(cell))))
+	python3 spice/tc_netlists.py $(TC_CONFIG) build/extracted $(TC_CELLS)
+
+# the drawn core's DRC, LVS and own row, then every row at every corner on its extraction, and
+# again with the resistors at temperature; the pending list is printed first
+signoff: netlist layout tc_netlists
 	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
+	signoff run $(TC_CONFIG)
 
 # CI's test command
 check: test signoff
 
-# benches at every corner, then the results table
-table: netlist layout
-	signoff run $(CORE_CONFIG) || true
-	signoff run $(CONFIG) || true
-	cat build/signoff/leith_rail/spec/table.md
+# benches at every corner, then both results tables; the tables are printed even when a sign-off
+# run fails, and make then fails with it
+table: netlist layout tc_netlists $(PYTHON)
+	@status=0; \
+	signoff run $(CORE_CONFIG) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run $(TC_CONFIG) || status=1; \
+	cat build/signoff/leith_rail/spec/table.md || status=1; \
+	echo; \
+	cat build/signoff/leith_rail_tc/spec/table.md || status=1; \
+	exit $$status
 
 # one counted sizing run from the chosen sizes, written under build/size; a finished record is
 # copied into runs/ by hand
@@ -80,10 +99,10 @@ size: $(PYTHON)
 
 # the model's long records, outside CI: each writes its record into runs/model_records/
 model_temperature: netlist layout $(PYTHON)
-	$(PYTHON) runs/model_records/run.py temperature
+	$(PYTHON) -m model.records temperature
 
 model_mismatch: netlist layout $(PYTHON)
-	$(PYTHON) runs/model_records/run.py mismatch
+	$(PYTHON) -m model.records mismatch
 
 # the datasheet's curves on the extracted core (doc/curves/*.png and curves.txt); the noise
 # density is plotted from a model bench run at tt

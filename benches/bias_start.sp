@@ -1,11 +1,24 @@
-* leith-rail bias cell start-up, loaded by one amplifier tail unit
+* leith-rail bias cell start-up, nbias loaded as in the core
 .include ../spice/leith_rail.spice
 
 vsup sup 0 pwl(0 0 100u {vdd})
 rsup sup vdd 10
 xbias vdd 0 nbias leith_rail_bias
 
-* tail unit copy, drain held at 0.4 V by its sense source
+* nbias loaded as in the core: the amplifier's tail, the pass cell's bleed and the boost's units,
+* with the rest of the regulator around them
+vref_source ref_ideal 0 1.0
+rref ref_ideal vref 100k
+xamp vdd 0 vout vref nbias gate leith_rail_amp
+xpass vdd 0 gate nbias vout leith_rail_pass
+xboost vdd 0 vout vref nbias gate leith_rail_boost
+cl vout 0 5p
+iload 0 load_gate dc 1u
+rload load_gate 0 100meg
+xload_in load_gate load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+xload_out vout load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+
+* one more tail unit, drain held at 0.4 V by its sense source
 vtail tail 0 0.4
 xtail tail nbias 0 0 sky130_fd_pr__nfet_01v8 L=1.82 W=1.58 nf=1 ad=0.4582 as=0.4582 pd=3.74 ps=3.74 nrd=0.183544 nrs=0.183544 sa=0 sb=0 sd=0 mult=1 m=1
 

@@ -50,14 +50,24 @@ foreach copy small large
 end
 
 * The sweep solves the same operating point again from the same start.
-ac dec 20 10 1meg
+* The gain from vdd peaks above 0 dB past 1 MHz, so the sweep runs to 10 MHz. At 20 points
+* a decade the peak read 0.1 dB low at ff_hot, hence 100.
+ac dec 100 10 10meg
 foreach copy small large
   meas ac gain_1khz_db find vdb(vout_$copy) at=1k
   let psrr_1khz_db = -gain_1khz_db
+
+  * peak gain from vdd, at the sweep point that holds it
+  let gain_db = vdb(vout_$copy)
+  let gain_peak_db = vecmax(gain_db)
+  let gain_peak_khz = vecmax((gain_db ge gain_peak_db) * real(frequency)) / 1e3
+
   if $healthy
-    print psrr_1khz_db
+    print psrr_1khz_db gain_peak_db gain_peak_khz
   else
     echo "psrr_1khz_db = failed"
+    echo "gain_peak_db = failed"
+    echo "gain_peak_khz = failed"
   end
 end
 .endc

@@ -25,7 +25,9 @@ xload_out vout load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.3
 
 .control
 save v(vout) v(xdut.xcore.nbias) v(xdut.xcore.xbias_src) v(xdut.xcore.xpass_zero) v(xdut.xcore.gate) v(xdut.xcore.xamp_tail)
-tran 0.5u 1150u 0 0.5u
+* A 0.5 us step let the boost's start-up kick drive Rz's expression resistor into a numeric
+* runaway in one mismatch sample; 0.2 us holds it.
+tran 0.2u 1150u 0 0.2u
 
 * bias alive and resistor sane
 meas tran nbias_v min v(xdut.xcore.nbias) from=300u to=1150u

@@ -104,7 +104,8 @@ names the run or part that now answers it.
        overstates the phase margin by about 2 degrees.
      - serious
      - Scale the length of every res_xhigh_po device, Rz included, by the same factor.
-     - runs/crossings/prepare.py scales all 13 resistor segments of the extracted core
+     - spice/resistor_temperature.py scales all 13 resistor segments of the extracted core, for
+       the crossings and for signoff/leith_rail_tc.toml
 
 Review of the first release
 ---------------------------
@@ -249,3 +250,197 @@ so its layout findings were fixed in the drawn cells.
      - minor
      - static_start and bias_start integrate with Gear.
      - static_start and bias_start benches
+
+Review of the third release
+---------------------------
+
+The drawn regulator with its model and datasheet was read and simulated outside its own benches.
+Each case was reproduced with the shortest run, then fixed at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - signoff simulates with the kit's combined model set, where ngspice ignores res_xhigh_po's
+       temperature coefficient, so ss_cold and ff_hot judged every row with the bias resistor and
+       Rz at their 25 C values; the factors were cited as if measured on silicon.
+     - serious
+     - The factors come from the combined card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6 about
+       25 C) in spice/resistor_temperature.py, cited by name. A second configuration,
+       signoff/leith_rail_tc.toml, runs every row on copies of the extracted netlists with every
+       res_xhigh_po length scaled to its corner's temperature, made by a make step.
+     - signoff/leith_rail_tc.toml in CI (make signoff); the datasheet quotes both
+   * - T2
+     - 8 of 15 one-line mutants of the model's assembled path survived every test.
+     - serious
+     - The model is split into functions named after their quantities, each tested on made-up
+       block figures with known answers, and one three-sigma function serves every record.
+     - tests/test_model_figures.py, tests/test_model_records.py (each of the 8 mutants was
+       applied to a scratch copy and is caught)
+   * - T3
+     - make table on a fresh clone ran the model bench without build/venv and hid the failure.
+     - minor
+     - table needs the venv, prints the table and ends with the sign-off runs' status.
+     - Makefile (make -n read; not run from a fresh clone)
+   * - T4
+     - The bias probe's W and L, the resistor deck's lengths and the count of strips with their
+       noise put back were typed in or unchecked, and the curves typed the loop's corner.
+     - minor
+     - Read from runs/size/chosen.json and the netlist, the strip count checked, and the loop
+       curve takes the corner with the lowest margin from its own run.
+     - tests/test_model.py, tests/test_model_figures.py; doc/curves/plot.py
+   * - T5
+     - The output's gain from vdd peaks above 0 dB near 1.4 MHz, beyond the 1 MHz sweep; the
+       start-up overshoot, the output row's supply, the bias unit and the start-up stack were
+       misstated.
+     - minor
+     - psrr bench and curve swept to 10 MHz, the peak printed and stated (+2.9 dB at ss_cold before the boost, +3.3 dB with it,
+       5 pF); 106 mV overshoot from runs/crossings; 1.8 V at every corner; 13.35 nA; the stack's
+       pfets are on.
+     - psrr bench (gain_peak_db, printed); doc/datasheet.md
+   * - T6
+     - static_start and bias_start hung one tail unit on nbias, where the core hangs 12 tail and 8
+       bleed units and now the boost's 4.
+     - minor
+     - Both benches hang the amplifier, pass and boost cells on nbias with the regulator around
+       them. The static start at ss_cold reads 9.7 us on the schematic against 6.8 us before.
+     - static_start and bias_start benches, rows static_start and bias_startup
+   * - T7
+     - runs/ held the model's record generator and the resistor scaling that CI would depend on.
+     - minor
+     - The generator is model/records.py, and the scaling is spice/resistor_temperature.py, which
+       the make step, the crossings and the records call.
+     - tests/test_model_records.py; Makefile
+
+Review of the boost plan
+------------------------
+
+The plan's review of the boost and the reference (W1 to W10) was read against the boost. The
+reference's cases (W1, W5, W7, W8, W9) belong to the reference and are not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W2
+     - A boost that latches on after its first trigger, or comes up on after a brown-out, passes
+       the quiescent row, which is taken with nothing stepping.
+     - serious
+     - Supply current 50 us after the last edge against its figure before the first.
+     - rows boost_release (big step) and boost_release_brownout (brown-out, open: the brown-out
+       leaves a relaxation oscillation, runs/boost)
+   * - W3
+     - A 40 mV/us supply edge needs about 0.13 uA into Cm and Cgd for the whole edge, which the
+       0.16 uA tail gives only at about 80 mV of input error.
+     - serious
+     - The drawn boost trips on the rail's slope only, so it does not act on supply edges and
+       the supply step stays at 73 to 136 mV on the schematic. A supply-edge trip of kick
+       brought it to 54 to 60 mV and is not drawn (runs/boost, attempt 8).
+     - row line_step (open, signoff/pending)
+   * - W4
+     - The brown-out row had no dwell and only a dip to 0.6 V.
+     - serious
+     - The bench holds each dip 200 us, dips to 0.6 V and to 1.0 V, and times the recovery from
+       the end of the return edge.
+     - brownout bench, rows brownout_peak and brownout_recovery (open, signoff/pending)
+   * - W6
+     - The tail was given as 0.19 uA; it is 12 x 13.35 nA = 0.16 uA.
+     - minor
+     - Corrected wherever the project states it.
+     - bias_current row (13.35 nA at tt from bias_start)
+   * - W10
+     - A boost loop from vout through the detector to the gate is not broken by an injection at
+       vfb.
+     - minor
+     - Both detectors and the auxiliary amplifier sense vfb, so the loop bench's break at the
+       vout to vfb joint opens every loop through the output. At rest kick is low and the
+       auxiliary amplifier carries no current, so it adds no gain to the loop.
+     - loop bench and rows phase_margin, phase_margin_mismatch; ring rows
+
+Review of the boost
+-------------------
+
+One reviewer, given only the specification, the boost's rows and the change, read the boost
+cell and simulated it on the schematic (signoff's models, with its own copies of the decks)
+while the cell was being drawn. The small load step of the ring bench never trips it (au and ad
+stay above 1.37 V and kick below 67 uV at every corner), and no detector sits tripped at rest in
+30 mismatch samples at any corner. The faults found are below, with B8, which the first sign-off
+run on the extracted core showed. Most of them stay open: the drawn boost misses its own rows,
+which stand in signoff/pending with their records in runs/boost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - With kick held on, the loop through the auxiliary amplifier keeps 4.6 deg of phase margin
+       at tt, 10 uA, 5 pF (9.7 deg at ss_cold, 6.6 deg at ff_hot). Its gm is about 20 times the
+       error amplifier's and works into Rz, so vout rings near 7 MHz while the boost is on.
+     - serious
+     - Open. A boost that cannot ring needs a transconductor with little gain near zero error
+       (a dead zone) or a one-sided pull; not drawn.
+     - rows big_step_undershoot, big_step_overshoot, big_step_recovery (open)
+   * - B2
+     - The big-step bench's 50 ns step read the ring coarsely: 172.5 mV into 5 pF at ss_cold
+       against 225.7 mV at 1 ns.
+     - serious
+     - The big-step, supply-step and brown-out benches step at 5 ns, within 1% of the 1 ns
+       figure.
+     - big_step, line_step and brownout benches
+   * - B3
+     - Over 30 mismatch samples the boost hunts after the 100 to 1 uA edge: recovery up to
+       69.9 us (ss_cold) and 3.3 uA still drawn 50 us after the edge (tt).
+     - serious
+     - Open, with B1.
+     - rows big_step_recovery and boost_release at the three corners; the mismatch run is the
+       review's own and is not in CI, because 90 big-step runs would double CI's time
+   * - B4
+     - On a supply edge the rise or dip detector trips three to seven times in 10 us, and the
+       boost adds 118.5 mV of overshoot on the falling edge (tt, 50 pF).
+     - serious
+     - Open. A supply-edge trip of kick brought the step to 54 to 60 mV on the schematic
+       (runs/boost, attempt 8) and is not drawn.
+     - row line_step (open)
+   * - B5
+     - During a dip to 0.6 V nbias falls to 0.26 V, MK3 cannot discharge kick, and the
+       auxiliary amplifier holds the gate low, so the rail follows vdd and peaks at 1.38 V on
+       the return; after a dip to 1.0 V the boost hunts for about 100 us.
+     - serious
+     - Open. kick needs a discharge that does not rest on the bias, or a bias-good gate.
+     - rows brownout_peak, brownout_recovery, boost_release_brownout (open)
+   * - B6
+     - The same start-up kick raises the start-up overshoot from 48 to 344 mV at tt.
+     - serious
+     - Open, with B5. The start-up bench's overshoot now has a row of its own.
+     - row startup_peak (open)
+   * - B7
+     - The boost's cost was given as 17 nA; it is 18.6 nA at no load (0.3583 against
+       0.3397 uA at tt) and 31 nA with 1 uA of load.
+     - minor
+     - Figures corrected in the datasheet.
+     - row quiescent_boost (met)
+   * - B8
+     - On the extracted core the undershoot into 5 pF at tt is 332 mV against 136 mV on the
+       schematic. The detectors run on 1.5 to 6 nA, and the layout's 60 to 80 fF on au, ad, uu,
+       pb and adrain slow every trip; the schematic with those wire loads added reads 309 mV.
+     - serious
+     - Open. Neither a stronger kick discharge nor stronger loads helped (runs/boost, wire-load
+       attempts); the detection chain needs more current than the 0.37 uA row leaves, or a
+       layout with a few femtofarads on those nets.
+     - every boost row on the extracted core (open)

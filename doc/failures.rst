@@ -80,7 +80,7 @@ the kick does nothing either. A supply slope is not something the harvester guar
 
 Fix: st is pulled up by 16 pfet_01v8 devices of 0.42 um by 19.5 um in series, gates at vss. The
 stack is a channel current, not a leak, so it works at any supply slope. It carries about
-34 nA at tt into st while the core is off, and six bias units (about 94 nA at tt) hold st near
+34 nA at tt into st while the core is off, and six bias units (about 80 nA at tt) hold st near
 10 mV once the core runs, so the injector is then off and the stack's current is counted in
 the quiescent current (0.372 uA at tt on the schematic, signoff sim quiescent). The static_start
 bench now holds the zero-current state through the operating point and releases it at t = 0.
@@ -156,3 +156,82 @@ source of the body's thermal noise (a resistor of the body's value read through 
 a CCCS across the strip). The block decks and the regulator's own .noise run both read that copy.
 Every deck of the model bench sets option sparse, because KLU breaks .noise in this ngspice, and
 a log that names KLU fails the bench.
+
+Boost detectors fighting over the pass gate
+-------------------------------------------
+
+The first boost drove the pass gate directly: a dip detector pulled it down and a rise detector
+pulled it up, each through a comparator into a pull device of up to a hundred microamps. On the
+1 to 100 uA step the pull-down overshot the rail to 1.8 V into 5 pF, the rise detector then
+pulled the gate back, and the two took turns for several microseconds (runs/boost, attempt 1,
+schematic at tt). Weaker pull devices only slowed the fight.
+
+Fix: the detectors no longer touch the gate. Either one pulls a single node (kick) high, and kick
+turns on the tail of a small auxiliary amplifier whose pair, like the error amplifier's, decides
+from vfb and vref which way to drive the gate. The undershoot fell from 498 to 136 mV (5 pF, tt).
+
+A dip detector referred to vdd
+------------------------------
+
+A pfet detector whose gate is coupled from vfb compares vdd with vfb, so a rising supply looks to
+it like a falling rail: on the supply step it would pull the pass gate down while the gate must
+follow vdd up. The dip detector is a common-gate nfet referred to vss instead (MD4, with its
+source coupled from vfb), so supply edges do not trip it.
+
+One wide load in place of equal units
+-------------------------------------
+
+A sweep gave each detector's load as one pfet of 1.68 um in place of four units of 0.42 um. That
+width falls in another model bin, the load carried less than the detector's rest current, both
+detectors sat tripped at rest, and the auxiliary amplifier drew 5 uA without any step. The loads
+are repeated units of the pb reference's own size, as every ratio in the cell is.
+
+The common gate's bias followed its source
+------------------------------------------
+
+With the references cut to 1.5 nA to save quiescent current, vb of the common-gate dip detector
+is a 24 MOhm node, and MD4's gate capacitance dragged it down with ds. The detector lost most of
+its swing and the undershoot into 5 pF rose from 137 to 221 mV at tt. C3 (0.29 pF) holds vb
+still, and the undershoot came back to 136 mV (runs/boost, attempts 6 and 7).
+
+Rise detector with a long memory
+--------------------------------
+
+With a 1.6 pF rise coupler the diode at uu follows a step of vfb only after tens of microseconds,
+so au stayed low for as long as the rail stayed above its level after the 100 to 1 uA step. The
+auxiliary amplifier kept pulling the gate up, the gate wound up to 1.65 V and the rail then fell
+below 1 V, so the recovery into 50 pF took 15 us. A 0.29 pF coupler keeps the memory near a
+microsecond and the recovery at 8.5 us (tt) and 8.1 us (ss_cold).
+
+The boost on its own layout
+---------------------------
+
+The drawn boost misses by far more than its schematic did: 332 mV of undershoot into 5 pF at tt
+against 136 mV. Its detectors run on 1.5 to 6 nA, and the drawn cell routes au, ad, uu, pb and
+adrain through channels that put 60 to 80 fF on each, so every trip comes a microsecond or more
+late; the schematic with those wire loads added reads 309 mV (runs/boost, attempt 9). A stronger
+kick discharge, stronger loads and shorter wires on the comparator nodes alone did not recover it
+(attempts 10 to 13). The boost's rows stand in signoff/pending.
+
+Regulation run lost to Rz's resistor model
+------------------------------------------
+
+With the boost in place, one of 30 mismatch samples of the regulation bench at tt ran away during
+the supply ramp: vout rose to 2.69 V and the node between Cm and Rz to 350 kV, which no circuit
+fed from 1.8 V can do. The kick that the ramp trips moves the pass gate fast, and at the bench's
+0.5 us step the kit's res_xhigh_po expression diverged (the false operating point of hundreds of
+volts that the tool notes warn of); the bench's resistor check caught it and the output rows
+failed. At 0.2 us every one of 30 samples at tt runs clean, and so do the corners in the
+sign-off run.
+
+Brown-out left open
+-------------------
+
+The drawn boost does not hold the brown-out. During a dip to 0.6 V nbias falls to about 0.26 V,
+the kick's nbias sinks cannot discharge it, and the auxiliary amplifier holds the gate low, so on
+the return the rail follows vdd to 1.35 to 1.39 V. After the return from 1.0 V the rail falls at
+the load's slow rate from a wound-up gate, the dip detector trips on that slope again and again,
+and each trip pulls the gate too far, so on the schematic the rail saws between 0.92 and 1.07 V
+(runs/boost). The rows brownout_peak, brownout_recovery and boost_release_brownout stand in
+signoff/pending, and so does line_step, which a supply-edge trip of kick brought to 54 to 60 mV
+without reaching 50 mV.

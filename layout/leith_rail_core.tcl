@@ -1,10 +1,11 @@
-# Regulator core: bias, amplifier and pass cells side by side, joined on metal2 to metal4
+# Regulator core: bias, boost, amplifier and pass cells side by side, joined on metal2 to metal4
 set top leith_rail_core
 source [file join [file dirname [info script]] common.tcl]
-set leaves {leith_rail_bias leith_rail_amp leith_rail_pass}
+set leaves {leith_rail_bias leith_rail_boost leith_rail_amp leith_rail_pass}
+set instances {xbias xboost xamp xpass}
 
-# wiring, in um
-set gap 4.5
+# wiring, in um; each gap is sized for the tracks it holds
+set gaps {leith_rail_bias 3.0 leith_rail_boost 6.0 leith_rail_amp 4.5}
 set track_pitch 1.4
 set wire 0.4
 set bus_height 2.0
@@ -84,16 +85,16 @@ box 0 0 0 0
 
 set x 0
 set tallest 0
-foreach leaf $leaves name {xbias xamp xpass} {
+foreach leaf $leaves name $instances {
     box $x 0 $x 0
     getcell $leaf
     identify $name
     set origin($leaf) $x
     lassign $size($leaf) width height
-    set x [expr {$x + $width + $gap}]
+    set core_right [expr {$x + $width}]
+    if {[dict exists $gaps $leaf]} {set x [expr {$core_right + [dict get $gaps $leaf]}]}
     set tallest [expr {max($tallest, $height)}]
 }
-set core_right [expr {$x - $gap}]
 
 # absolute pin positions
 proc pin {leaf net axis} {
@@ -110,14 +111,17 @@ proc right_edge {leaf} {
 # Tracks in the gaps, left to right. A pin on a leaf's edge reaches its track on metal2,
 # which passes under the metal3 tracks nearer the leaf.
 set gap_bias [right_edge leith_rail_bias]
+set gap_boost [right_edge leith_rail_boost]
 set gap_amp [right_edge leith_rail_amp]
 proc track {gap index} {
     global track_pitch
     return [expr {$gap + 0.9 + $index * $track_pitch}]
 }
-set track(vref) [track $gap_bias 0]
-set track(vfb) [track $gap_bias 1]
-set track(nbias) [track $gap_bias 2]
+set track(nbias_bias) [track $gap_bias 0]
+set track(vref) [track $gap_boost 0]
+set track(vfb) [track $gap_boost 1]
+set track(nbias) [track $gap_boost 2]
+set track(gate_boost) [track $gap_boost 3]
 set track(gate) [track $gap_amp 0]
 set track(vout) [track $gap_amp 1]
 set track(nbias_pass) [track $gap_amp 2]
@@ -131,9 +135,9 @@ set bottom [expr {-$pin_margin - $pin_size}]
 set top_bus [expr {$tallest + $pin_margin}]
 
 # vss: the leaves' bottom rails, joined across the gaps
-foreach leaf {leith_rail_bias leith_rail_amp} {
+foreach leaf [lrange $leaves 0 end-1] next [lrange $leaves 1 end] {
     lassign [dict get $pins($leaf) vss] - - y1 - y2
-    rect metal2 [right_edge $leaf] $y1 [expr {[right_edge $leaf] + $gap}] $y2
+    rect metal2 [right_edge $leaf] $y1 $origin($next) $y2
 }
 
 # vdd: a metal3 strap from each leaf's top rail up to a metal3 bus over the core
@@ -153,32 +157,50 @@ foreach leaf $leaves {
     }
 }
 
-# nbias: bias to the amplifier's tail in the first gap, then over the amplifier on metal4
-# to the bleed in the second gap
+# nbias: up from the bias in the first gap and over the boost and the amplifier on metal4,
+# down to the boost and the amplifier's tail in the second gap and to the bleed in the third
 set nbias_bias_y [pin leith_rail_bias nbias y]
+set nbias_boost_y [pin leith_rail_boost nbias y]
 set nbias_amp_y [pin leith_rail_amp nbias y]
 set nbias_pass_y [pin leith_rail_pass nbias y]
 set nbias_cross_y [expr {$tallest - 1.0}]
-stub [right_edge leith_rail_bias] $track(nbias) $nbias_bias_y
+stub [right_edge leith_rail_bias] $track(nbias_bias) $nbias_bias_y
+vwire metal3 $track(nbias_bias) $nbias_bias_y $nbias_cross_y
+via3 $track(nbias_bias) $nbias_cross_y
+hwire metal4 $nbias_cross_y $track(nbias_bias) $track(nbias_pass)
+stub [right_edge leith_rail_boost] $track(nbias) $nbias_boost_y
 stub $origin(leith_rail_amp) $track(nbias) $nbias_amp_y
-vwire metal3 $track(nbias) [expr {min($nbias_bias_y, $nbias_amp_y)}] $nbias_cross_y
+vwire metal3 $track(nbias) [expr {min($nbias_boost_y, $nbias_amp_y)}] $nbias_cross_y
 via3 $track(nbias) $nbias_cross_y
-hwire metal4 $nbias_cross_y $track(nbias) $track(nbias_pass)
 via3 $track(nbias_pass) $nbias_cross_y
 vwire metal3 $track(nbias_pass) $nbias_pass_y $nbias_cross_y
 stub $origin(leith_rail_pass) $track(nbias_pass) $nbias_pass_y
 
-# gate: amplifier output to the pass gate in the second gap
+# gate: amplifier output to the pass gate in the third gap, and over the amplifier on
+# metal4 to the boost's output in the second gap
 set gate_amp_y [pin leith_rail_amp gate y]
 set gate_pass_y [pin leith_rail_pass gate y]
+set gate_boost_y [pin leith_rail_boost gate y]
+set gate_cross_y [expr {$nbias_cross_y - 1.4}]
 stub [right_edge leith_rail_amp] $track(gate) $gate_amp_y
 stub $origin(leith_rail_pass) $track(gate) $gate_pass_y
-vwire metal3 $track(gate) [expr {min($gate_amp_y, $gate_pass_y)}] [expr {max($gate_amp_y, $gate_pass_y)}]
+vwire metal3 $track(gate) [expr {min($gate_amp_y, $gate_pass_y)}] $gate_cross_y
+via3 $track(gate) $gate_cross_y
+hwire metal4 $gate_cross_y $track(gate_boost) $track(gate)
+via3 $track(gate_boost) $gate_cross_y
+vwire metal3 $track(gate_boost) $gate_boost_y $gate_cross_y
+stub [right_edge leith_rail_boost] $track(gate_boost) $gate_boost_y
 
-# vref, vfb and vout run down their tracks to pins under the core
+# vref, vfb and vout run down their tracks to pins under the core; the boost's vref and
+# vfb join them from the left
 foreach {net leaf} {vref leith_rail_amp vfb leith_rail_amp vout leith_rail_pass} {
     set y [pin $leaf $net y]
     stub $origin($leaf) $track($net) $y
+    if {$leaf eq "leith_rail_amp"} {
+        set boost_y [pin leith_rail_boost $net y]
+        stub [right_edge leith_rail_boost] $track($net) $boost_y
+        set y [expr {max($y, $boost_y)}]
+    }
     vwire metal3 $track($net) $bottom $y
     set pin_rect($net) [list metal3 [expr {$track($net) - $pin_size / 2}] $bottom \
         [expr {$track($net) + $pin_size / 2}] [expr {$bottom + $pin_size}]]
@@ -196,6 +218,12 @@ foreach net {vdd vss vref vout vfb} {
     label $net c [lindex $pin_rect($net) 0]
     port make $index
     incr index
+}
+
+# Nets that testbenches probe are labelled on the core's own tracks.
+foreach {net x y} [list nbias $track(nbias) $nbias_cross_y gate $track(gate) $gate_cross_y] {
+    box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $net c metal3
 }
 
 select top cell

@@ -1,6 +1,7 @@
 """The model bench: block simulations at one corner, the model built from them, and the extracted
 regulator at the same corner to hold it against."""
 
+import json
 import os
 import re
 from pathlib import Path
@@ -10,12 +11,22 @@ import numpy as np
 from . import equations as eq
 from .spice import SimulationError, printed, run, table
 
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "runs" / "size" / "chosen.json"
+
 REFERENCE = 1.0
 LOAD = 10e-6
 LOADS = (1e-6, 10e-6, 100e-6)
 SUPPLIES = (1.4, 1.8)
 CAPACITANCE = "5p"
 NOISE_BAND = (10.0, 100e3)
+
+# strips of the resistor deck, um
+SHORT_STRIP = 10.0
+LONG_STRIP = 100.0
+
+# the amplifier deck raises vfb by 1 mV for the slope of its output current
+STEP = 1e-3
 
 # res_xhigh_po instances of the extracted netlists
 RESISTOR = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_xhigh_po\S*\s.*\bl=([0-9.eE+-]+)", re.IGNORECASE)
@@ -36,23 +47,72 @@ class Corner:
         self.supplies = sorted(set(SUPPLIES) | {self.vdd})
 
 
+def supply_key(supply):
+    return round(float(supply), 6)
+
+
+# sizes
+
+def chosen_sizes(path=SIZES):
+    path = Path(path)
+    try:
+        sizes = json.loads(path.read_text())
+    except (OSError, ValueError) as failure:
+        raise SimulationError(f"chosen sizes: {failure}") from None
+    if not isinstance(sizes, dict):
+        raise SimulationError(f"{path}: not a table of sizes")
+    return sizes
+
+
+def unit_geometry(sizes):
+    """The bias deck's probe: one mirror unit of the bias cell, junctions as the kit's xschem
+    symbol computes them for one finger."""
+    try:
+        width, length = float(sizes["bias_w"]), float(sizes["bias_l"])
+    except (KeyError, TypeError, ValueError) as missing:
+        raise SimulationError(f"chosen sizes: no bias unit size ({missing})") from None
+    if not (width > 0 and length > 0):
+        raise SimulationError(f"chosen sizes: bias unit {width:g} by {length:g} um")
+    return {
+        "unit_width": f"{width:g}",
+        "unit_length": f"{length:g}",
+        "unit_area": f"{0.29 * width:.6g}",
+        "unit_perimeter": f"{2 * (width + 0.29):.6g}",
+        "unit_squares": f"{0.29 / width:.6g}",
+    }
+
+
+# resistor bodies
+
 def resistor_line(corner):
     """Body resistance of a res_xhigh_po strip against its length, and how much of its thermal
     noise the kit's model gives in .noise."""
-    log = run("resistor", corner.workdir, header=corner.header)
+    log = run("resistor", corner.workdir, header=corner.header, short_length=f"{SHORT_STRIP:g}",
+              long_length=f"{LONG_STRIP:g}")
     short, long = printed(log, "resistor", 2)[0]
-    kit = printed(log, "resistor_noise", 1)[0][0]
+    heard = printed(log, "resistor_noise", 1)[0][0]
+    return resistor_body(short, long, heard, corner.kelvin), kit_noise_ratio(long, heard, corner.kelvin)
+
+
+def resistor_body(short, long, heard, kelvin):
+    """The strip's resistance against length, from the deck's two strips, less the part whose
+    noise the kit's model already gives."""
     if not 0 < short < long:
         raise SimulationError(f"resistor line is not sane: {short:g} and {long:g} ohm")
 
     # The kit's body is a behavioural resistor, which is silent in .noise: only its heads are heard.
-    heard = kit**2 / (4 * eq.BOLTZMANN * corner.kelvin)
-    per_um = (long - short) / 90
+    heads = eq.noise_resistance(heard, kelvin)
+    per_um = (long - short) / (LONG_STRIP - SHORT_STRIP)
 
     def body(length):
-        return short + per_um * (length - 10) - heard
+        return short + per_um * (length - SHORT_STRIP) - heads
 
-    return body, kit / np.sqrt(4 * eq.BOLTZMANN * corner.kelvin * long)
+    return body
+
+
+def kit_noise_ratio(long, heard, kelvin):
+    """The long strip's noise in .noise over its full thermal noise."""
+    return float(np.sqrt(eq.noise_resistance(heard, kelvin) / long))
 
 
 def expanded(path, depth=0):
@@ -70,6 +130,18 @@ def expanded(path, depth=0):
     return "\n".join(lines)
 
 
+def strips(text):
+    """res_xhigh_po instances whose two ends differ, counted by their words alone."""
+    count = 0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 5 or not words[0].lower().startswith("x"):
+            continue
+        if any("res_xhigh_po" in word.lower() for word in words[4:]) and words[1] != words[2]:
+            count += 1
+    return count
+
+
 def with_resistor_noise(text, body):
     """The netlist with each resistor body's thermal noise put back: a resistor of the body's value
     shorted by a 0 V source, whose noise current a CCCS drives across the strip."""
@@ -80,9 +152,12 @@ def with_resistor_noise(text, body):
         if not found or found.group(2) == found.group(3):
             continue
         name, a, b, length = found.group(1), found.group(2), found.group(3), float(found.group(5))
+        resistance = body(length)
+        if not resistance > 0:
+            raise SimulationError(f"{name}: body of {length:g} um comes out at {resistance:g} ohm")
         tag = f"{name.lower()}_noise"
         lines += [
-            f"r{tag} n{tag} 0 {body(length):.6g}",
+            f"r{tag} n{tag} 0 {resistance:.6g}",
             f"v{tag} n{tag} 0 0",
             f"f{tag} {a} {b} v{tag} 1",
         ]
@@ -90,19 +165,44 @@ def with_resistor_noise(text, body):
     return "\n".join(lines) + "\n", count
 
 
-def bias_block(corner, netlist):
+def noisy_netlist(text, body):
+    """with_resistor_noise, which must reach every strip that the netlist holds."""
+    noisy, count = with_resistor_noise(text, body)
+    held = strips(text)
+    if held == 0:
+        raise SimulationError("no res_xhigh_po in the netlists: nothing to put noise back into")
+    if count != held:
+        raise SimulationError(f"resistor noise put back into {count} of the {held} res_xhigh_po strips")
+    return noisy
+
+
+# block simulations
+
+def same_grid(first, second):
+    return len(first) == len(second) and np.allclose(first, second)
+
+
+def volts(values):
+    return ", ".join(f"{value:g}" for value in values) + " V"
+
+
+def bias_block(corner, netlist, sizes):
     log = run("bias", corner.workdir, header=corner.header, netlist=netlist, vdd=corner.vdd,
-              supplies=" ".join(f"{s:g}" for s in corner.supplies))
+              supplies=" ".join(f"{s:g}" for s in corner.supplies), **unit_geometry(sizes))
+    return read_bias(log, corner.workdir, corner.supplies)
+
+
+def read_bias(log, folder, supplies):
     rows = printed(log, "bias", 4)
-    if len(rows) != len(corner.supplies):
-        raise SimulationError(f"bias: {len(rows)} points for {len(corner.supplies)} supplies")
+    if len(rows) != len(supplies) or not np.allclose(rows[:, 0], supplies):
+        raise SimulationError(f"bias: points at {volts(rows[:, 0])} for supplies of {volts(supplies)}")
     for supply, nbias, unit, resistor in rows:
         if nbias < 0.2 or resistor > 1 or unit <= 0:
             raise SimulationError(f"bias at {supply:g} V is not alive: nbias {nbias:g} V, unit {unit:g} A, resistor {resistor:g} V")
-    frequency, (noise,) = table(corner.workdir / "bias_noise.txt", complex_columns=False)
+    frequency, (noise,) = table(Path(folder) / "bias_noise.txt", complex_columns=False)
     return {
-        "nbias": {round(s, 6): nb for s, nb, _, _ in rows},
-        "unit": {round(s, 6): u for s, _, u, _ in rows},
+        "nbias": {supply_key(s): nb for s, nb, _, _ in rows},
+        "unit": {supply_key(s): u for s, _, u, _ in rows},
         "frequency": frequency,
         "noise": noise,
     }
@@ -111,29 +211,36 @@ def bias_block(corner, netlist):
 def pass_block(corner, netlist, bias):
     nbias = bias["nbias"]
     log = run("pass", corner.workdir, header=corner.header, netlist=netlist, vdd=corner.vdd,
-              nbias=nbias[round(corner.vdd, 6)], vref=REFERENCE, cload=CAPACITANCE, load=LOAD,
+              nbias=nbias[supply_key(corner.vdd)], vref=REFERENCE, cload=CAPACITANCE, load=LOAD,
               supplies=" ".join(f"{s:g}" for s in corner.supplies),
-              biases=" ".join(f"{nbias[round(s, 6)]:.9g}" for s in corner.supplies))
+              biases=" ".join(f"{nbias[supply_key(s)]:.9g}" for s in corner.supplies))
+    return read_pass(log, corner.workdir, corner.supplies, corner.vdd)
+
+
+def read_pass(log, folder, supplies, vdd):
+    folder = Path(folder)
 
     # gate voltage that delivers each load into vout at the reference
-    gate = {}
-    for point, supply in enumerate(corner.supplies):
-        sweep, (delivered,) = table(corner.workdir / f"pass_dc_{point}", complex_columns=False)
+    gate, gm = {}, None
+    for point, supply in enumerate(supplies):
+        sweep, (delivered,) = table(folder / f"pass_dc_{point}", complex_columns=False)
         for load in LOADS:
             level = eq.crossing(sweep, delivered, load)
-            gate[(round(supply, 6), load)] = level
-            if round(supply, 6) == round(corner.vdd, 6) and load == LOAD:
+            gate[(supply_key(supply), load)] = level
+            if supply_key(supply) == supply_key(vdd) and load == LOAD:
                 gm = -np.interp(level, sweep, np.gradient(delivered, sweep))
+    if gm is None:
+        raise SimulationError(f"pass: no sweep at the corner's supply of {vdd:g} V")
 
     through, held_gate, held_out = printed(log, "pass_op", 3)[0]
     if abs(through - LOAD) > 0.02 * LOAD or abs(held_out - REFERENCE) > 1e-3:
         raise SimulationError(f"pass operating point is off: {through:g} A at vout {held_out:g} V")
 
-    frequency, (gain, admittance) = table(corner.workdir / "pass_gate.txt", complex_columns=True)
-    _, (bleed,) = table(corner.workdir / "pass_bias.txt", complex_columns=True)
-    _, (impedance,) = table(corner.workdir / "pass_output.txt", complex_columns=True)
-    noise_frequency, (noise,) = table(corner.workdir / "pass_noise.txt", complex_columns=False)
-    if not np.allclose(noise_frequency, frequency):
+    frequency, (gain, admittance) = table(folder / "pass_gate.txt", complex_columns=True)
+    _, (bleed,) = table(folder / "pass_bias.txt", complex_columns=True)
+    _, (impedance,) = table(folder / "pass_output.txt", complex_columns=True)
+    noise_frequency, (noise,) = table(folder / "pass_noise.txt", complex_columns=False)
+    if not same_grid(noise_frequency, frequency):
         raise SimulationError("pass noise and AC grids differ")
     output = abs(impedance[0])
     pole = eq.crossing(frequency, np.abs(impedance), output / np.sqrt(2))
@@ -144,32 +251,150 @@ def pass_block(corner, netlist, bias):
     }
 
 
+def amp_points(supplies):
+    return [(s, load) for s in supplies for load in LOADS]
+
+
 def amp_block(corner, netlist, bias, passing):
-    nbias = bias["nbias"]
-    points = [(s, load) for s in corner.supplies for load in LOADS]
-    step = 1e-3
+    nbias, gate = bias["nbias"], passing["gate"]
+    points = amp_points(corner.supplies)
     log = run("amp", corner.workdir, header=corner.header, netlist=netlist, vdd=corner.vdd,
-              nbias=nbias[round(corner.vdd, 6)], vref=REFERENCE,
-              gate=f"{passing['gate'][(round(corner.vdd, 6), LOAD)]:.9g}",
+              nbias=nbias[supply_key(corner.vdd)], vref=REFERENCE,
+              gate=f"{gate[(supply_key(corner.vdd), LOAD)]:.9g}",
               supplies=" ".join(f"{s:g}" for s, _ in points),
-              biases=" ".join(f"{nbias[round(s, 6)]:.9g}" for s, _ in points),
-              gates=" ".join(f"{passing['gate'][(round(s, 6), load)]:.9g}" for s, load in points))
+              biases=" ".join(f"{nbias[supply_key(s)]:.9g}" for s, _ in points),
+              gates=" ".join(f"{gate[(supply_key(s), load)]:.9g}" for s, load in points))
+    return read_amp(log, corner.workdir, points, passing["frequency"])
+
+
+def read_amp(log, folder, points, grid):
+    folder = Path(folder)
     rows = printed(log, "amp", 3)
     if len(rows) != len(points) or not np.array_equal(rows[:, 0], np.arange(len(points))):
-        raise SimulationError(f"amp: {len(rows)} points for {len(points)}")
+        raise SimulationError(f"amp: points numbered {rows[:, 0].astype(int).tolist()} for {len(points)} points")
     offset = {}
     for (supply, load), (_, balanced, tilted) in zip(points, rows):
-        offset[(round(supply, 6), load)] = eq.null_input(balanced, tilted, step)
+        offset[(supply_key(supply), load)] = eq.null_input(balanced, tilted, STEP)
 
-    frequency, (gain,) = table(corner.workdir / "amp_input.txt", complex_columns=True)
-    _, (impedance,) = table(corner.workdir / "amp_output.txt", complex_columns=True)
-    _, (tail,) = table(corner.workdir / "amp_bias.txt", complex_columns=True)
-    noise_frequency, (noise,) = table(corner.workdir / "amp_noise.txt", complex_columns=False)
-    if not np.allclose(noise_frequency, frequency) or not np.allclose(frequency, passing["frequency"]):
+    frequency, (gain,) = table(folder / "amp_input.txt", complex_columns=True)
+    _, (impedance,) = table(folder / "amp_output.txt", complex_columns=True)
+    _, (tail,) = table(folder / "amp_bias.txt", complex_columns=True)
+    noise_frequency, (noise,) = table(folder / "amp_noise.txt", complex_columns=False)
+    if not same_grid(noise_frequency, frequency) or not same_grid(frequency, grid):
         raise SimulationError("amp noise and AC grids differ")
     return {"offset": offset, "frequency": frequency, "gain": gain, "impedance": impedance,
             "tail": tail, "noise": noise}
 
+
+# output error: vout sits where the amplifier's output current is zero
+
+def output_levels(offsets):
+    return {key: REFERENCE + offset for key, offset in offsets.items()}
+
+
+def level(levels, supply, load):
+    try:
+        return levels[(supply_key(supply), load)]
+    except KeyError:
+        raise SimulationError(f"no output level at {supply:g} V and {load * 1e6:g} uA") from None
+
+
+def output_error(levels, supply):
+    """At the model's load, mV."""
+    return (level(levels, supply, LOAD) - REFERENCE) * 1e3
+
+
+def worst_output_error(levels):
+    """The largest error in size over every supply and load, mV."""
+    if not levels:
+        raise SimulationError("no output levels")
+    return max(abs(value - REFERENCE) for value in levels.values()) * 1e3
+
+
+def line_regulation(levels):
+    """From the lowest supply to the highest at the model's load, mV."""
+    return (level(levels, SUPPLIES[-1], LOAD) - level(levels, SUPPLIES[0], LOAD)) * 1e3
+
+
+def load_regulation(levels, supply):
+    """From the lightest load to the heaviest, mV."""
+    return (level(levels, supply, LOADS[-1]) - level(levels, supply, LOADS[0])) * 1e3
+
+
+def error_budget(error, line, load):
+    """The error at the operating point plus line and load regulation, each at its full size."""
+    return abs(error) + abs(line) + abs(load)
+
+
+# loop and noise
+
+def loop_gain(amp, passing):
+    """The amplifier's transconductance, and the loop gain at the model's load and capacitance."""
+    amp_admittance = 1 / amp["impedance"]
+    transconductance = amp["gain"] * amp_admittance
+    return transconductance, eq.loop_gain(transconductance, passing["gain"], amp_admittance, passing["admittance"])
+
+
+def output_noise_density(gain, amp, passing, nbias_noise):
+    """The amplifier's input noise and the tail's share ride the reference, so they reach vout by
+    T/(1+T). The pass cell's own noise and the bleed's are divided by the loop, 1/(1+T)."""
+    tail_input = amp["tail"] / amp["gain"]
+    from_bias = (-eq.closed_loop(gain) * tail_input + eq.suppressed(gain) * passing["bleed"]) * nbias_noise
+    return np.sqrt(np.abs(eq.closed_loop(gain)) ** 2 * amp["noise"] ** 2
+                   + np.abs(eq.suppressed(gain)) ** 2 * passing["noise"] ** 2
+                   + np.abs(from_bias) ** 2)
+
+
+def output_noise(frequency, density):
+    """uV rms over the noise band."""
+    return eq.rms(frequency, density, *NOISE_BAND) * 1e6
+
+
+def block_figures(bias, passing, amp, supply):
+    """Every figure that the three blocks give at one supply, and the output noise density."""
+    here = supply_key(supply)
+    levels = output_levels(amp["offset"])
+    figures = {
+        "vout_v": level(levels, supply, LOAD),
+        "error_mv": output_error(levels, supply),
+        "error_max_mv": worst_output_error(levels),
+        "line_mv": line_regulation(levels),
+        "load_mv": load_regulation(levels, supply),
+        "unit_na": bias["unit"][here] * 1e9,
+        "gate_v": passing["gate"][(here, LOAD)],
+        "pass_gm_us": passing["gm"] * 1e6,
+        "pass_gds_us": passing["gds"] * 1e6,
+        "output_pole_khz": passing["pole"] / 1e3,
+    }
+    figures["budget_mv"] = error_budget(figures["error_mv"], figures["line_mv"], figures["load_mv"])
+
+    frequency = amp["frequency"]
+    transconductance, gain = loop_gain(amp, passing)
+    unity, margin = eq.unity_crossing(frequency, gain)
+    negative_feedback = gain[0].real > 0
+    if not negative_feedback:
+        print("the model's loop gain is negative at low frequency: the feedback is positive")
+    figures.update({
+        "amp_gain_db": 20 * np.log10(abs(amp["gain"][0])),
+        "amp_gm_us": transconductance[0].real * 1e6,
+        "loop_gain_db": 20 * np.log10(abs(gain[0])),
+        "ugf_khz": unity / 1e3,
+        "phase_margin_deg": margin if negative_feedback else None,
+    })
+
+    nbias_noise = np.interp(frequency, bias["frequency"], bias["noise"])
+    density = output_noise_density(gain, amp, passing, nbias_noise)
+    # an unstable loop has no noise floor to estimate
+    if negative_feedback and margin > 0 and np.all(np.isfinite(density)):
+        figures["noise_uvrms"] = output_noise(frequency, density)
+    else:
+        print(f"no noise estimate: the model's loop has {margin:.1f} degrees of phase margin")
+        figures["noise_uvrms"] = None
+    figures["amp_noise_nv_1khz"] = np.interp(1e3, frequency, amp["noise"]) * 1e9
+    return figures, density
+
+
+# the extracted regulator
 
 def regulator(corner, netlist):
     log = run("regulator", corner.workdir, header=corner.header, netlist=netlist, vdd=corner.vdd,
@@ -196,84 +421,31 @@ def regulator_noise(corner, netlist):
 
 def model(corner, with_regulator=True):
     """Every figure of the model at one corner, and the transistors' where asked."""
+    sizes = chosen_sizes()
     body, kit_ratio = resistor_line(corner)
-    noisy, count = with_resistor_noise(expanded(corner.netlist), body)
-    if count == 0:
-        raise SimulationError("no res_xhigh_po in the netlists: nothing to put noise back into")
     netlist = corner.workdir / "cells_with_resistor_noise.spice"
-    netlist.write_text(noisy)
+    netlist.write_text(noisy_netlist(expanded(corner.netlist), body))
 
-    bias = bias_block(corner, netlist)
+    bias = bias_block(corner, netlist, sizes)
     passing = pass_block(corner, netlist, bias)
     amp = amp_block(corner, netlist, bias, passing)
-    here = round(corner.vdd, 6)
+    figures, density = block_figures(bias, passing, amp, corner.vdd)
+    figures["kit_resistor_noise_ratio"] = kit_ratio
 
-    # DC: vout sits where the amplifier's output current is zero
-    vout = {key: REFERENCE + offset for key, offset in amp["offset"].items()}
-    figures = {
-        "vout_v": vout[(here, LOAD)],
-        "error_mv": (vout[(here, LOAD)] - REFERENCE) * 1e3,
-        "error_max_mv": max(abs(v - REFERENCE) for v in vout.values()) * 1e3,
-        "line_mv": (vout[(1.8, LOAD)] - vout[(1.4, LOAD)]) * 1e3,
-        "load_mv": (vout[(here, LOADS[-1])] - vout[(here, LOADS[0])]) * 1e3,
-        "unit_na": bias["unit"][here] * 1e9,
-        "gate_v": passing["gate"][(here, LOAD)],
-        "pass_gm_us": passing["gm"] * 1e6,
-        "pass_gds_us": passing["gds"] * 1e6,
-        "output_pole_khz": passing["pole"] / 1e3,
-        "kit_resistor_noise_ratio": kit_ratio,
-    }
-
-    # the error budget: the error at the operating point (systematic, and the amplifier's offset
-    # in a mismatch sample), plus line and load regulation, each taken at its full size
-    figures["budget_mv"] = abs(figures["error_mv"]) + abs(figures["line_mv"]) + abs(figures["load_mv"])
-
-    # loop at 10 uA and 5 pF
     frequency = amp["frequency"]
-    amp_admittance = 1 / amp["impedance"]
-    transconductance = amp["gain"] * amp_admittance
-    gain = eq.loop_gain(transconductance, passing["gain"], amp_admittance, passing["admittance"])
-    unity, margin = eq.unity_crossing(frequency, gain)
-    negative_feedback = gain[0].real > 0
-    if not negative_feedback:
-        print("the model's loop gain is negative at low frequency: the feedback is positive")
-    figures.update({
-        "amp_gain_db": 20 * np.log10(abs(amp["gain"][0])),
-        "amp_gm_us": transconductance[0].real * 1e6,
-        "loop_gain_db": 20 * np.log10(abs(gain[0])),
-        "ugf_khz": unity / 1e3,
-        "phase_margin_deg": margin if negative_feedback else None,
-    })
-
-    # noise: the amplifier's input noise and the tail's share ride the reference, the pass
-    # cell's own noise and the bleed's are divided by the loop
-    nbias_noise = np.interp(frequency, bias["frequency"], bias["noise"])
-    tail_input = amp["tail"] / amp["gain"]
-    from_bias = (-eq.closed_loop(gain) * tail_input + eq.suppressed(gain) * passing["bleed"]) * nbias_noise
-    density = np.sqrt(np.abs(eq.closed_loop(gain)) ** 2 * amp["noise"] ** 2
-                      + np.abs(eq.suppressed(gain)) ** 2 * passing["noise"] ** 2
-                      + np.abs(from_bias) ** 2)
-    # an unstable loop has no noise floor to estimate
-    if negative_feedback and margin > 0 and np.all(np.isfinite(density)):
-        figures["noise_uvrms"] = eq.rms(frequency, density, *NOISE_BAND) * 1e6
-    else:
-        print(f"no noise estimate: the model's loop has {margin:.1f} degrees of phase margin")
-        figures["noise_uvrms"] = None
-    figures["amp_noise_nv_1khz"] = np.interp(1e3, frequency, amp["noise"]) * 1e9
-
     columns = [frequency, density]
     if with_regulator:
         measured = regulator(corner, corner.netlist)
         figures["regulator_vout_v"] = measured
-        figures["dc_error_mv"] = abs(vout[(here, LOAD)] - measured) * 1e3
+        figures["dc_error_mv"] = abs(figures["vout_v"] - measured) * 1e3
         transistors = regulator_noise(corner, netlist)
         if transistors is None:
             figures["transistor_noise_uvrms"] = None
             columns.append(np.full_like(frequency, np.nan))
         else:
-            if not np.allclose(transistors[0], frequency):
+            if not same_grid(transistors[0], frequency):
                 raise SimulationError("regulator noise grid differs from the blocks'")
-            figures["transistor_noise_uvrms"] = eq.rms(frequency, transistors[1], *NOISE_BAND) * 1e6
+            figures["transistor_noise_uvrms"] = output_noise(frequency, transistors[1])
             columns.append(transistors[1])
     np.savetxt(corner.workdir / "noise_density.txt", np.column_stack(columns),
                header="frequency_hz model_v_per_rthz" + (" transistors_v_per_rthz" if with_regulator else ""))
@@ -290,6 +462,8 @@ def main(argv):
         return 1
     for name, value in figures.items():
         print(f"{name} = failed" if value is None else f"{name} = {value:.6g}")
+    low, high = NOISE_BAND
     print("noise_uvrms is an estimate: the blocks' .noise densities referred to vout through the "
-          "model's loop and integrated from 10 Hz to 100 kHz, with the resistor bodies' noise put back")
+          f"model's loop and integrated from {low:g} Hz to {high / 1e3:g} kHz, with the resistor "
+          "bodies' noise put back")
     return 0

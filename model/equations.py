@@ -90,16 +90,27 @@ def thermal_current(resistance, kelvin):
     return np.sqrt(4 * BOLTZMANN * kelvin / resistance)
 
 
-def mean_plus_three_sigma(sample):
-    """Mean plus three sample standard deviations, the bound a 3-sigma row reads."""
+def noise_resistance(density, kelvin):
+    """Resistance whose thermal noise voltage is density, in V/sqrt(Hz)."""
+    return density**2 / (4 * BOLTZMANN * kelvin)
+
+
+def mean_and_sigma(sample):
+    """Mean and sample standard deviation (n - 1)."""
     sample = np.asarray(sample, dtype=float)
     if sample.size < 2:
         raise ValueError("a standard deviation needs two or more values")
-    return float(sample.mean() + 3 * sample.std(ddof=1))
+    if not np.all(np.isfinite(sample)):
+        raise ValueError("a sample holds a value that is not finite")
+    return float(sample.mean()), float(sample.std(ddof=1))
+
+
+def mean_plus_three_sigma(sample):
+    """Mean plus three sample standard deviations, the bound a 3-sigma row reads."""
+    mean, sigma = mean_and_sigma(sample)
+    return mean + 3 * sigma
 
 
 def mean_minus_three_sigma(sample):
-    sample = np.asarray(sample, dtype=float)
-    if sample.size < 2:
-        raise ValueError("a standard deviation needs two or more values")
-    return float(sample.mean() - 3 * sample.std(ddof=1))
+    mean, sigma = mean_and_sigma(sample)
+    return mean - 3 * sigma

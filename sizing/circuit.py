@@ -38,8 +38,40 @@ WIRES = {
     "bias": {"nbias": 5, "pg": 4, "src": 3, "st": 2, "r1": 2, "r2": 2, "r3": 2},
     "amp": {"vfb": 2, "vref": 2, "nbias": 3, "gate": 4, "drain": 3, "tail": 3},
     "pass": {"gate": 10, "nbias": 3, "vout": 10, "zero": 3},
+    "boost": {"pb": 3, "uu": 2, "au": 2, "vb": 2, "vm": 1, "ds": 2, "ad": 2, "kick": 3, "atail": 2, "adrain": 2},
     "core": {"nbias": 15, "gate": 10, "vfb": 8, "vref": 5, "vout": 10},
 }
+
+# Boost cell, fixed sizes (not genes): each row is name, drain, gate, source, body, model, W, L, count.
+# Small units are ratioed by count, never by W, so that every ratio is made of equal devices.
+BOOST_MOS = [
+    ("XMB1", "pb", "pb", "vdd", "vdd", "pfet_01v8", 0.42, 4, 1),
+    ("XMB2", "pb", "nbias", "vss", "vss", "nfet_01v8", 0.42, 8, 1),
+    ("XMR1", "uu", "pb", "vdd", "vdd", "pfet_01v8", 0.42, 4, 1),
+    ("XMR2", "uu", "uu", "vss", "vss", "nfet_01v8", 1, 2, 1),
+    ("XMR3", "au", "uu", "vss", "vss", "nfet_01v8", 1, 2, 4),
+    ("XMR4", "au", "pb", "vdd", "vdd", "pfet_01v8", 0.42, 4, 8),
+    ("XMD1", "vb", "pb", "vdd", "vdd", "pfet_01v8", 0.42, 4, 1),
+    ("XMD2", "vb", "vb", "vm", "vss", "nfet_01v8", 1, 2, 1),
+    ("XMD3", "vm", "vm", "vss", "vss", "nfet_01v8", 1, 2, 1),
+    ("XMD4", "ad", "vb", "ds", "vss", "nfet_01v8", 1, 2, 4),
+    ("XMD5", "ds", "nbias", "vss", "vss", "nfet_01v8", 0.42, 1.82, 1),
+    ("XMD6", "ad", "pb", "vdd", "vdd", "pfet_01v8", 0.42, 4, 8),
+    ("XMK1", "kick", "au", "vdd", "vdd", "pfet_01v8", 0.42, 0.5, 1),
+    ("XMK2", "kick", "ad", "vdd", "vdd", "pfet_01v8", 0.42, 0.5, 1),
+    ("XMK3", "kick", "nbias", "vss", "vss", "nfet_01v8", 0.42, 1.82, 2),
+    ("XMA1", "adrain", "vfb", "atail", "vss", "nfet_01v8", 1, 0.5, 1),
+    ("XMA2", "gate", "vref", "atail", "vss", "nfet_01v8", 1, 0.5, 1),
+    ("XMA3", "adrain", "adrain", "vdd", "vdd", "pfet_01v8", 2, 0.5, 1),
+    ("XMA4", "gate", "adrain", "vdd", "vdd", "pfet_01v8", 2, 0.5, 1),
+    ("XMA5", "atail", "kick", "vss", "vss", "nfet_01v8", 0.42, 2, 1),
+]
+# name, top plate, bottom plate, side in um
+BOOST_MIM = [
+    ("XC1", "vfb", "uu", 12),
+    ("XC2", "vfb", "ds", 34),
+    ("XC3", "vb", "vss", 12),
+]
 
 
 def rounded(genes):
@@ -117,6 +149,19 @@ def pass_device(genes, bleed_slots=None, wires=True, res_scale=1.0):
     return "\n".join(lines) + "\n"
 
 
+def boost(wires=True):
+    """The boost cell at its fixed sizes."""
+    lines = [".subckt leith_rail_boost vdd vss vfb vref nbias gate"]
+    for name, drain, gate, source, body, model, width, length, count in BOOST_MOS:
+        names = [name] if count == 1 else [f"{name}[{i}]" for i in range(count)]
+        lines += [_mos(each, drain, gate, source, body, model, width, length) for each in names]
+    lines += [f"{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 W={side:g} L={side:g} MF=1 m=1"
+              for name, top, bottom, side in BOOST_MIM]
+    lines += _wires("boost", wires)
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
 def _units(name, drain, count, slots, g):
     """Mirror units from nbias. With slots, units past count are tied off to vss, so that every
     candidate's deck holds the same devices in the same order and meets the same mismatch draws."""
@@ -130,7 +175,8 @@ def _units(name, drain, count, slots, g):
 def core(wires=True):
     """The core as spice/leith_rail_core.spice joins the leaves, with the estimated wires between them."""
     lines = [".subckt leith_rail_core vdd vss vref vout vfb", "xbias vdd vss nbias leith_rail_bias",
-             "xamp vdd vss vfb vref nbias gate leith_rail_amp", "xpass vdd vss gate nbias vout leith_rail_pass"]
+             "xamp vdd vss vfb vref nbias gate leith_rail_amp", "xpass vdd vss gate nbias vout leith_rail_pass",
+             "xboost vdd vss vfb vref nbias gate leith_rail_boost"]
     lines += _wires("core", wires)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
@@ -142,7 +188,7 @@ def leaves(genes, padded=False, res_scale=1.0):
     tail = max(h for n, _, h, _ in GENES if n == "tail_ratio") if padded else None
     bleed = max(h for n, _, h, _ in GENES if n == "bleed_ratio") if padded else None
     return (bias(genes, res_scale=res_scale) + amp(genes, tail) + pass_device(genes, bleed, res_scale=res_scale)
-            + core())
+            + boost() + core())
 
 
 def gate_areas(genes):
@@ -154,6 +200,7 @@ def gate_areas(genes):
     areas += [g["pair_w"] / PAIR_UNITS * g["pair_l"]] * (2 * PAIR_UNITS)
     areas += [g["load_w"] / LOAD_UNITS * g["load_l"]] * (2 * LOAD_UNITS)
     areas += [g["pass_w"] * PASS_L] * PASS_COUNT
+    areas += [row[6] * row[7] for row in BOOST_MOS for _ in range(row[8])]
     return areas
 
 

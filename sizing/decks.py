@@ -10,7 +10,8 @@ KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/comb
 
 CORNERS = limits.CORNERS
 
-# res_xhigh_po length against its 27 C value on silicon (about -2.5e-3/K), which ngspice drops
+# res_xhigh_po length by the kit's combined model card for sky130_fd_pr__res_xhigh_po (about
+# -2.5e-3/K from 25 C, tt left at 1), whose coefficient ngspice drops
 RES_SCALE = {"tt": 1.0, "ss_cold": 1.063, "ff_hot": 0.894}
 LINE_LOAD = [(1.4, 1e-6), (1.4, 100e-6), (1.8, 1e-6), (1.8, 100e-6)]
 STEP_START, STEP_BACK, EDGE, STEP = 20e-6, 50e-6, 5e-6, 4e-6

@@ -12,11 +12,32 @@ def _load(path):
         return tomllib.load(stream)
 
 
-def signoff(path=SIGNOFF):
-    """Corners and spec rows of the sign-off file and the limits file it includes."""
+def merged(path):
+    """A sign-off file with its includes, as signoff adds them up: tables merged, arrays joined in
+    include order."""
     top = _load(path)
-    included = _load(ROOT / top["include"]) if "include" in top else {}
-    return {key: included.get(key, []) + top.get(key, []) for key in ("corner", "spec")}
+    names = top.pop("include", [])
+    result = {}
+    for name in [names] if isinstance(names, str) else names:
+        _combine(result, merged(ROOT / name))
+    _combine(result, top)
+    return result
+
+
+def _combine(into, data):
+    for key, value in data.items():
+        if isinstance(value, list) and isinstance(into.get(key), list):
+            into[key] = into[key] + value
+        elif isinstance(value, dict) and isinstance(into.get(key), dict):
+            _combine(into[key], value)
+        else:
+            into[key] = value
+
+
+def signoff(path=SIGNOFF):
+    """Corners and spec rows of the sign-off file and every file it includes, in include order."""
+    settings = merged(path)
+    return {key: settings.get(key, []) for key in ("corner", "spec")}
 
 
 def corners(settings):

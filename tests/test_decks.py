@@ -83,3 +83,39 @@ def test_gate_areas_are_the_netlist_s():
             words = dict(word.split("=") for word in line.split() if "=" in word)
             areas.append(float(words["W"]) * float(words["L"]))
     assert sorted(circuit.gate_areas(genes)) == pytest.approx(sorted(areas), rel=1e-9)
+
+
+def test_settings_follow_nested_includes(tmp_path):
+    from sizing import limits
+
+    (tmp_path / "inner.toml").write_text('[library]\ncells = ["x"]\n[[corner]]\nname = "a"\n[[spec]]\nname = "first"\n')
+    (tmp_path / "middle.toml").write_text('include = "inner.toml"\n[[spec]]\nname = "second"\n')
+    (tmp_path / "top.toml").write_text('include = ["middle.toml"]\n[library]\nnetlist = "n"\n[[spec]]\nname = "third"\n')
+    original = limits.ROOT
+    limits.ROOT = tmp_path
+    try:
+        settings = limits.signoff(tmp_path / "top.toml")
+        whole = limits.merged(tmp_path / "top.toml")
+    finally:
+        limits.ROOT = original
+    assert [row["name"] for row in settings["spec"]] == ["first", "second", "third"]
+    assert [row["name"] for row in settings["corner"]] == ["a"]
+    assert whole["library"] == {"cells": ["x"], "netlist": "n"}
+    assert "include" not in whole
+
+    # the project's own: the locked rows and the shared benches' rows both arrive
+    names = {row["name"] for row in limits.signoff()["spec"]}
+    assert {"phase_margin", "big_step_undershoot"} <= names
+
+
+def test_missing_include_fails(tmp_path):
+    from sizing import limits
+
+    (tmp_path / "top.toml").write_text('include = "absent.toml"\n')
+    original = limits.ROOT
+    limits.ROOT = tmp_path
+    try:
+        with pytest.raises(FileNotFoundError):
+            limits.signoff(tmp_path / "top.toml")
+    finally:
+        limits.ROOT = original

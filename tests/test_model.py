@@ -182,13 +182,13 @@ def fake_ngspice(tmp_path, monkeypatch, body):
 ])
 def test_a_failed_simulation_fails(tmp_path, monkeypatch, body):
     fake_ngspice(tmp_path, monkeypatch, body)
-    with pytest.raises(SimulationError):
-        spice.run("resistor", tmp_path, header="* header")
+    with pytest.raises(SimulationError, match="ngspice exited|no such vector|Timestep|KLU"):
+        spice.run("resistor", tmp_path, header="* header", short_length=10, long_length=100)
 
 
 def test_a_clean_simulation_returns_its_log(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "echo 'model: resistor 1 2'\n")
-    log = spice.run("resistor", tmp_path, header="* header")
+    log = spice.run("resistor", tmp_path, header="* header", short_length=10, long_length=100)
     assert spice.printed(log, "resistor", 2).tolist() == [[1, 2]]
     assert (tmp_path / "model_resistor.sp").read_text().count("* header") == 1
 

@@ -19,6 +19,7 @@ CELLS = {
     "leith_rail_bias": circuit.bias,
     "leith_rail_amp": circuit.amp,
     "leith_rail_pass": circuit.pass_device,
+    "leith_rail_boost": lambda genes, wires=True: circuit.boost(wires=wires),
 }
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -140,3 +141,12 @@ def test_changed_gene_is_caught():
     problems = mismatches("leith_rail_amp", genes)
     assert any("XM1" in problem for problem in problems)
     assert any("XM2" in problem for problem in problems)
+
+
+def test_boost_schematic_is_its_generator_output():
+    sys.path.insert(0, str(ROOT / "xschem"))
+    import leith_rail_boost
+
+    for suffix, text in ((".sch", leith_rail_boost.schematic()), (".sym", leith_rail_boost.SYMBOL)):
+        path = ROOT / "xschem" / f"leith_rail_boost{suffix}"
+        assert path.read_text() == text, f"{path.name} differs from xschem/leith_rail_boost.py's output"

@@ -132,4 +132,4 @@ C {devices/lab_pin.sym} 530 370 0 1 {name=l25 lab=vss}
 N 530 300 610 300 {lab=vss}
 C {devices/lab_pin.sym} 610 300 0 1 {name=l26 lab=vss}
 T {12 units of the bias nfet
-12 x 16 nA = 192 nA tail sets gm and fu} 900 260 0 0 0.3 0.3 {}
+12 x 13.35 nA = 0.16 uA tail sets gm and fu} 900 260 0 0 0.3 0.3 {}

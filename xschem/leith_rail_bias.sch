@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {leith_rail_bias: beta-multiplier bias, 16 nA unit current on nbias at tt} 0 -680 0 0 0.4 0.4 {}
+T {leith_rail_bias: beta-multiplier bias, 13.35 nA unit current on nbias at tt (extracted)} 0 -680 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 40 -560 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 -530 0 0 {name=p2 lab=vss}
 C {devices/opin.sym} 20 -500 0 0 {name=p3 lab=nbias}
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 720 250 0 1 {name=l21 lab=r1,r2,r3,vss}
 N 740 200 760 200 {lab=vss}
 C {devices/lab_pin.sym} 760 200 0 1 {name=l22 lab=vss}
 T {4 x 116.02 um xhigh_po in series, about 2.3 Mohm
-sets the unit current near 16 nA
+sets the unit current near 13 nA at tt
 (n VT ln K / R in weak inversion)} 900 160 0 0 0.3 0.3 {}
 T {start-up} 1360 -500 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 -320 0 0 {name=M5[0:15]
@@ -145,8 +145,8 @@ C {devices/lab_pin.sym} 1740 -390 0 1 {name=l27 lab=vdd,s1,s2,s3,s4,s5,s6,s7,s8,
 N 1740 -320 1820 -320 {lab=vdd}
 C {devices/lab_pin.sym} 1820 -320 0 1 {name=l28 lab=vdd}
 T {16 x 0.42 / 19.5 um in series, gates at vss
-always on, about 34 nA at tt into st
-static, so a held-off core starts at any supply slope} 1900 -380 0 0 0.3 0.3 {}
+every pfet on, about 34 nA at tt into st
+a channel current: a stuck core starts at any slope} 1900 -380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 0 0 0 {name=M6[0:5]
 W=1.58
 L=1.82

@@ -28,9 +28,6 @@ TIMEOUT_S = 900
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 
-# lowest phase margin over the corners in the sign-off run (README results table)
-LOOP_CORNER = "ff_hot"
-
 # the start-up row holds at a 0 to 1.8 V ramp at every corner
 STARTUP_SUPPLY = 1.8
 
@@ -292,9 +289,7 @@ def line_regulation(runs, corners, stamp, lines):
     lines.append("")
 
 
-def loop_gain(runs, corners, stamp, lines):
-    run = runs[("loop_gain", LOOP_CORNER)]
-
+def loop_margins(run):
     # pair each printed margin with the load and capacitance echoed before it
     margins, current = {}, None
     for line in run.log.splitlines():
@@ -309,6 +304,15 @@ def loop_gain(runs, corners, stamp, lines):
             margins[current] = float(match.group(2))
     if len(margins) != 10:
         raise CurveError(f"{run}: {len(margins)} load and capacitance points, expected 10")
+    return margins
+
+
+def loop_gain(runs, corners, stamp, lines):
+    # the corner with the lowest margin of all is plotted
+    by_corner = {corner: loop_margins(runs[("loop_gain", corner)]) for corner in CORNERS}
+    corner = min(CORNERS, key=lambda name: min(by_corner[name].values()))
+    run = runs[("loop_gain", corner)]
+    margins = by_corner[corner]
     worst = min(margins, key=margins.get)
     load, cap = worst
 
@@ -329,10 +333,10 @@ def loop_gain(runs, corners, stamp, lines):
         raise CurveError(f"{run}: margin {margin:.2f} deg from the file against {margins[worst]:.2f} deg printed")
 
     figure, (gain_axis, phase_axis) = new_figure(2, 1, sharex=True)
-    gain_axis.semilogx(frequency, magnitude, color=COLOURS[LOOP_CORNER])
+    gain_axis.semilogx(frequency, magnitude, color=COLOURS[corner])
     gain_axis.axhline(0, color="0.5", linewidth=0.6)
     gain_axis.set_ylabel("Gain (dB)")
-    phase_axis.semilogx(frequency, phase, color=COLOURS[LOOP_CORNER])
+    phase_axis.semilogx(frequency, phase, color=COLOURS[corner])
     phase_axis.axhline(-180, color="0.5", linewidth=0.6)
     phase_axis.set_ylabel("Phase (deg)")
     phase_axis.set_xlabel("Frequency (Hz)")
@@ -341,23 +345,26 @@ def loop_gain(runs, corners, stamp, lines):
         plain(axis)
     phase_axis.annotate(f"margin {margin:.1f} deg at {unity / 1e3:.1f} kHz", (unity, -180 + margin),
                         xytext=(8, 8), textcoords="offset points", fontsize=7)
-    gain_axis.set_title(f"Loop gain, {corners.label(LOOP_CORNER)}, {load}A, {cap}F "
-                        f"(lowest margin of the ten load and capacitance points)", fontsize=8)
-    footnote(figure, stamp, "extracted layout", f"corner {LOOP_CORNER}")
+    gain_axis.set_title(f"Loop gain, {corners.label(corner)}, {load}A, {cap}F "
+                        f"(lowest margin over the corners, loads and capacitances)", fontsize=8)
+    footnote(figure, stamp, "extracted layout", f"corner {corner}")
     save(figure, "loop_gain.png")
 
-    lines += [f"Loop gain at {LOOP_CORNER}, Middlebrook double injection at the vout to vfb joint",
+    lines += [f"Loop gain at {corner}, the corner with the lowest margin, Middlebrook double injection "
+              f"at the vout to vfb joint",
               f"Lowest phase margin: {margin:.1f} deg at {load}A and {cap}F, crossover {unity / 1e3:.1f} kHz, "
               f"gain at {frequency[0]:g} Hz {magnitude[0]:.1f} dB.",
-              "| Load | Margin, 5 pF | Margin, 50 pF |", "|---|---|---|"]
-    for load_value in ("1u", "3u", "10u", "30u", "100u"):
-        lines.append(f"| {load_value}A | {margins[(load_value, '5p')]:.1f} deg | {margins[(load_value, '50p')]:.1f} deg |")
+              "| Corner | Load | Margin, 5 pF | Margin, 50 pF |", "|---|---|---|---|"]
+    for name in CORNERS:
+        for load_value in ("1u", "3u", "10u", "30u", "100u"):
+            lines.append(f"| {name} | {load_value}A | {by_corner[name][(load_value, '5p')]:.1f} deg "
+                         f"| {by_corner[name][(load_value, '50p')]:.1f} deg |")
     lines.append("")
 
 
 def supply_rejection(runs, corners, stamp, lines):
     figure, axis = new_figure()
-    points = (10, 100, 1e3, 10e3, 100e3, 1e6)
+    points = (10, 100, 1e3, 10e3, 100e3, 1e6, 10e6)
     lines += ["Supply rejection, 10 uA",
               "| Corner | Capacitance | " + " | ".join(f"{point:g} Hz" for point in points) + " | Lowest |",
               "|---|---|" + "---|" * (len(points) + 1)]
@@ -365,8 +372,8 @@ def supply_rejection(runs, corners, stamp, lines):
         run = runs[("supply_rejection", corner)]
         data = run.table("supply_rejection.txt", ["frequency", "rejection_small_db", "rejection_large_db"])
         frequency = data["frequency"]
-        if frequency[0] > 10 * 1.001 or frequency[-1] < 1e6 * 0.999:
-            raise CurveError(f"{run}: the sweep does not cover 10 Hz to 1 MHz")
+        if frequency[0] > 10 * 1.001 or frequency[-1] < 10e6 * 0.999:
+            raise CurveError(f"{run}: the sweep does not cover 10 Hz to 10 MHz")
         printed = run.numbers("psrr_1khz_db", 2)
         for (column, capacitance, style), value in zip((("rejection_small_db", "5 pF", "-"),
                                                         ("rejection_large_db", "50 pF", "--")), printed):
@@ -379,6 +386,7 @@ def supply_rejection(runs, corners, stamp, lines):
             lines.append(f"| {corner} | {capacitance} | "
                          + " | ".join(f"{at(frequency, rejection, point):.1f} dB" for point in points)
                          + f" | {rejection[lowest]:.1f} dB at {frequency[lowest] / 1e3:.0f} kHz |")
+    axis.axhline(0, color="0.5", linewidth=0.6)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Supply rejection (dB)")
     axis.set_title("Supply rejection, 10 uA", fontsize=9)
@@ -524,7 +532,7 @@ def plan():
         for corner in CORNERS:
             extra = ["--at", f"vdd={STARTUP_SUPPLY:g}"] if bench == "startup" else []
             runs.append(Run(bench, corner, extra))
-    runs.append(Run("loop_gain", LOOP_CORNER))
+    runs += [Run("loop_gain", corner) for corner in CORNERS]
     return runs
 
 

@@ -1,4 +1,4 @@
-* leith-rail supply rejection curve, 10 Hz to 1 MHz at 10 uA, 5 pF and 50 pF
+* leith-rail supply rejection curve, 10 Hz to 10 MHz at 10 uA, 5 pF and 50 pF
 .include ../../spice/leith_rail.spice
 
 * small copy: 5 pF
@@ -52,7 +52,7 @@ foreach copy small large
 end
 
 * The sweep solves the same operating point again from the same start.
-ac dec 20 10 1meg
+ac dec 100 10 10meg
 let rejection_small_db = -vdb(vout_small)
 let rejection_large_db = -vdb(vout_large)
 wrdata supply_rejection.txt rejection_small_db rejection_large_db

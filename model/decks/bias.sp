@@ -8,7 +8,7 @@ xbias vdd 0 nbias leith_rail_bias
 
 * one mirror unit as a probe of the unit current
 vprobe probe 0 dc 0.5
-xunit probe nbias 0 0 sky130_fd_pr__nfet_01v8 L=1.82 W=1.58 nf=1 ad=0.4582 as=0.4582 pd=3.74 ps=3.74 nrd=0.18 nrs=0.18 sa=0 sb=0 sd=0 mult=1 m=1
+xunit probe nbias 0 0 sky130_fd_pr__nfet_01v8 L=%unit_length W=%unit_width nf=1 ad=%unit_area as=%unit_area pd=%unit_perimeter ps=%unit_perimeter nrd=%unit_squares nrs=%unit_squares sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
 option gminsteps=0

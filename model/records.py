@@ -1,11 +1,8 @@
-"""The model's long records, too long for CI: the output error over 0 to 70 C at each process
-corner, and its distribution over 300 mismatch samples at tt, each spot-checked against the
-extracted regulator. Run from the repository's root, after `make netlist layout`, by
-`make model_temperature` or `make model_mismatch`; each writes its record into
-runs/model_records/ and exits non-zero if any run failed (the failures are recorded too)."""
+"""The model's long records over temperature and mismatch (python -m model.records temperature|mismatch)."""
 
 import argparse
 import datetime
+import importlib.util
 import os
 import re
 import subprocess
@@ -13,13 +10,9 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
+from . import equations as eq
 
-# the crossings' resistor scaling
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "crossings"))
-from prepare import scaled  # noqa: E402
-
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[1]
 HERE = ROOT / "runs" / "model_records"
 BUILD = ROOT / "build" / "model_records"
 CONFIG = BUILD / "records.toml"
@@ -36,15 +29,27 @@ MISMATCH_SAMPLES = 300
 # the output rows' batch: the first 30 fixed seeds
 SPOT_SAMPLES = 30
 
-# ngspice drops res_xhigh_po's temperature coefficient. Each corner's netlists carry every
-# res_xhigh_po length scaled to its temperature, on the quadratic through the factors that the
-# crossings and the sizing use: 1.063 at 0 C, 1 at 27 C and 0.894 at 70 C (about -2.4e-3/K).
-SCALE_POINTS = ([0.0, 27.0, 70.0], [1.063, 1.0, 0.894])
 FIGURE = re.compile(r"^([a-z_]\w*) = (\S+)$")
+
+# the amplifier cell holds no res_xhigh_po
+WITHOUT_RESISTORS = {"leith_rail_amp"}
+
+
+def shared_script(path):
+    """A script of spice/, which is not a package, loaded by its path."""
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ngspice drops res_xhigh_po's temperature coefficient, so each corner's netlists carry every
+# res_xhigh_po length scaled to its temperature by the combined model card
+resistor_temperature = shared_script(ROOT / "spice" / "resistor_temperature.py")
 
 
 def scale(temperature):
-    return float(np.polyval(np.polyfit(*SCALE_POINTS, 2), temperature))
+    return resistor_temperature.length_factor(temperature)
 
 
 def corner_name(process, temperature):
@@ -61,7 +66,7 @@ def corners(record):
 
 def write_config(table):
     lines = [
-        "# Corners of the model's long records, written by runs/model_records/run.py at each run;",
+        "# Corners of the model's long records, written by python -m model.records at each run;",
         "# not a configuration that CI runs. Each corner reads netlists whose res_xhigh_po lengths",
         "# are scaled to its temperature.",
         'name = "model_records"',
@@ -99,18 +104,29 @@ def write_config(table):
 
 def prepare(table, cores):
     extracted = BUILD / "extracted"
-    call(["signoff", "extract", "signoff/leith_rail_core.toml", *CELLS, "-j", str(cores),
-          "--out", str((BUILD / "extract").relative_to(ROOT)), "--to", str(extracted.relative_to(ROOT))])
+    status = call(["signoff", "extract", "signoff/leith_rail_core.toml", *CELLS, "-j", str(cores),
+                   "--out", str((BUILD / "extract").relative_to(ROOT)), "--to", str(extracted.relative_to(ROOT))])
+    if status:
+        raise SystemExit(f"signoff extract exited {status}")
+    scaled_netlists(extracted, BUILD / "netlists", table)
+    write_config(table)
+
+
+def scaled_netlists(source, target, table):
+    """Each cell's extracted netlist, once for each corner, with its resistor lengths scaled to
+    the corner's temperature."""
     for cell in CELLS:
-        text = (extracted / f"{cell}.spice").read_text()
+        path = Path(source) / f"{cell}.spice"
+        if not path.is_file():
+            raise SystemExit(f"{path} is missing")
+        text = path.read_text()
         for name, settings in table.items():
-            out, count = scaled(text, scale(settings["temp"]))
-            if count == 0 and cell != "leith_rail_amp":
+            out, count = resistor_temperature.scaled(text, scale(settings["temp"]))
+            if count == 0 and cell not in WITHOUT_RESISTORS:
                 raise SystemExit(f"{cell}: no res_xhigh_po to scale")
-            folder = BUILD / "netlists" / name
+            folder = Path(target) / name
             folder.mkdir(parents=True, exist_ok=True)
             (folder / f"{cell}.spice").write_text(out)
-    write_config(table)
 
 
 def call(command):
@@ -143,16 +159,42 @@ def begin(record, cores):
 def figures(out, bench):
     """Every run folder's printed figures, by folder name; a run that printed none is None."""
     found = {}
-    for folder in sorted((out / "spec" / bench).glob("*")):
+    for folder in sorted((Path(out) / "spec" / bench).glob("*")):
         log = folder / "command.log"
         values = {}
         if log.is_file():
             for line in log.read_text(errors="replace").splitlines():
                 match = FIGURE.match(line)
                 if match:
-                    values[match.group(1)] = None if match.group(2) == "failed" else float(match.group(2))
+                    values[match.group(1)] = printed_value(match.group(2), log)
         found[folder.name] = values or None
     return found
+
+
+def printed_value(text, log):
+    if text == "failed":
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        raise SystemExit(f"{log}: garbled figure '{text}'") from None
+
+
+def largest(named, key):
+    """The name and value of the largest figure key over named runs; runs without it are passed over."""
+    held = [(name, values[key]) for name, values in named.items() if values and values.get(key) is not None]
+    if not held:
+        return None
+    return max(held, key=lambda item: item[1])
+
+
+def mismatch_budget(errors, lines, loads):
+    """Error budget of a mismatch batch: the error at three sigma on the side away from zero, plus
+    the largest line and load regulation in size."""
+    error = max(abs(eq.mean_plus_three_sigma(errors)), abs(eq.mean_minus_three_sigma(errors)))
+    line = max(abs(value) for value in lines)
+    load = max(abs(value) for value in loads)
+    return {"error": error, "line": line, "load": load, "total": error + line + load}
 
 
 def stamp():
@@ -170,7 +212,7 @@ def header(title, commands, started, cores):
     return [
         f"# {title}",
         "",
-        "Generated by runs/model_records/run.py; do not edit by hand. Made by",
+        "Generated by `python -m model.records`; do not edit by hand. Made by",
         "",
         *[f"    {command}" for command in commands],
         "",
@@ -200,7 +242,8 @@ def temperature(cores):
     lines += [
         "Corners: tt at 1.8 V, ss at 1.4 V with high resistors and capacitors, ff at 1.8 V with low "
         "ones, each from 0 to 70 C in 10 C steps, every res_xhigh_po length scaled to its "
-        "temperature (run.py, SCALE_POINTS). The model reads each error at 10 uA and the corner's "
+        "temperature by the combined model card (spice/resistor_temperature.py). The model reads "
+        "each error at 10 uA and the corner's "
         "supply; line is 1.4 to 1.8 V and load 1 to 100 uA. The budget is the sum of the three "
         "magnitudes; the worst is the largest output error over both supplies and the three loads. "
         "No mismatch: the amplifier's offset is in the mismatch record.",
@@ -218,13 +261,11 @@ def temperature(cores):
             f"| {name} | {scale(table[name]['temp']):.4f} | {number(values.get('vout_v'), 5)} | "
             f"{number(values.get('error_mv'))} | {number(values.get('line_mv'))} | {number(values.get('load_mv'))} | "
             f"{number(values.get('budget_mv'))} | {number(values.get('error_max_mv'))} | {number(values.get('unit_na'), 2)} |")
-    ok = [blocks[name] for name in names if blocks.get(name) and blocks[name].get("budget_mv") is not None]
-    if ok:
-        worst = max(ok, key=lambda values: values["budget_mv"])
-        where = next(name for name in names if blocks.get(name) is worst)
-        lines += ["", f"Largest budget: {worst['budget_mv']:.3f} mV at {where}; largest worst-point error "
-                  f"{max(values['error_max_mv'] for values in ok):.3f} mV, against the 30 mV either side of 1.0 V "
-                  "that the output rows allow."]
+    budget, error = largest(blocks, "budget_mv"), largest(blocks, "error_max_mv")
+    if budget and error:
+        lines += ["", f"Largest budget: {budget[1]:.3f} mV at {budget[0]}; largest worst-point error "
+                  f"{error[1]:.3f} mV at {error[0]}, against the 30 mV either side of 1.0 V that the output "
+                  "rows allow."]
     lines += ["", "## Spot check against the extracted regulator", "",
               "The full model bench at two corners: the model's DC output at 10 uA and the extracted "
               "regulator's at the same corner, supply and resistor scale.", "",
@@ -239,11 +280,6 @@ def temperature(cores):
                      f"{number(values.get('dc_error_mv'))} | {number(values.get('noise_uvrms'), 1)} | "
                      f"{number(values.get('transistor_noise_uvrms'), 1)} |")
     return finish("temperature.md", lines, failures)
-
-
-def statistics(values):
-    values = np.asarray(values, dtype=float)
-    return values.mean(), values.std(ddof=1)
 
 
 def mismatch(cores):
@@ -276,17 +312,17 @@ def mismatch(cores):
                            ("line_mv", "Line, 1.4 to 1.8 V (mV)"), ("load_mv", "Load, 1 to 100 uA (mV)"),
                            ("budget_mv", "Budget (mV)"), ("error_max_mv", "Worst over line and load (mV)")):
             column = [values[key] for values in good if values.get(key) is not None]
-            mean, sigma = statistics(column)
+            mean, sigma = eq.mean_and_sigma(column)
+            low, high = eq.mean_minus_three_sigma(column), eq.mean_plus_three_sigma(column)
             digits = 5 if key == "vout_v" else 3
-            lines.append(f"| {label} | {mean:.{digits}f} | {sigma:.{digits}f} | {mean - 3 * sigma:.{digits}f} | "
-                         f"{mean + 3 * sigma:.{digits}f} | {min(column):.{digits}f} | {max(column):.{digits}f} |")
-        error_mean, error_sigma = statistics([values["error_mv"] for values in good])
-        line = max(abs(values["line_mv"]) for values in good)
-        load = max(abs(values["load_mv"]) for values in good)
-        lines += ["", f"Error budget at three sigma: |mean error| + 3 sigma + largest |line| + largest |load| = "
-                  f"{abs(error_mean):.3f} + {3 * error_sigma:.3f} + {line:.3f} + {load:.3f} = "
-                  f"{abs(error_mean) + 3 * error_sigma + line + load:.3f} mV, against the 30 mV either side of "
-                  "1.0 V that the output rows allow."]
+            lines.append(f"| {label} | {mean:.{digits}f} | {sigma:.{digits}f} | {low:.{digits}f} | "
+                         f"{high:.{digits}f} | {min(column):.{digits}f} | {max(column):.{digits}f} |")
+        budget = mismatch_budget([values["error_mv"] for values in good], [values["line_mv"] for values in good],
+                                 [values["load_mv"] for values in good])
+        lines += ["", "Error budget at three sigma: the error's mean and three sigma on the side away from zero, "
+                  f"plus the largest line and load regulation in size, is {budget['error']:.3f} + "
+                  f"{budget['line']:.3f} + {budget['load']:.3f} = {budget['total']:.3f} mV, against the 30 mV "
+                  "either side of 1.0 V that the output rows allow."]
 
     lines += ["", "## Spot check against the extracted regulator", "",
               f"The full model bench over the first {SPOT_SAMPLES} samples: the model's output and the "
@@ -298,8 +334,8 @@ def mismatch(cores):
     regulator = [values["regulator_vout_v"] for values in spot.values()
                  if values and values.get("regulator_vout_v") is not None]
     if len(model) >= 2 and len(regulator) >= 2:
-        model_mean, model_sigma = statistics(model)
-        regulator_mean, regulator_sigma = statistics(regulator)
+        model_mean, model_sigma = eq.mean_and_sigma(model)
+        regulator_mean, regulator_sigma = eq.mean_and_sigma(regulator)
         lines += ["| Over the batch | Model | Extracted regulator | Difference |", "|---|---|---|---|",
                   f"| Mean output (V) | {model_mean:.5f} | {regulator_mean:.5f} | {(model_mean - regulator_mean) * 1e3:+.3f} mV |",
                   f"| Sigma (mV) | {model_sigma * 1e3:.3f} | {regulator_sigma * 1e3:.3f} | {(model_sigma - regulator_sigma) * 1e3:+.3f} mV |",
@@ -318,7 +354,7 @@ def finish(name, lines, failures):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(prog="python -m model.records", description=__doc__)
     parser.add_argument("record", choices=["temperature", "mismatch"])
     parser.add_argument("--cores", type=int, default=os.cpu_count() or 2)
     options = parser.parse_args(argv)

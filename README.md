@@ -5,66 +5,95 @@ for an energy-harvesting sensor hub from a 1.4 to 1.8 V supply, with 1 to 100 uA
 5 to 50 pF of rail capacitance, from 0 to 70 C, and draws about 0.34 uA itself at the typical
 corner. An NMOS-input five-transistor amplifier drives the gate of a pfet_01v8 pass device, and a
 MIM Miller capacitor with a res_xhigh_po nulling resistor splits the poles. A PTAT beta multiplier
-biases the amplifier and a small output bleed. Its start-up is static: a long stack of off-biased
-pfets pulls the injector's gate up at any supply slope, and the running bias pulls it back down.
+biases the amplifier and a small output bleed. Its unit current is 13.35 nA at tt (extracted
+layout, `signoff sim` of bench bias_start at commit 0ffb15f). Its start-up is static: a long stack
+of pfets, each turned on by its gate at vss, pulls the injector's gate up at any supply slope, and
+the running bias pulls it back down. A boost cell watches vfb for fast rises and falls and, while
+one lasts, turns on a small auxiliary amplifier that drives the pass gate with microamps; at rest
+it costs about 19 nA. On the drawn core it does not yet hold the big load step, supply step or
+brown-out that it was made for (see Boost below).
 The sizes come from a genetic algorithm that scores every candidate over a fixed-seed mismatch
 batch (`sizing/`, record in `runs/size`). The whole core is drawn by one Magic script a cell, and
 every row is judged on its extracted transistors. The datasheet, with its curves, is
 [doc/datasheet.md](doc/datasheet.md).
 
 ```
-  vdd ──┬────────────────┬─────────────────────────┐
-        │                │                         │
-  ┌─────┴──────┐   ┌─────┴───────┐   gate   ┌──────┴───────┐
-  │ bias       │   │ amplifier   ├─────────►│ pass         ├──┬──► vout
-  │ beta mult. │   │ 5T, NMOS in │          │ pfet, Cm, Rz │  │
-  │ start-up   │   │ lvt load    │          │ bleed        │  │
-  └─────┬──────┘   └──┬───┬───┬──┘          └──────┬───────┘  │
-        │ nbias       │   │   │ vfb                │          │
-        └─────────────┘   │   └────────────────────┼──────────┘
-        └─────────────────┼────────────────────────┘
-                   vref ──┘
+  vdd ──┬────────────────┬──────────────────┬──────────────────────┐
+        │                │                  │                      │
+  ┌─────┴──────┐   ┌─────┴───────┐   gate   │               ┌──────┴───────┐
+  │ bias       │   │ amplifier   ├──────────┼──────────────►│ pass         ├──┬──► vout
+  │ beta mult. │   │ 5T, NMOS in │          │               │ pfet, Cm, Rz │  │
+  │ start-up   │   │ lvt load    │   ┌──────┴───────┐  gate │ bleed        │  │
+  └─────┬──────┘   └──┬───┬───┬──┘   │ boost        ├──────►│              │  │
+        │ nbias       │   │   │      │ slope detect │       └──────┬───────┘  │
+        │             │   │   │      │ aux. amp     │              │          │
+        │             │   │   │      └──┬───┬───┬───┘              │          │
+        ├─────────────┘   │   │ vfb     │   │   │ vfb              │          │
+        ├─────────────────┼───┴─────────┼───┼───┴──────────────────┼──────────┘
+        └─────────────────┼─────────────┘   │                      │
+                   vref ──┴─────────────────┘        nbias to pass ┘
 ```
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit 3e39bea, made on
-2026-12-25: `signoff run` of both configurations on the extracted core (Magic extraction of the
-drawn layout with its wire capacitance, without wire resistance). Worst is the worst value over the corners
-tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.8 V,
-70 C, low), and over 30 mismatch samples where the row says so. The rows after the two
-model rows are the project's own: a live bias, gate drive and start-up, a static start at
-the supply's full value, the phase margin of every mismatch sample, and the ring of the local
-loop that the loop break leaves closed. The core configuration also passes DRC in KLayout and
-Magic, LVS, and the three planted faults are caught (injector_on_nbias fails static_start,
-amp_inputs_swapped fails model_agreement, pair_unit_swapped fails LVS). The whole CI run took
-5.6 minutes on 8 cores. The model rows come from the model bench, which builds the model from
-simulations of the extracted bias, amplifier and pass cells at each corner and simulates the
-extracted regulator beside it.
+Every figure below comes from one `bash .ci/run` on a clean clone of commit 671d148, made on
+2026-12-25 with an empty HOME: `signoff run` of the three configurations on the extracted core
+(Magic extraction of the drawn layout with its wire capacitance, without wire resistance). Worst
+is the worst value over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, 0 C, resistors and
+capacitors high) and ff_hot (ff, 1.8 V, 70 C, low), and over 30 mismatch samples where the row
+says so. Where a row names a supply, its bench sets that supply at every corner, so the rows of
+the output at 1.8 V and 10 uA run at 1.8 V at ss_cold as well. The rows after the two model rows
+are the project's own: a live bias, gate drive and start-up, a static start at the supply's full
+value, the phase margin of every mismatch sample, the ring of the local loop that the loop break
+leaves closed, and the boost's rows. The core configuration passes DRC in KLayout and Magic and
+LVS for every cell, boost included. The verdict of the regulator's configurations is SIGNOFF OPEN:
+every row of the specification is met, and the boost's own rows that are missed stand in
+`signoff/pending` with their best figures (records in `runs/boost`, review in
+`doc/design_review.rst`). Supply rejection at 1 kHz is 32.8 dB at ss_cold, short of the 36 dB
+aimed at for the boost. Of the planted faults, injector_on_nbias fails static_start, amp_inputs_swapped fails
+model_agreement, and pair_unit_swapped fails LVS; boost_dip_on_vref is open, because
+big_step_undershoot fails without it too. The whole CI run took 53.7 minutes on 8 cores, most of
+it the regulator's two configurations at about 20 minutes each.
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
-| Quiescent current at no load, 1.8 V | at most 0.8 uA | 0.3397 uA | tt | met | extracted, signoff run 3e39bea |
-| Quiescent current at no load, 1.8 V (stretch) | at most 0.4 uA | 0.3397 uA | tt | met (stretch) | extracted, signoff run 3e39bea |
-| Output at 1.8 V and 10 uA, typical corner | at least 0.97, at most 1.03 V | 0.9989 V | tt | met | extracted, signoff run 3e39bea |
-| Output at 1.8 V and 10 uA | at least 0.97, at most 1.03 V | 0.9989 V | ss_cold | met | extracted, signoff run 3e39bea |
-| Highest output over 1.4 to 1.8 V and 1 to 100 uA, untrimmed, mean plus three sigma | at least 0.97, at most 1.03 V | 1.0125 V | ff_hot, 3sigma of 30 samples | met | extracted, signoff run 3e39bea |
-| Lowest output over 1.4 to 1.8 V and 1 to 100 uA, untrimmed, mean minus three sigma | at least 0.97, at most 1.03 V | 0.9855 V | ff_hot, 3sigma of 30 samples | met | extracted, signoff run 3e39bea |
-| Phase margin over 1 to 100 uA and 5 to 50 pF, Middlebrook double injection | at least 45 deg | 66.43 deg | ff_hot | met | extracted, signoff run 3e39bea |
-| Output within 2% of final after a 0 to 1.8 V supply ramp of 100 us, reference present | at most 500 us | 106.3 us | ss_cold vdd=1.8 | met | extracted, signoff run 3e39bea |
-| Bias current within 5% of final after a supply ramp of 100 us to the corner's supply | at most 200 us | 110.6 us | ss_cold | met | extracted, signoff run 3e39bea |
-| Supply rejection at 1 kHz, 10 uA load | at least 30 dB | 32.78 dB | ss_cold | met | extracted, signoff run 3e39bea |
-| Undershoot for a 1 to 5 uA load step with 5 us edges into 50 pF | at most 200 mV | 43.45 mV | ss_cold | met | extracted, signoff run 3e39bea |
-| Model against transistors, DC output at 10 uA | at most 5 mV | 0.0389 mV | ff_hot | met | model and extracted, signoff run 3e39bea |
-| Output noise from 10 Hz to 100 kHz at 10 uA, estimated from .noise densities | at most 300 uV | 71.62 uV | ff_hot | met (stretch) | model, signoff run 3e39bea |
-| Mirrored bias unit current after start-up, 0.5 to 2 times its 15.7 nA design value at tt | at least 7.85, at most 31.4 nA | 9.711 nA | ss_cold | met | extracted, signoff run 3e39bea |
-| Pass gate above the amplifier's output floor at 1.4 V and 100 uA | at least 50 mV | 157.1 mV | ss_cold | met | extracted, signoff run 3e39bea |
-| Output at the end of the start-up run | at least 0.98, at most 1.02 V | 0.997 V | ss_cold | met | extracted, signoff run 3e39bea |
-| Bias current within 5% of final after release from the zero-current state at the corner's supply | at most 200 us | 6.832 us | ss_cold | met | extracted, signoff run 3e39bea |
-| Phase margin over 1 to 100 uA and 5 to 50 pF, every one of 30 mismatch samples | at least 45 deg | 64.64 deg | ff_hot sample 26 | met | extracted, signoff run 3e39bea |
-| Ring decay per period, second rising-slope peak over the first, after a 10% load step with 100 ns edges, 1 to 100 uA, 5 and 50 pF | at most 0.25 | 0.1846 | tt | met | extracted, signoff run 3e39bea |
-| Output peak-to-peak from 160 to 200 us after a 10% load step with 100 ns edges | at most 50 uV | 0 uV | tt | met | extracted, signoff run 3e39bea |
-| Core output at 10 uA with vfb joined to vout, after a supply ramp to the corner's supply | at least 0.97, at most 1.03 V | 0.9986 V | ss_cold | met | extracted, signoff run 3e39bea (core configuration) |
+| Quiescent current at no load, 1.8 V | at most 0.8 uA | 0.35832 uA | tt | met | extracted, signoff run 671d148 |
+| Quiescent current at no load, 1.8 V (stretch) | at most 0.4 uA | 0.35832 uA | tt | met (stretch) | extracted, signoff run 671d148 |
+| Output at 1.8 V and 10 uA, typical corner | at least 0.97, at most 1.03 V | 0.99888 V | tt | met | extracted, signoff run 671d148 |
+| Output at 1.8 V and 10 uA | at least 0.97, at most 1.03 V | 0.99884 V | ss_cold | met | extracted, signoff run 671d148 |
+| Highest output over 1.4 to 1.8 V and 1 to 100 uA, untrimmed, mean plus three sigma | at least 0.97, at most 1.03 V | 1.0122 V | ff_hot, 3sigma of 30 samples | met | extracted, signoff run 671d148 |
+| Lowest output over 1.4 to 1.8 V and 1 to 100 uA, untrimmed, mean minus three sigma | at least 0.97, at most 1.03 V | 0.98537 V | ff_hot, 3sigma of 30 samples | met | extracted, signoff run 671d148 |
+| Phase margin over 1 to 100 uA and 5 to 50 pF, Middlebrook double injection | at least 45 deg | 66.366 deg | ff_hot | met | extracted, signoff run 671d148 |
+| Output within 2% of final after a 0 to 1.8 V supply ramp of 100 us, reference present | at most 500 us | 103.11 us | ff_hot vdd=1.8 | met | extracted, signoff run 671d148 |
+| Bias current within 5% of final after a supply ramp of 100 us to the corner's supply | at most 200 us | 116.3 us | ss_cold | met | extracted, signoff run 671d148 |
+| Supply rejection at 1 kHz, 10 uA load | at least 30 dB | 32.752 dB | ss_cold | met | extracted, signoff run 671d148 |
+| Undershoot for a 1 to 5 uA load step with 5 us edges into 50 pF | at most 200 mV | 44.07 mV | ss_cold | met | extracted, signoff run 671d148 |
+| Model against transistors, DC output at 10 uA | at most 5 mV | 0.042873 mV | ff_hot | met | model and extracted, signoff run 671d148 |
+| Output noise from 10 Hz to 100 kHz at 10 uA, estimated from .noise densities | at most 300 uV | 71.622 uV | ff_hot | met (stretch) | model, signoff run 671d148 |
+| Mirrored bias unit current after start-up, 7.85 to 31.4 nA, about 0.6 to 2.4 times the 13.35 nA unit at tt | at least 7.85, at most 31.4 nA | 9.7095 nA | ss_cold | met | extracted, signoff run 671d148 |
+| Pass gate above the amplifier's output floor at 1.4 V and 100 uA | at least 50 mV | 157.1 mV | ss_cold | met | extracted, signoff run 671d148 |
+| Output at the end of the start-up run | at least 0.98, at most 1.02 V | 0.997 V | ss_cold | met | extracted, signoff run 671d148 |
+| Bias current within 5% of final after release from the zero-current state at the corner's supply | at most 200 us | 23.984 us | tt | met | extracted, signoff run 671d148 |
+| Phase margin over 1 to 100 uA and 5 to 50 pF, every one of 30 mismatch samples | at least 45 deg | 64.516 deg | ff_hot sample 19 | met | extracted, signoff run 671d148 |
+| Ring decay per period, second rising-slope peak over the first, after a 10% load step with 100 ns edges, 1 to 100 uA, 5 and 50 pF | at most 0.25 | 0.18526 | tt | met | extracted, signoff run 671d148 |
+| Output peak-to-peak from 160 to 200 us after a 10% load step with 100 ns edges | at most 50 uV | 0.1 uV | tt | met | extracted, signoff run 671d148 |
+| Undershoot for a 1 to 100 uA load step with 1 us edges into 5 pF | at most 200 mV | 372.37 mV | ss_cold | open (signoff/pending) | extracted, signoff run 671d148 |
+| Undershoot for a 1 to 100 uA load step with 1 us edges into 50 pF | at most 150 mV | 284.5 mV | ss_cold | open (signoff/pending) | extracted, signoff run 671d148 |
+| Overshoot for a 100 to 1 uA load step with 1 us edges, 5 and 50 pF | at most 150 mV | 326.56 mV | ss_cold | open (signoff/pending) | extracted, signoff run 671d148 |
+| Output back within 2% of its settled level after either 1 us edge of the big step, from the edge's start, 5 and 50 pF | at most 10 us | 34.392 us | ss_cold | open (signoff/pending) | extracted, signoff run 671d148 |
+| Output excursion for a 1.4 to 1.8 V supply step and back with 10 us edges, 10 uA, 5 and 50 pF | at most 50 mV | 141.36 mV | ss_cold | open (signoff/pending) | extracted, signoff run 671d148 |
+| Highest output after the return from a brown-out to 0.6 V or 1.0 V (200 us, 10 us edges), 1 uA into 50 pF | at most 1.1 V | 1.355 V | ff_hot | open (signoff/pending) | extracted, signoff run 671d148 |
+| Output within 2% of its final level after the brown-out's return edge, from the edge's end | at most 100 us | 29.575 us | tt | met | extracted, signoff run 671d148 |
+| Output peak above its final level after a 0 to 1.8 V supply ramp of 100 us, the brown-out's 1.10 V | at most 100 mV | 360.89 mV | ss_cold | open (signoff/pending) | extracted, signoff run 671d148 |
+| Quiescent current at no load, 1.8 V, with the boost at rest | at most 0.37 uA | 0.35832 uA | tt | met | extracted, signoff run 671d148 |
+| Supply current 50 us after the big step's last edge against its figure before the first, at 1 uA | at most 10 nA | 3.911 nA | ss_cold | met | extracted, signoff run 671d148 |
+| Supply current 50 us after the brown-out's return edge against its figure before the dip, at 1 uA | at most 10 nA | 10.048 nA | tt | open (signoff/pending) | extracted, signoff run 671d148 |
+
+The temperature-true configuration (`signoff/leith_rail_tc.toml`, same run) holds every row with
+each res_xhigh_po length scaled to its corner's temperature. Its verdict is SIGNOFF OPEN too, with
+the same open rows. The rows that move most are the phase margin (63.9 deg at ff_hot against
+66.4 deg) and the supply rejection (32.3 dB at ss_cold against 32.8 dB); the datasheet lists both
+configurations side by side.
 
 The crossings beyond these corners, with the resistor temperature coefficient restored by scaling, are in `runs/crossings`; every figure there is inside its row too.
 
@@ -100,14 +129,15 @@ vfb joint.
 Two commands, from the repository's root on a machine with the SKY130 PDK under `$PDK_ROOT`,
 ngspice, xschem and `signoff`:
 
-    make table      # netlists, layout, both sign-off configurations, the results table
-    make check      # CI's test command: pytest, then both sign-off configurations
+    make table      # netlists, layout, the three sign-off configurations, both results tables
+    make check      # CI's test command: pytest, then the three sign-off configurations
 
 `bash .ci/run` installs the Python environment (numpy, pytest) and any missing system package,
 then runs `make check`. It needs ngspice, xschem, Magic, Netgen, KLayout and `signoff` on the
 path. `make layout` draws the core under `build/layout` (the GDS is never committed), and
 `make picture` redraws `doc/layout.png` from it. `make plots` redraws the datasheet's curves in
-`doc/curves` on the extracted core (about a minute on 8 cores), and `make model_temperature` and
+`doc/curves` on the extracted core (2.6 minutes on 8 cores), `build/venv/bin/python
+doc/curves/transients.py` draws the boost's transient curves, and `make model_temperature` and
 `make model_mismatch` write the model's long records into `runs/model_records` (half a minute
 and four minutes). `make size` repeats the sizing run from the
 chosen sizes into `build/size` (39 minutes on 8 cores for runs/size); a finished record is copied
@@ -116,7 +146,12 @@ into `runs/` by hand.
 `signoff` is a tool this project needs. `signoff/leith_rail_core.toml` holds the drawn core: DRC
 in KLayout and Magic, LVS against the schematic netlist, extraction, and the core's output at
 each corner. `signoff/leith_rail.toml` runs every bench at the corners and mismatch samples of the
-locked limits on the extracted core and judges every row. Its last line is the
+locked limits on the extracted core and judges every row. `signoff/leith_rail_tc.toml` runs the
+same benches and rows (both include `signoff/leith_rail.benches.toml`) on copies of the extracted
+netlists whose res_xhigh_po lengths are scaled to each corner's temperature, because ngspice drops
+that resistor's temperature coefficient in the kit's combined model set; `make tc_netlists` writes
+the copies with `spice/resistor_temperature.py`, by the combined card (x 1.0634 at 0 C, x 0.9951
+at 27 C, x 0.8943 at 70 C). Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list, `signoff/pending`, which `make check` prints first.
 
@@ -127,26 +162,31 @@ flow or logic fault applies.
 
 ![leith_rail_core layout](doc/layout.png)
 
-The core is 195.8 um by 74.1 um (0.0145 mm2, from `make layout`). From left to right it holds
-the bias cell, the error amplifier and the pass cell, with the supply bus on metal3 along the
-top and vss on metal2 along the bottom. The bias resistor is a column of res_xhigh_po strips with
-a dummy at each side, and its four beta units sit around M1. The input pair is a common-centroid
+The core is 342.1 um by 74.1 um (0.0253 mm2, from `make layout`). From left to right it holds
+the bias cell, the boost cell, the error amplifier and the pass cell, with the supply bus on metal3
+along the top and vss on metal2 along the bottom. nbias crosses the boost and the amplifier on metal4,
+and the pass gate crosses the amplifier back to the boost. The bias resistor is a column of res_xhigh_po strips with a dummy at each
+side, and its four beta units sit around M1. The boost cell draws the 19 pfets of its pb mirror
+as one row of equal units around MB1, its nfet mirrors side by side in one row with the auxiliary
+pair beside them, and its three MIMs in the lower right corner. The input pair is a common-centroid
 array of two units a side with dummies, and the mirror load is interdigitated. The pass cell
 holds eight pass units in one well, the Miller MIM beside them, Rz in segments and the bleed row.
 Pins vref, vfb and vout are on metal3 at the bottom edge. Each leaf has its own script in
-`layout/`, reading its sizes from `runs/size/chosen.json` like the schematic tests do.
+`layout/`. The bias, amplifier and pass scripts read their sizes from `runs/size/chosen.json`
+like the schematic tests do, and the boost script takes its devices, sizes and nets from
+`sizing/circuit.py`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols: bias, amplifier, pass device |
-| `spice/` | hand-written core joining the leaves, and the four-pin wrapper |
+| `xschem/` | leaf schematics and symbols: bias, amplifier, pass device, and the boost with the script that writes it |
+| `spice/` | hand-written core joining the leaves, the four-pin wrapper, and the resistor temperature scaling |
 | `layout/` | Magic scripts drawing each leaf and the core, and the picture script |
 | `benches/` | one ngspice testbench per bench of the sign-off configuration |
 | `signoff/` | sign-off configurations of the regulator and the drawn core, the copy of the locked limits, the pending list |
 | `sizing/` | genetic algorithm, cost, candidate decks and measurements |
 | `model/` | output-error and noise model, its block decks and its bench (`python -m model`) |
-| `runs/` | records of sizing, crossing, characterisation and model runs |
+| `runs/` | records of sizing, crossing, characterisation, model and boost runs |
 | `tests/` | tests of the sizing package and the model, stored deck outputs (`cases/`) and planted faults (`faults/`) |
 | `doc/` | datasheet and its curves (`doc/curves`, with their script and decks), design review, design failures |

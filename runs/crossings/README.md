@@ -2,9 +2,13 @@
 
 Each block's shortest benches, run once outside CI on the extracted core (Magic extraction of
 `make layout`, through `signoff extract`), at the corners that the specification's ranges allow
-beyond the three sign-off corners. ngspice drops res_xhigh_po's temperature coefficient, so the
-two `_scaled` corners stand in for it by scaling the length of every res_xhigh_po segment, Rz
-included, by 1.063 at 0 C and 0.894 at 70 C (`prepare.py`, 13 segments in the core).
+beyond the three sign-off corners. In the kit's combined model set ngspice ignores the temperature
+coefficient of res_xhigh_po, so the two `_scaled` corners put it back by scaling the length of
+every res_xhigh_po segment, Rz included (13 segments in the core, 10 in the bias cell). The
+factors, 1.063 at 0 C and 0.894 at 70 C, follow the kit's combined model card for
+sky130_fd_pr__res_xhigh_po (about -2.5e-3/K from 25 C). Note that the per-device card under
+libs.ref gives -1.47e-3/K (1.038 and 0.939), so these corners take the larger of the kit's two
+coefficients.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors | Resistor length |
 |---|---|---|---|---|---|
@@ -21,9 +25,14 @@ the sizes of runs/size, with
     make netlist layout
     bash runs/crossings/run.sh
 
-which took 17 minutes on 8 cores. The static start also ran at ss_cold and ff_hot, and the
-100 ms supply ramp (`slow_ramp.sp`, 1 uA into 50 pF) at ss_cold, ff_hot and both scaled corners.
-The loop bench ran over 30 mismatch samples at both scaled corners.
+which took 17 minutes on 8 cores. In that run the scaling was done by `runs/crossings/prepare.py`
+with the factors 1.063 and 0.894 written into it. The scaling has since moved to
+`spice/resistor_temperature.py`, which `run.sh` calls and which computes 1.0634 and 0.8943 from the
+card. The crossings have not been rerun since that move.
+
+The static start also ran at ss_cold and ff_hot, and the 100 ms supply ramp (`slow_ramp.sp`, 1 uA
+into 50 pF) at ss_cold, ff_hot and both scaled corners. The loop bench ran over 30 mismatch samples
+at both scaled corners.
 
 ## Results
 

@@ -31,3 +31,8 @@ schematic-level netlists that sizing/circuit.py writes, with mismatch.
 After the run the start-up stack was shortened from L = 20 um to 19.5 um, because the kit's ss
 parameters for the bin at 20 um are refused by ngspice outside its hsa compatibility mode. The
 record's constants still say 20 um. The change raises the stack's current by about 2.5%.
+
+The boost cell was added to the candidate circuit after this run, at fixed sizes. Its devices now
+count in the cost's gate area, and its 0.21 um2 kick switches set the smallest gate, so a rerun
+would weigh gate area differently. The chosen sizes were not moved, and no sizing run has been
+made with the boost.
