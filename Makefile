@@ -70,12 +70,19 @@ tc_netlists: netlist layout
 	python3 spice/tc_netlists.py $(TC_CONFIG) build/extracted $(TC_CELLS)
 
 # the drawn core's DRC, LVS and own row, then every row at every corner on its extraction, and
-# again with the resistors at temperature; the pending list is printed first
+# again with the resistors at temperature; the pending list is printed first. The two model
+# configurations share no files and leave cores idle on their own, so they run side by side;
+# each one's output is printed whole, and make fails if either run fails.
 signoff: netlist layout tc_netlists
 	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
 	signoff run $(CORE_CONFIG)
-	signoff run $(CONFIG)
-	signoff run $(TC_CONFIG)
+	@mkdir -p build/logs; status=0; \
+	signoff run $(CONFIG) > build/logs/signoff_main.log 2>&1 & main=$$!; \
+	signoff run $(TC_CONFIG) > build/logs/signoff_tc.log 2>&1 & tc=$$!; \
+	wait $$main || status=1; wait $$tc || status=1; \
+	echo "signoff run $(CONFIG)"; cat build/logs/signoff_main.log; \
+	echo "signoff run $(TC_CONFIG)"; cat build/logs/signoff_tc.log; \
+	exit $$status
 
 # CI's test command
 check: test signoff

@@ -59,12 +59,18 @@ foreach copy deep shallow
   let settled_delta_mv = (before_late - before_early)*1e3
   print before_late end_level settled_delta_mv
 
-  * peak after the return, and the last time outside 2% of the end level, from the return edge's end
+  * peak after the return, and the last time outside 2% of the end level, from the return edge's end;
+  * a rail that stays inside the band from the edge's end on has recovered at once (0 us), which a
+  * last-crossing measure cannot tell from a failed one, so the last sample outside is found instead
   meas tran peak_v max vout from=230u to=400u
   let deviation = abs(vout - end_level)
   let band = 0.02*end_level
-  meas tran back when deviation=band cross=last from=240u to=400u
-  let recovery_us = (back - 240u)*1e6
+  let outside_after = (time ge 240u) * (deviation gt band)
+  let last_outside = vecmax(outside_after * time)
+  let recovery_us = (last_outside - 240u)*1e6
+  if last_outside lt 240u
+    let recovery_us = 0
+  end
 
   * supply current before the first edge and 50 us after the last
   meas tran supply_before avg supply from=10u to=19u

@@ -29,6 +29,7 @@ option reltol=1e-5
 * res_xhigh_po expression can overflow it (4.8e265 out of range for ^).
 option gminsteps=0
 save v(vout) v(joint) v(fb_side) i(vsense_out) i(vsense_fb) v(xdut.nbias) v(xdut.xbias_src) v(xdut.xpass_zero)
++ v(xdut.xboost_kick)
 
 foreach load 1u 3u 10u 30u 100u
   foreach cap 5p 50p
@@ -42,9 +43,11 @@ foreach load 1u 3u 10u 30u 100u
     let vres_max_v = v(xdut.xbias_src)
     let vout_v = v(vout)
     let vrz_v = v(xdut.xpass_zero) - vout_v
-    print nbias_v vres_max_v vout_v vrz_v
+    * the boost at rest: a margin read with kick high would be the auxiliary amplifier's
+    let kick_v = v(xdut.xboost_kick)
+    print nbias_v vres_max_v vout_v vrz_v kick_v
     set healthy = 1
-    if nbias_v lt 0.2 or vres_max_v gt 1 or abs(vrz_v) gt 0.1 or abs(vout_v - 1) gt 0.1
+    if nbias_v lt 0.2 or nbias_v gt 0.8 or vres_max_v gt 1 or abs(vrz_v) gt 0.1 or abs(vout_v - 1) gt 0.1 or kick_v gt 0.2
       set healthy = 0
     end
 

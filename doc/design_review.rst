@@ -376,8 +376,9 @@ cell and simulated it on the schematic (signoff's models, with its own copies of
 while the cell was being drawn. The small load step of the ring bench never trips it (au and ad
 stay above 1.37 V and kick below 67 uV at every corner), and no detector sits tripped at rest in
 30 mismatch samples at any corner. The faults found are below, with B8, which the first sign-off
-run on the extracted core showed. Most of them stay open: the drawn boost misses its own rows,
-which stand in signoff/pending with their records in runs/boost.
+run on the extracted core showed, and B9 and B10, which came up while B5 and B6 were worked on
+the extracted core. B10 is fixed; the others stay open, and the boost's missed rows stand in
+signoff/pending with their records in runs/boost.
 
 .. list-table::
    :header-rows: 1
@@ -422,12 +423,18 @@ which stand in signoff/pending with their records in runs/boost.
        auxiliary amplifier holds the gate low, so the rail follows vdd and peaks at 1.38 V on
        the return; after a dip to 1.0 V the boost hunts for about 100 us.
      - serious
-     - Open. kick needs a discharge that does not rest on the bias, or a bias-good gate.
-     - rows brownout_peak, brownout_recovery, boost_release_brownout (open)
+     - Open. The auxiliary amplifier's pull-down works from far less supply than its standard
+       pfet mirror; with the mirror in lvt pfets the kicked amplifier held the rail after the
+       dip to 0.6 V (1.03 to 1.06 V) and the start-up (84 mV at ss_cold), but the lvt mirror
+       leaks into the gate at 70 C (B9) and was not kept. After the dip to 1.0 V the bias stays
+       alive, kick is low, and the rise detector trips only once the rail has followed vdd by
+       about 190 mV (1.19 V). Attempts 14 to 18 in runs/boost.
+     - rows brownout_peak and boost_release_brownout (open), brownout_recovery (met)
    * - B6
      - The same start-up kick raises the start-up overshoot from 48 to 344 mV at tt.
      - serious
-     - Open, with B5. The start-up bench's overshoot now has a row of its own.
+     - Open, with B5: the lvt mirror brought it to 84 mV at ss_cold and was not kept; an nfet on
+       nbias in the auxiliary tail (attempt 14) left 158 mV at ss_cold.
      - row startup_peak (open)
    * - B7
      - The boost's cost was given as 17 nA; it is 18.6 nA at no load (0.3583 against
@@ -441,6 +448,27 @@ which stand in signoff/pending with their records in runs/boost.
        pb and adrain slow every trip; the schematic with those wire loads added reads 309 mV.
      - serious
      - Open. Neither a stronger kick discharge nor stronger loads helped (runs/boost, wire-load
-       attempts); the detection chain needs more current than the 0.37 uA row leaves, or a
-       layout with a few femtofarads on those nets.
-     - every boost row on the extracted core (open)
+       attempts), nor a dip detector that pulls the gate directly (attempt 15, 259 mV at best).
+       A detector resting at a few nanoamps needs about 200 mV of dip to reach the microampere
+       the gate needs, and a comparator chain loses a microsecond on its wired nodes; the
+       analysis is in runs/boost.
+     - rows big_step_undershoot, big_step_overshoot, big_step_recovery and line_step (open)
+   * - B9
+     - The lvt mirror of B5's attempt leaks into the pass gate at 70 C while kick is low. At W 2,
+       L 0.5 um vout at ff_hot fell from 0.9990 to 0.9915 V and the regulation bench's lowest
+       output over 30 mismatch samples to 0.9690 V, under 0.97 V; at W 1 um it fell to 0.9924 V,
+       and the model, which holds no boost, then missed the extracted core by 6.7 mV at ff_hot
+       against model_agreement's 5 mV.
+     - serious
+     - Not drawn. A switch in MA4's source cut the leak but unsettled the benches' operating
+       points, and L 1 um did not draw (runs/boost, attempt 17). The cell keeps its standard
+       mirror until a leak-free lvt mirror, or the boost in the model, is built.
+     - rows output_low and model_agreement at ff_hot (met with the standard mirror)
+   * - B10
+     - The brown-out bench measured its recovery as the last crossing of the 2% band after the
+       return edge; a rail that never leaves the band gives no crossing, the measure failed and
+       the run printed the other copy's figure.
+     - minor
+     - The bench takes the last sample outside the band instead, and a rail that stays inside
+       has recovered at once (0 us).
+     - brownout bench, row brownout_recovery

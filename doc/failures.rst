@@ -229,9 +229,47 @@ Brown-out left open
 
 The drawn boost does not hold the brown-out. During a dip to 0.6 V nbias falls to about 0.26 V,
 the kick's nbias sinks cannot discharge it, and the auxiliary amplifier holds the gate low, so on
-the return the rail follows vdd to 1.35 to 1.39 V. After the return from 1.0 V the rail falls at
-the load's slow rate from a wound-up gate, the dip detector trips on that slope again and again,
-and each trip pulls the gate too far, so on the schematic the rail saws between 0.92 and 1.07 V
-(runs/boost). The rows brownout_peak, brownout_recovery and boost_release_brownout stand in
-signoff/pending, and so does line_step, which a supply-edge trip of kick brought to 54 to 60 mV
-without reaching 50 mV.
+the return the rail follows vdd to 1.35 to 1.39 V; the same kick raises the start-up overshoot to
+345 to 361 mV. The auxiliary amplifier's pull-up is its pfet mirror, which needs about 1.3 V of
+supply, while its pull-down (MA2) works from far less. With the mirror in lvt pfets the kicked
+amplifier held the rail at 1.03 to 1.06 V after the dip to 0.6 V and kept the start-up overshoot
+under 90 mV on the extracted core, but that mirror leaks at 70 C (below), so it was not kept.
+After the dip to 1.0 V the bias stays alive and kick is low when the supply returns, and the rise
+detector trips only once the rail has followed vdd by about 190 mV. The rows brownout_peak,
+boost_release_brownout, startup_peak and line_step stand in signoff/pending (runs/boost,
+attempts 14 to 18).
+
+The lvt mirror leaks at 70 C
+----------------------------
+
+The first lvt mirror (MA3 and MA4 at W 2, L 0.5 um) leaked into the pass gate while kick was
+low: at ff_hot vout fell from 0.9990 to 0.9915 V and the regulation bench's lowest output over 30
+mismatch samples to 0.9690 V, under its 0.97 V limit. A standard pfet in MA4's source, switched
+off by an inverter of kick, cut the leak on the extracted core, but its source then floated while
+kick was low, and in single mismatch samples the loop and supply-rejection benches found false
+operating points (kick high, nbias at 1.04 V, 1.8 deg of margin, -1.9 dB of rejection); holding
+that source at vdd with one pb unit did not cure the supply-rejection bench, and the inverter's
+load on kick slowed the big step (401 mV into 5 pF at ss_cold). L 1 um did not draw: with the longer lvt
+units in the row LVS found the mirror's well joined to adrain and DRC found metal1 spacing errors
+among their stubs. The drawn
+mirror at W 1, L 0.5 um halved the leak: the output rows then held with 1.4 mV to spare at
+ff_hot, but the model, which holds no boost, missed the extracted core's output by 6.7 mV there
+(model_agreement, at most 5 mV). The cell keeps its standard pfet mirror.
+
+The brown-out bench's recovery when the rail never leaves the band
+------------------------------------------------------------------
+
+With the dip to 0.6 V held, the rail stayed inside 2% of its final level from the end of the
+return edge on, so the bench's last-crossing measure found nothing: it failed, and the run printed
+the other copy's recovery in its place, which signoff rejected. The bench now takes the last
+sample outside the band after the edge, and a rail that never leaves it has recovered at once.
+
+Two DRC errors of the switch that was not kept
+----------------------------------------------
+
+The switch of the lvt mirror (above) first had a 0.15 um channel: the generator's source and drain
+strips then sat so close that the local-interconnect tie of its source to the guard ring broke
+li.3 and li.c2, so it was drawn 0.5 um long. MA4's source, moved off vdd, gained a metal1 stub
+beside MA3's drain stub in the abutted mirror, 0.13 um apart (m1.2), so the mirror was drawn MA4
+before MA3. The switch is not in the drawn cell.
+

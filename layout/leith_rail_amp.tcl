@@ -272,19 +272,7 @@ foreach row $rows {
 }
 
 # spines
-via $spine_x(vss) $rail_y(vss)
-lappend spine_stops(vss) $rail_y(vss)
-foreach name [array names track_at] {
-    set net [regsub {_(upper|lower)$} [lindex [split $name .] 1] {}]
-    if {![info exists spine_x($net)]} continue
-    via $spine_x($net) $track_at($name)
-    reach $name $spine_x($net)
-    lappend spine_stops($net) $track_at($name)
-}
-foreach net [array names spine_stops] {
-    set stops [lsort -real $spine_stops($net)]
-    vwire metal1 $spine_x($net) [expr {[lindex $stops 0] - 0.2}] [expr {[lindex $stops end] + 0.2}] $spine_width
-}
+join_spines via track_at track_at $rail_y(vss) {_(upper|lower)$}
 
 # pins on the cell edge
 set pin_tracks {nbias nbias_high.nbias vfb pair_low.vfb vref pair_high.vref gate pair_mid.gate_upper}
@@ -302,21 +290,10 @@ set pin(vss) [list 0 0 $cell_width $rail_height]
 set pin(vdd) [list 0 [expr {$cell_height - $rail_height}] $cell_width $cell_height]
 
 # tracks
-foreach name [array names track_from] {
-    set from [expr {max(0, $track_from($name) - 0.2)}]
-    set to [expr {min($cell_width, $track_to($name) + 0.2)}]
-    hwire metal2 $track_at($name) $from $to $track_width
-}
+draw_tracks $cell_width $track_width
 
 # labels and ports
-set index 1
-foreach net {vdd vss vfb vref nbias gate} {
-    rect metal2 {*}$pin($net)
-    label $net c metal2
-    port make $index
-    incr index
-    puts "pin $net: [lmap value $pin($net) {format %.3f $value}]"
-}
+make_ports {vdd vss vfb vref nbias gate}
 puts "$top: [format %.3f $cell_width] x [format %.3f $cell_height] um"
 
 file mkdir $out_dir

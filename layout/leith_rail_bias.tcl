@@ -340,19 +340,7 @@ for {set x [expr {$ring_left + 0.5}]} {$x < $ring_right - 0.4} {set x [expr {$x 
 }
 
 # spines join the tracks of their net
-set spine_stops(vss) [list $rail_y(vss)]
-via $spine_x(vss) $rail_y(vss)
-foreach track [array names track_from] {
-    set net [lindex [split $track .] 1]
-    if {![info exists spine_x($net)]} continue
-    via $spine_x($net) $track_y($track)
-    reach $track $spine_x($net)
-    lappend spine_stops($net) $track_y($track)
-}
-foreach net [array names spine_stops] {
-    set stops [lsort -real $spine_stops($net)]
-    vwire metal1 $spine_x($net) [expr {[lindex $stops 0] - 0.2}] [expr {[lindex $stops end] + 0.2}] $spine_width
-}
+join_spines via track_from track_y $rail_y(vss)
 
 # tracks, rails and pins
 reach bias.nbias $cell_width

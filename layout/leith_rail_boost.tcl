@@ -69,10 +69,6 @@ proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
 }
 
-proc hwire {layer y x1 x2 width} {
-    rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
-}
-
 proc square {layer x y size} {
     set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -436,19 +432,7 @@ lassign [place_mim C3 $column_x $mim_y] - - - c3_top
 place_mim C1 $column_x [expr {$c3_top + $mim_gap}]
 
 # spines join the tracks of their net, and vss its rail
-via1 $spine_x(vss) $rail_y(vss)
-lappend spine_stops(vss) $rail_y(vss)
-foreach name [array names track_at] {
-    set net [lindex [split $name .] 1]
-    if {![info exists spine_x($net)]} continue
-    via1 $spine_x($net) $track_at($name)
-    reach $name $spine_x($net)
-    lappend spine_stops($net) $track_at($name)
-}
-foreach net [array names spine_stops] {
-    set stops [lsort -real $spine_stops($net)]
-    vwire metal1 $spine_x($net) [expr {[lindex $stops 0] - 0.2}] [expr {[lindex $stops end] + 0.2}] $spine_width
-}
+join_spines via1 track_at track_at $rail_y(vss)
 
 # pins on the right edge, each on a track that runs out to it
 set pin_tracks {nbias small_gates.nbias vfb mirror_gates.vfb vref mirror_gates.vref gate pb_strips.gate}
@@ -461,21 +445,10 @@ set pin(vss) [list 0 0 $cell_width $rail_height]
 set pin(vdd) [list 0 [expr {$cell_height - $rail_height}] $cell_width $cell_height]
 
 # tracks
-foreach name [array names track_from] {
-    set from [expr {max(0, $track_from($name) - 0.2)}]
-    set to [expr {min($cell_width, $track_to($name) + 0.2)}]
-    hwire metal2 $track_at($name) $from $to $track_width
-}
+draw_tracks $cell_width $track_width
 
 # ports
-set index 1
-foreach net {vdd vss vfb vref nbias gate} {
-    rect metal2 {*}$pin($net)
-    label $net c metal2
-    port make $index
-    incr index
-    puts "pin $net: [lmap value $pin($net) {format %.3f $value}]"
-}
+make_ports {vdd vss vfb vref nbias gate}
 
 # Internal nets are labelled on one of their tracks, so that testbenches can probe them.
 foreach net {pb uu au vb vm ds ad kick atail adrain} {

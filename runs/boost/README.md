@@ -65,3 +65,48 @@ with the bench stepping at 2 ns (at commit 64924ec, its step changed in the work
 331.9 mV (5 pF) and 267.0 mV (50 pF) of undershoot, 211.8 to 311.5 mV of overshoot and up to
 18.4 us of recovery. The figures at every corner are those of the sign-off run named in the
 README.
+
+## Variants of the extracted core
+
+From here on every attempt edits the extracted core itself, so that the layout's wiring is in
+every figure: `python3 runs/boost/extracted_variants.py VARIANT BENCH CORNER` copies the flat
+extraction in `build/extracted`, edits or adds device lines (a drawn-looking wire load of 40 fF
+on each new node), and runs `signoff sim` of one bench of `signoff/leith_rail.benches.toml` at
+one corner. Attempts 14 to 17 edit the extraction of the cell drawn at commit 2c72454 (the cell
+of the table above). The C1 sizes and attempt 18 were run on the extraction of the switch cell of attempt 17 as
+first drawn; the script now applies them to the cell drawn, so its figures differ from the
+table's. Figures are read from each run's printed rows (extracted
+layout, no mismatch unless a row says so). None of these variants was kept: the cell drawn is
+still attempt 7, as at commit 2c72454.
+
+The drawn cell at 2c72454, for reference: undershoot 331.0 / 266.8 mV (tt), 372.4 / 284.5 mV
+(ss_cold), 326.7 / 265.1 mV (ff_hot); overshoot 311.3 mV (tt); start-up peak 345.1 mV (tt),
+360.9 mV (ss_cold), 305.7 mV (ff_hot); brown-out peak 1.349 V (tt); 10.05 nA still drawn 50 us
+after the brown-out (tt).
+
+| Attempt | Variant | Change | Figures |
+|---|---|---|---|
+| 14 | en60, en100, en200 | MA5's source through an nfet on nbias (W 60, 100, 200 um, L 0.5 um), so the auxiliary tail is off while the bias is dead | start-up peak at tt 99.6 mV (en100) and 36 mV with W 10 um; en200: 157.7 mV at ss_cold and 128.7 mV at ff_hot, where kick is still high when the bias wakes; undershoot into 5 pF 401.6 (en60), 368.4 (en100), 342.2 mV (en200) at tt and 384.8 mV (en200) at ss_cold; brown-out peak 1.564 V (en60) and 1.366 V (en200) at tt |
+| 15 | d1, d1en, d2, d3, d4 | the dip detector's common-gate devices drain into the pass gate instead of ad (all four in d1, two in d2), with MD5 three times wider in d3 and d4 | undershoot 5 pF / 50 pF at tt: 281.3 / 261.3 (d1), 321.9 / 293.0 (d2), 301.8 / 269.1 (d3), 258.6 / 241.0 mV (d4); d1en at ss_cold 279.7 / 260.1 mV. ds recovers through its own rest current, so the gate carries a slow tail: 3 of 30 mismatch samples of the regulation bench at ss_cold did not settle (d1en) |
+| 16 | p1, p2, enp2 | pb's reference at L 1.82 or 4 um instead of 8 um, so that the detector loads wake with the bias | start-up peak unchanged (345, 361, 306 mV in p1); p1 draws 0.3925 uA at rest, over 0.37; enp2 (with en200): 25.1, 135.8, 128.8 mV at tt, ss_cold, ff_hot |
+| 17 | lvtp, lvtL1, lvtL2 | MA3 and MA4 lvt (L 0.5, 1, 2 um), so the auxiliary amplifier pulls the gate up from about 1 V of supply while kick rests high with the bias dead | lvtp: start-up peak 27.1, 81.9, 30.4 mV (tt, ss_cold, ff_hot); brown-out peak 1.186, 1.184, 1.190 V, of which the dip to 0.6 V 1.032 to 1.063 V and the dip to 1.0 V the rest; but MA4's leak at 70 C moved vout to 0.9915 V at ff_hot and the regulation bench's lowest output to 0.9690 V (mean minus three sigma of 30 samples, limit 0.97). lvtL1: 0.9782 V, but start-up 102.2 mV at ss_cold; lvtL2: 143.3 mV |
+| 17 | lvte, lvtr | lvtp with the supply-edge trip of boost_y1.spice (lvtr: its rising half only) | lvte: brown-out peak 1.035, 1.058, 1.049 V, start-up peak 14.4, 10.2, 30.7 mV, line step 127.9 mV (tt); but kick stays high for hundreds of microseconds after any falling supply edge, the auxiliary amplifier's offset then sets vout, and 10 of 30 regulation samples at ff_hot did not settle (plateaus from 0.984 to 1.020 V). lvtr: brown-out peak 1.186 V (tt), the dip to 1.0 V unheld |
+| 17 | lvtc30, lvtc40 | lvtp with a 1.8 or 3.2 pF MIM from vdd to the gate | line step 124.9 and 125.1 mV (tt), 147.7 mV (ss_cold); phase margin at ff_hot 51.4 deg; undershoot 480.5 mV (tt) |
+| 17 | switch | MA3 and MA4 lvt (W 2, L 0.5 um), MA4's source switched by a standard pfet on kickb (an inverter of kick on 0.42 / 1.82 um devices), later with one pb unit holding that source at vdd | start-up peak 44.9, 92.7, 57.3 mV and brown-out after the dip to 0.6 V 1.05 to 1.08 V (tt, ss_cold, ff_hot), 0.96 nA after the brown-out (tt); but undershoot into 5 pF at ss_cold 401 mV (kick's track beside kickb's; 379 mV with kick between vb and nbias, where it coupled into nbias and the start-up peak at ss_cold rose to 154 mV). In single mismatch samples the loop bench's operating point came out with kick high (1.8 deg, sample 20 at tt) or nbias at 1.04 V (sample 15 at ff_hot, resistors at temperature); with the pb unit on the switch's source, the supply-rejection bench read -1.9 dB at tt and one regulation sample at tt ran Rz's model away. Not kept |
+| 17 | lvt L 1 | MA3 and MA4 lvt at W 2, L 1 um, drawn | LVS found the mirror's well joined to adrain and DRC metal1 spacing errors among the longer units' stubs; not kept |
+| 17 | lvt W 1 | MA3 and MA4 lvt at W 1, L 0.5 um, drawn: half the leak, no switch | signoff run of both configurations at every corner: start-up peak 84.1 mV (ss_cold; 88.7 mV with the resistors at temperature), brown-out peak after the dip to 0.6 V 1.034 to 1.060 V and after the dip to 1.0 V 1.187 V (ff_hot), 0.36 nA after the brown-out (ff_hot), undershoot 371.8 / 283.9 mV at ss_cold; but vout at ff_hot 0.9924 V, the regulation bench's lowest output 0.9714 V, and model_agreement 6.72 mV at ff_hot (limit 5 mV, the model holds no boost), so not kept |
+| 17 | c20, c28 | the switch cell as first drawn, C1 at 20 or 28 um a side instead of 12 | brown-out peak 1.154 and 1.144 V (tt), overshoot 272.5 and 252.1 mV, undershoot 347.4 and 347.6 mV, recovery 27.4 and 29.0 us |
+| 18 | ff4, ff8 | on the switch cell: a pfet diode on a 0.97 pF MIM to vss, mirrored 4 or 8 times into the pass gate, so a rising supply pulls the gate up in proportion to its slope | line step (tt) 47.0 and 46.4 mV on the rising edge, but 155.0 and 168.1 mV on the falling one; brown-out peak 1.195 V (tt), unchanged; 0.3597 uA at rest (ff8) |
+| 18 | ffb | ff8 with a common-gate nfet on vb whose source a 1.8 pF MIM couples to vdd, pulling the gate down on a falling supply | line step 132.9 mV (tt), 190.4 mV (ss_cold), 57.3 mV (ff_hot); every regulation sample at tt unsettled (the coupled source recovers through its own 3.5 nA) |
+
+## Why the big step stays out of reach
+
+Every detector that can run on the few nanoamps that the 0.37 uA row leaves (about 12 nA over the
+core) turns on exponentially: a common-gate device resting at I0 passes I0 exp(dV / n Vt) when
+its coupled source falls by dV, so reaching the microampere or so that the pass gate needs
+within the step takes dV = n Vt ln(1 uA / I0), about 200 mV from 3.5 nA and 165 mV from 10 nA
+(n Vt about 36 mV). Attempt 15 shows it on the extracted core: the direct dip path needs 281 mV at
+3.5 nA and 259 mV at 10 nA. A comparator chain trips on far less, but each of its nodes carries
+tens of femtofarads of wiring at nanoamps, which costs a microsecond (attempts 9 to 13). Holding
+200 mV into 5 pF this way needs ten times the rest current, which quiescent_boost does not
+allow; the big step's rows stay printed as unmet with the figures of the sign-off run.
