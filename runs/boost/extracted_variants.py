@@ -6,8 +6,9 @@ adds device lines, and simulates one bench of signoff/leith_rail.benches.toml at
 
     python3 runs/boost/extracted_variants.py VARIANT BENCH CORNER
 
-Attempts 14 to 17 of README.md edit the extraction of the cell drawn at commit 2c72454 (check that
-commit out and run `make layout` first); the C1 sizes and attempt 18 edit the cell drawn now. Added wiring is a capacitor to vss of the size named.
+Attempts 14 to 17 of README.md edit the extraction of the cell drawn at commit 2c72454, which is
+still the cell drawn; the C1 sizes and attempt 18 were first run on the switch cell of attempt 17,
+a drawn layout that was not kept, and the script now applies them to the cell drawn. Added wiring is a capacitor to vss of the size named.
 Devices are found by their terminals and model, so an edit that matches no line, or more than the
 count it expects, stops the run.
 """

@@ -36,7 +36,7 @@ every row is judged on its extracted transistors. The datasheet, with its curves
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit 671d148, made on
+Every figure below comes from one `bash .ci/run` on a clean clone of commit c9fb860, made on
 2026-12-25 with an empty HOME: `signoff run` of the three configurations on the extracted core
 (Magic extraction of the drawn layout with its wire capacitance, without wire resistance). Worst
 is the worst value over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, 0 C, resistors and
@@ -52,42 +52,46 @@ every row of the specification is met, and the boost's own rows that are missed 
 `doc/design_review.rst`). Supply rejection at 1 kHz is 32.8 dB at ss_cold, short of the 36 dB
 aimed at for the boost. Of the planted faults, injector_on_nbias fails static_start, amp_inputs_swapped fails
 model_agreement, and pair_unit_swapped fails LVS; boost_dip_on_vref is open, because
-big_step_undershoot fails without it too. The whole CI run took 53.7 minutes on 8 cores, most of
-it the regulator's two configurations at about 20 minutes each.
+big_step_undershoot fails without it too. The whole CI run took 22.2 minutes on 8 cores; the
+regulator's two configurations share no files and run side by side, about 20 minutes for both.
+Later attempts on the extracted core (runs/boost, 14 to 18) held the start-up and the brown-out
+to 0.6 V with an lvt mirror in the auxiliary amplifier, which was not kept: it leaks into the pass
+gate at 70 C, and the model, which holds no boost, then missed the core's output by 6.7 mV at
+ff_hot (review item B9).
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
-| Quiescent current at no load, 1.8 V | at most 0.8 uA | 0.35832 uA | tt | met | extracted, signoff run 671d148 |
-| Quiescent current at no load, 1.8 V (stretch) | at most 0.4 uA | 0.35832 uA | tt | met (stretch) | extracted, signoff run 671d148 |
-| Output at 1.8 V and 10 uA, typical corner | at least 0.97, at most 1.03 V | 0.99888 V | tt | met | extracted, signoff run 671d148 |
-| Output at 1.8 V and 10 uA | at least 0.97, at most 1.03 V | 0.99884 V | ss_cold | met | extracted, signoff run 671d148 |
-| Highest output over 1.4 to 1.8 V and 1 to 100 uA, untrimmed, mean plus three sigma | at least 0.97, at most 1.03 V | 1.0122 V | ff_hot, 3sigma of 30 samples | met | extracted, signoff run 671d148 |
-| Lowest output over 1.4 to 1.8 V and 1 to 100 uA, untrimmed, mean minus three sigma | at least 0.97, at most 1.03 V | 0.98537 V | ff_hot, 3sigma of 30 samples | met | extracted, signoff run 671d148 |
-| Phase margin over 1 to 100 uA and 5 to 50 pF, Middlebrook double injection | at least 45 deg | 66.366 deg | ff_hot | met | extracted, signoff run 671d148 |
-| Output within 2% of final after a 0 to 1.8 V supply ramp of 100 us, reference present | at most 500 us | 103.11 us | ff_hot vdd=1.8 | met | extracted, signoff run 671d148 |
-| Bias current within 5% of final after a supply ramp of 100 us to the corner's supply | at most 200 us | 116.3 us | ss_cold | met | extracted, signoff run 671d148 |
-| Supply rejection at 1 kHz, 10 uA load | at least 30 dB | 32.752 dB | ss_cold | met | extracted, signoff run 671d148 |
-| Undershoot for a 1 to 5 uA load step with 5 us edges into 50 pF | at most 200 mV | 44.07 mV | ss_cold | met | extracted, signoff run 671d148 |
-| Model against transistors, DC output at 10 uA | at most 5 mV | 0.042873 mV | ff_hot | met | model and extracted, signoff run 671d148 |
-| Output noise from 10 Hz to 100 kHz at 10 uA, estimated from .noise densities | at most 300 uV | 71.622 uV | ff_hot | met (stretch) | model, signoff run 671d148 |
-| Mirrored bias unit current after start-up, 7.85 to 31.4 nA, about 0.6 to 2.4 times the 13.35 nA unit at tt | at least 7.85, at most 31.4 nA | 9.7095 nA | ss_cold | met | extracted, signoff run 671d148 |
-| Pass gate above the amplifier's output floor at 1.4 V and 100 uA | at least 50 mV | 157.1 mV | ss_cold | met | extracted, signoff run 671d148 |
-| Output at the end of the start-up run | at least 0.98, at most 1.02 V | 0.997 V | ss_cold | met | extracted, signoff run 671d148 |
-| Bias current within 5% of final after release from the zero-current state at the corner's supply | at most 200 us | 23.984 us | tt | met | extracted, signoff run 671d148 |
-| Phase margin over 1 to 100 uA and 5 to 50 pF, every one of 30 mismatch samples | at least 45 deg | 64.516 deg | ff_hot sample 19 | met | extracted, signoff run 671d148 |
-| Ring decay per period, second rising-slope peak over the first, after a 10% load step with 100 ns edges, 1 to 100 uA, 5 and 50 pF | at most 0.25 | 0.18526 | tt | met | extracted, signoff run 671d148 |
-| Output peak-to-peak from 160 to 200 us after a 10% load step with 100 ns edges | at most 50 uV | 0.1 uV | tt | met | extracted, signoff run 671d148 |
-| Undershoot for a 1 to 100 uA load step with 1 us edges into 5 pF | at most 200 mV | 372.37 mV | ss_cold | open (signoff/pending) | extracted, signoff run 671d148 |
-| Undershoot for a 1 to 100 uA load step with 1 us edges into 50 pF | at most 150 mV | 284.5 mV | ss_cold | open (signoff/pending) | extracted, signoff run 671d148 |
-| Overshoot for a 100 to 1 uA load step with 1 us edges, 5 and 50 pF | at most 150 mV | 326.56 mV | ss_cold | open (signoff/pending) | extracted, signoff run 671d148 |
-| Output back within 2% of its settled level after either 1 us edge of the big step, from the edge's start, 5 and 50 pF | at most 10 us | 34.392 us | ss_cold | open (signoff/pending) | extracted, signoff run 671d148 |
-| Output excursion for a 1.4 to 1.8 V supply step and back with 10 us edges, 10 uA, 5 and 50 pF | at most 50 mV | 141.36 mV | ss_cold | open (signoff/pending) | extracted, signoff run 671d148 |
-| Highest output after the return from a brown-out to 0.6 V or 1.0 V (200 us, 10 us edges), 1 uA into 50 pF | at most 1.1 V | 1.355 V | ff_hot | open (signoff/pending) | extracted, signoff run 671d148 |
-| Output within 2% of its final level after the brown-out's return edge, from the edge's end | at most 100 us | 29.575 us | tt | met | extracted, signoff run 671d148 |
-| Output peak above its final level after a 0 to 1.8 V supply ramp of 100 us, the brown-out's 1.10 V | at most 100 mV | 360.89 mV | ss_cold | open (signoff/pending) | extracted, signoff run 671d148 |
-| Quiescent current at no load, 1.8 V, with the boost at rest | at most 0.37 uA | 0.35832 uA | tt | met | extracted, signoff run 671d148 |
-| Supply current 50 us after the big step's last edge against its figure before the first, at 1 uA | at most 10 nA | 3.911 nA | ss_cold | met | extracted, signoff run 671d148 |
-| Supply current 50 us after the brown-out's return edge against its figure before the dip, at 1 uA | at most 10 nA | 10.048 nA | tt | open (signoff/pending) | extracted, signoff run 671d148 |
+| Quiescent current at no load, 1.8 V | at most 0.8 uA | 0.35832 uA | tt | met | extracted, signoff run c9fb860 |
+| Quiescent current at no load, 1.8 V (stretch) | at most 0.4 uA | 0.35832 uA | tt | met (stretch) | extracted, signoff run c9fb860 |
+| Output at 1.8 V and 10 uA, typical corner | at least 0.97, at most 1.03 V | 0.99888 V | tt | met | extracted, signoff run c9fb860 |
+| Output at 1.8 V and 10 uA | at least 0.97, at most 1.03 V | 0.99884 V | ss_cold | met | extracted, signoff run c9fb860 |
+| Highest output over 1.4 to 1.8 V and 1 to 100 uA, untrimmed, mean plus three sigma | at least 0.97, at most 1.03 V | 1.0122 V | ff_hot, 3sigma of 30 samples | met | extracted, signoff run c9fb860 |
+| Lowest output over 1.4 to 1.8 V and 1 to 100 uA, untrimmed, mean minus three sigma | at least 0.97, at most 1.03 V | 0.98537 V | ff_hot, 3sigma of 30 samples | met | extracted, signoff run c9fb860 |
+| Phase margin over 1 to 100 uA and 5 to 50 pF, Middlebrook double injection | at least 45 deg | 66.366 deg | ff_hot | met | extracted, signoff run c9fb860 |
+| Output within 2% of final after a 0 to 1.8 V supply ramp of 100 us, reference present | at most 500 us | 103.11 us | ff_hot vdd=1.8 | met | extracted, signoff run c9fb860 |
+| Bias current within 5% of final after a supply ramp of 100 us to the corner's supply | at most 200 us | 116.3 us | ss_cold | met | extracted, signoff run c9fb860 |
+| Supply rejection at 1 kHz, 10 uA load | at least 30 dB | 32.752 dB | ss_cold | met | extracted, signoff run c9fb860 |
+| Undershoot for a 1 to 5 uA load step with 5 us edges into 50 pF | at most 200 mV | 44.07 mV | ss_cold | met | extracted, signoff run c9fb860 |
+| Model against transistors, DC output at 10 uA | at most 5 mV | 0.042873 mV | ff_hot | met | model and extracted, signoff run c9fb860 |
+| Output noise from 10 Hz to 100 kHz at 10 uA, estimated from .noise densities | at most 300 uV | 71.622 uV | ff_hot | met (stretch) | model, signoff run c9fb860 |
+| Mirrored bias unit current after start-up, 7.85 to 31.4 nA, about 0.6 to 2.4 times the 13.35 nA unit at tt | at least 7.85, at most 31.4 nA | 9.7095 nA | ss_cold | met | extracted, signoff run c9fb860 |
+| Pass gate above the amplifier's output floor at 1.4 V and 100 uA | at least 50 mV | 157.1 mV | ss_cold | met | extracted, signoff run c9fb860 |
+| Output at the end of the start-up run | at least 0.98, at most 1.02 V | 0.997 V | ss_cold | met | extracted, signoff run c9fb860 |
+| Bias current within 5% of final after release from the zero-current state at the corner's supply | at most 200 us | 23.984 us | tt | met | extracted, signoff run c9fb860 |
+| Phase margin over 1 to 100 uA and 5 to 50 pF, every one of 30 mismatch samples | at least 45 deg | 64.516 deg | ff_hot sample 19 | met | extracted, signoff run c9fb860 |
+| Ring decay per period, second rising-slope peak over the first, after a 10% load step with 100 ns edges, 1 to 100 uA, 5 and 50 pF | at most 0.25 | 0.18526 | tt | met | extracted, signoff run c9fb860 |
+| Output peak-to-peak from 160 to 200 us after a 10% load step with 100 ns edges | at most 50 uV | 0.1 uV | tt | met | extracted, signoff run c9fb860 |
+| Undershoot for a 1 to 100 uA load step with 1 us edges into 5 pF | at most 200 mV | 372.37 mV | ss_cold | open (signoff/pending) | extracted, signoff run c9fb860 |
+| Undershoot for a 1 to 100 uA load step with 1 us edges into 50 pF | at most 150 mV | 284.5 mV | ss_cold | open (signoff/pending) | extracted, signoff run c9fb860 |
+| Overshoot for a 100 to 1 uA load step with 1 us edges, 5 and 50 pF | at most 150 mV | 326.56 mV | ss_cold | open (signoff/pending) | extracted, signoff run c9fb860 |
+| Output back within 2% of its settled level after either 1 us edge of the big step, from the edge's start, 5 and 50 pF | at most 10 us | 34.392 us | ss_cold | open (signoff/pending) | extracted, signoff run c9fb860 |
+| Output excursion for a 1.4 to 1.8 V supply step and back with 10 us edges, 10 uA, 5 and 50 pF | at most 50 mV | 141.36 mV | ss_cold | open (signoff/pending) | extracted, signoff run c9fb860 |
+| Highest output after the return from a brown-out to 0.6 V or 1.0 V (200 us, 10 us edges), 1 uA into 50 pF | at most 1.1 V | 1.355 V | ff_hot | open (signoff/pending) | extracted, signoff run c9fb860 |
+| Output within 2% of its final level after the brown-out's return edge, from the edge's end | at most 100 us | 29.57 us | tt | met | extracted, signoff run c9fb860 |
+| Output peak above its final level after a 0 to 1.8 V supply ramp of 100 us, the brown-out's 1.10 V | at most 100 mV | 360.89 mV | ss_cold | open (signoff/pending) | extracted, signoff run c9fb860 |
+| Quiescent current at no load, 1.8 V, with the boost at rest | at most 0.37 uA | 0.35832 uA | tt | met | extracted, signoff run c9fb860 |
+| Supply current 50 us after the big step's last edge against its figure before the first, at 1 uA | at most 10 nA | 3.911 nA | ss_cold | met | extracted, signoff run c9fb860 |
+| Supply current 50 us after the brown-out's return edge against its figure before the dip, at 1 uA | at most 10 nA | 10.048 nA | tt | open (signoff/pending) | extracted, signoff run c9fb860 |
 
 The temperature-true configuration (`signoff/leith_rail_tc.toml`, same run) holds every row with
 each res_xhigh_po length scaled to its corner's temperature. Its verdict is SIGNOFF OPEN too, with

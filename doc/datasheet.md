@@ -64,7 +64,7 @@ The figures come from these runs, each named in the table by its letter.
 
 | Run | What was run | Netlist |
 |---|---|---|
-| S | `bash .ci/run` on a clean clone of commit 671d148, 2026-12-25, with an empty HOME: `signoff run` of the core, regulator and temperature-true configurations | extracted layout (Magic, wire capacitance, no wire resistance) |
+| S | `bash .ci/run` on a clean clone of commit c9fb860, 2026-12-25, with an empty HOME: `signoff run` of the core, regulator and temperature-true configurations | extracted layout (Magic, wire capacitance, no wire resistance) |
 | T | the temperature-true configuration (`signoff/leith_rail_tc.toml`) inside run S | extracted layout, res_xhigh_po lengths scaled to each corner's temperature by the kit's combined card |
 | X | `doc/curves/transients.py` at commit 2f602bf, 2026-12-25 (`doc/curves/transients.txt`) | extracted layout |
 | C | `make plots` at commit beda175, 2026-12-25 (`doc/curves/plot.py`, tables in `doc/curves/curves.txt`) | extracted layout |
@@ -157,7 +157,7 @@ corners and, where the row says so, over 30 mismatch samples.
 | Output back within 2% of its settled level after either 1 us edge of the big step, from the edge's start, 5 and 50 pF | at most 10 us | 34.392 us (ss_cold) | 36.161 us (ss_cold) | open (signoff/pending) |
 | Output excursion for a 1.4 to 1.8 V supply step and back with 10 us edges, 10 uA, 5 and 50 pF | at most 50 mV | 141.36 mV (ss_cold) | 147.47 mV (ss_cold) | open (signoff/pending) |
 | Highest output after the return from a brown-out to 0.6 V or 1.0 V (200 us, 10 us edges), 1 uA into 50 pF | at most 1.1 V | 1.355 V (ff_hot) | 1.3589 V (ff_hot) | open (signoff/pending) |
-| Output within 2% of its final level after the brown-out's return edge, from the edge's end | at most 100 us | 29.575 us (tt) | 29.602 us (tt) | met |
+| Output within 2% of its final level after the brown-out's return edge, from the edge's end | at most 100 us | 29.57 us (tt) | 29.59 us (tt) | met |
 | Output peak above its final level after a 0 to 1.8 V supply ramp of 100 us, the brown-out's 1.10 V | at most 100 mV | 360.89 mV (ss_cold) | 360.39 mV (ss_cold) | open (signoff/pending) |
 | Quiescent current at no load, 1.8 V, with the boost at rest | at most 0.37 uA | 0.35832 uA (tt) | 0.35993 uA (tt) | met |
 | Supply current 50 us after the big step's last edge against its figure before the first, at 1 uA | at most 10 nA | 3.911 nA (ss_cold) | 3.993 nA (ss_cold) | met |
@@ -203,7 +203,10 @@ attempts.
 | Supply current 50 us after a brown-out, against before | 1 uA | at most 10 nA | 10.05 | 3.61 | 7.49 | open |
 | Quiescent current, boost at rest | no load, 1.8 V | at most 0.37 uA | 0.3583 | | | met |
 
-The boost's own faults are listed in the design review (B1 to B8). The auxiliary amplifier's
+The boost's own faults are listed in the design review (B1 to B10). Variants tried on the
+extracted core since (runs/boost, attempts 14 to 18) are recorded there with their figures; an
+lvt mirror in the auxiliary amplifier held the start-up and the brown-out to 0.6 V but leaks into
+the pass gate at 70 C, so the cell drawn is unchanged. The auxiliary amplifier's
 loop, with kick held on, keeps as little as 5 degrees of phase margin, so the rail rings near
 7 MHz while the boost is on. The detectors run on 1.5 to 6 nA, and the layout's 60 to 80 fF on
 their nodes delays every trip, which is why the drawn core misses by much more than the schematic.
