@@ -11,9 +11,9 @@ CONFIG = signoff/leith_rail.toml
 CORE_CONFIG = signoff/leith_rail_core.toml
 TC_CONFIG = signoff/leith_rail_tc.toml
 
-# cells of the tc configuration, each with the res_xhigh_po bodies of its extraction (dummies
-# included); a cell whose extraction holds fewer fails tc_netlists
-TC_CELLS = leith_rail_core=13 leith_rail_bias=10 leith_rail_amp=0 leith_rail_pass=3 leith_rail_boost=0
+# cells of the tc configuration; spice/resistor_bodies.toml holds the res_xhigh_po bodies of each
+# one's extraction (dummies included), and a cell whose extraction holds fewer fails tc_netlists
+TC_CELLS = leith_rail_core leith_rail_bias leith_rail_amp leith_rail_pass leith_rail_boost
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR = build/layout
@@ -66,14 +66,14 @@ test: netlist $(PYTHON)
 # since ngspice drops the combined card's coefficient; corners come from the limits file
 tc_netlists: netlist layout
 	rm -rf build/tc
-	signoff extract $(CORE_CONFIG) $(foreach cell,$(TC_CELLS),$(firstword $(subst =, ,$(cell))))
-	python3 spice/tc_netlists.py $(TC_CONFIG) build/extracted $(TC_CELLS)
+	signoff extract $(CORE_CONFIG) $(TC_CELLS)
+	python3 spice/tc_netlists.py $(TC_CONFIG) build/extracted
 
 # the drawn core's DRC, LVS and own row, then every row at every corner on its extraction, and
 # again with the resistors at temperature; the pending list is printed first. The two model
 # configurations share no files and leave cores idle on their own, so they run side by side;
 # each one's output is printed whole, and make fails if either run fails.
-signoff: netlist layout tc_netlists
+signoff: netlist layout tc_netlists $(PYTHON)
 	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
 	signoff run $(CORE_CONFIG)
 	@mkdir -p build/logs; status=0; \

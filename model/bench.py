@@ -407,7 +407,8 @@ def regulator(corner, netlist):
 
 
 def regulator_noise(corner, netlist):
-    """The transistors' own .noise, or None where their operating point does not regulate."""
+    """The extracted regulator's own .noise, transistors and resistor bodies, or None where its
+    operating point does not regulate."""
     log = run("regulator_noise", corner.workdir, header=corner.header, netlist=netlist,
               vdd=corner.vdd, vref=REFERENCE, cload=CAPACITANCE, load=f"{LOAD:g}")
     vout, nbias, resistor, zero = printed(log, "regulator_op", 4)[0]
@@ -420,7 +421,7 @@ def regulator_noise(corner, netlist):
 
 
 def model(corner, with_regulator=True):
-    """Every figure of the model at one corner, and the transistors' where asked."""
+    """Every figure of the model at one corner, and the extracted regulator's where asked."""
     sizes = chosen_sizes()
     body, kit_ratio = resistor_line(corner)
     netlist = corner.workdir / "cells_with_resistor_noise.spice"
@@ -438,17 +439,17 @@ def model(corner, with_regulator=True):
         measured = regulator(corner, corner.netlist)
         figures["regulator_vout_v"] = measured
         figures["dc_error_mv"] = abs(figures["vout_v"] - measured) * 1e3
-        transistors = regulator_noise(corner, netlist)
-        if transistors is None:
-            figures["transistor_noise_uvrms"] = None
+        devices = regulator_noise(corner, netlist)
+        if devices is None:
+            figures["device_noise_uvrms"] = None
             columns.append(np.full_like(frequency, np.nan))
         else:
-            if not same_grid(transistors[0], frequency):
+            if not same_grid(devices[0], frequency):
                 raise SimulationError("regulator noise grid differs from the blocks'")
-            figures["transistor_noise_uvrms"] = output_noise(frequency, transistors[1])
-            columns.append(transistors[1])
+            figures["device_noise_uvrms"] = output_noise(frequency, devices[1])
+            columns.append(devices[1])
     np.savetxt(corner.workdir / "noise_density.txt", np.column_stack(columns),
-               header="frequency_hz model_v_per_rthz" + (" transistors_v_per_rthz" if with_regulator else ""))
+               header="frequency_hz model_v_per_rthz" + (" devices_v_per_rthz" if with_regulator else ""))
     return figures
 
 

@@ -10,29 +10,21 @@ import sys
 import time
 from pathlib import Path
 
+from sizing.limits import merged
+
 from . import equations as eq
 
 ROOT = Path(__file__).resolve().parents[1]
 HERE = ROOT / "runs" / "model_records"
 BUILD = ROOT / "build" / "model_records"
 CONFIG = BUILD / "records.toml"
+LIMITS = ROOT / "signoff" / "leith_rail.limits.toml"
 CELLS = ["leith_rail_core", "leith_rail_bias", "leith_rail_amp", "leith_rail_pass"]
 
-PROCESSES = {
-    "tt": {"process": "tt", "vdd": 1.8},
-    "ss": {"process": "ss", "vdd": 1.4, "res": "high", "cap": "high"},
-    "ff": {"process": "ff", "vdd": 1.8, "res": "low", "cap": "low"},
-}
-TEMPERATURES = list(range(0, 71, 10))
-TEMPERATURE_SPOTS = [("ss", 0), ("ff", 70)]
+TEMPERATURE_STEP = 10
 MISMATCH_SAMPLES = 300
-# the output rows' batch: the first 30 fixed seeds
-SPOT_SAMPLES = 30
 
 FIGURE = re.compile(r"^([a-z_]\w*) = (\S+)$")
-
-# the amplifier cell holds no res_xhigh_po
-WITHOUT_RESISTORS = {"leith_rail_amp"}
 
 
 def shared_script(path):
@@ -44,24 +36,86 @@ def shared_script(path):
 
 
 # ngspice drops res_xhigh_po's temperature coefficient, so each corner's netlists carry every
-# res_xhigh_po length scaled to its temperature by the combined model card
+# res_xhigh_po length scaled to its temperature and passives by the combined model card
 resistor_temperature = shared_script(ROOT / "spice" / "resistor_temperature.py")
 
 
-def scale(temperature):
-    return resistor_temperature.length_factor(temperature)
+def processes(limits):
+    """The limits file's corners by process, each with its supply and passives."""
+    table = {}
+    for corner in limits["corner"]:
+        settings = {"process": corner["process"], "vdd": corner["vdd"]}
+        settings.update({key: corner[key] for key in ("res", "cap") if key in corner})
+        if table.setdefault(corner["process"], settings) != settings:
+            raise SystemExit(f"process {corner['process']} has two settings in the limits file")
+    return table
+
+
+def typical(limits):
+    """The limits file's typical corner, which the mismatch record runs at."""
+    found = [corner for corner in limits["corner"] if corner["process"] == "tt"]
+    if len(found) != 1:
+        raise SystemExit(f"{len(found)} tt corners in the limits file, expected one")
+    return found[0]
+
+
+def temperatures(limits):
+    """From the coldest corner to the hottest in steps, both ends held."""
+    ends = [corner["temp"] for corner in limits["corner"]]
+    return sorted(set(range(min(ends), max(ends), TEMPERATURE_STEP)) | {max(ends)})
+
+
+def temperature_spots(limits):
+    """The coldest and the hottest corner, as (process, temperature)."""
+    ordered = sorted(limits["corner"], key=lambda corner: corner["temp"])
+    return [(corner["process"], corner["temp"]) for corner in (ordered[0], ordered[-1])]
+
+
+def spot_samples(limits):
+    """The mismatch batch of the three-sigma output rows."""
+    counts = {row["samples"] for row in limits["spec"] if row.get("statistic") == "3sigma" and "samples" in row}
+    if len(counts) != 1:
+        raise SystemExit(f"the limits file's three-sigma rows take {len(counts)} sample counts, expected one")
+    return counts.pop()
+
+
+LIMIT_SETTINGS = merged(LIMITS)
+PROCESSES = processes(LIMIT_SETTINGS)
+TEMPERATURES = temperatures(LIMIT_SETTINGS)
+TEMPERATURE_SPOTS = temperature_spots(LIMIT_SETTINGS)
+SPOT_SAMPLES = spot_samples(LIMIT_SETTINGS)
+
+
+def scale(settings):
+    """The resistor length factor of a corner, at its temperature and passives."""
+    sheet = resistor_temperature.sheet_resistance(settings.get("res", "typical"))
+    return resistor_temperature.length_factor(settings["temp"], sheet)
+
+
+def described(settings):
+    """A corner's supply and passives, in words."""
+    words = f"{settings['process']} at {settings['vdd']:g} V"
+    res, cap = settings.get("res", "typical"), settings.get("cap", "typical")
+    if res == cap != "typical":
+        words += f" with {res} resistors and capacitors"
+    elif (res, cap) != ("typical", "typical"):
+        words += f" with {res} resistors and {cap} capacitors"
+    return words
 
 
 def corner_name(process, temperature):
     return f"{process}_{temperature}c"
 
 
-def corners(record):
+def corners(record, limits=None):
     """The corners of one record, by name, with their settings."""
+    limits = limits or LIMIT_SETTINGS
+    table = processes(limits)
     if record == "mismatch":
-        return {"tt": dict(PROCESSES["tt"], temp=27)}
+        corner = typical(limits)
+        return {"tt": dict(table["tt"], temp=corner["temp"])}
     return {corner_name(process, temperature): dict(settings, temp=temperature)
-            for process, settings in PROCESSES.items() for temperature in TEMPERATURES}
+            for process, settings in table.items() for temperature in temperatures(limits)}
 
 
 def write_config(table):
@@ -114,16 +168,19 @@ def prepare(table, cores):
 
 def scaled_netlists(source, target, table):
     """Each cell's extracted netlist, once for each corner, with its resistor lengths scaled to
-    the corner's temperature."""
+    the corner's temperature and passives."""
+    bodies = resistor_temperature.resistor_bodies()
     for cell in CELLS:
+        if cell not in bodies:
+            raise SystemExit(f"{cell} has no body count in {resistor_temperature.BODIES}")
         path = Path(source) / f"{cell}.spice"
         if not path.is_file():
             raise SystemExit(f"{path} is missing")
         text = path.read_text()
         for name, settings in table.items():
-            out, count = resistor_temperature.scaled(text, scale(settings["temp"]))
-            if count == 0 and cell not in WITHOUT_RESISTORS:
-                raise SystemExit(f"{cell}: no res_xhigh_po to scale")
+            out, count = resistor_temperature.scaled(text, scale(settings))
+            if count < bodies[cell]:
+                raise SystemExit(f"{cell}: {count} res_xhigh_po bodies to scale, its extraction holds {bodies[cell]}")
             folder = Path(target) / name
             folder.mkdir(parents=True, exist_ok=True)
             (folder / f"{cell}.spice").write_text(out)
@@ -240,9 +297,10 @@ def temperature(cores):
 
     lines = header("Model: output error over temperature", commands, started, cores)
     lines += [
-        "Corners: tt at 1.8 V, ss at 1.4 V with high resistors and capacitors, ff at 1.8 V with low "
-        "ones, each from 0 to 70 C in 10 C steps, every res_xhigh_po length scaled to its "
-        "temperature by the combined model card (spice/resistor_temperature.py). The model reads "
+        f"Corners: {', '.join(described(settings) for settings in PROCESSES.values())}, each from "
+        f"{TEMPERATURES[0]} to {TEMPERATURES[-1]} C in {TEMPERATURE_STEP} C steps, every res_xhigh_po "
+        "length scaled to its temperature and passives by the combined model card "
+        "(spice/resistor_temperature.py). The model reads "
         "each error at 10 uA and the corner's "
         "supply; line is 1.4 to 1.8 V and load 1 to 100 uA. The budget is the sum of the three "
         "magnitudes; the worst is the largest output error over both supplies and the three loads. "
@@ -255,10 +313,10 @@ def temperature(cores):
         values = blocks.get(name)
         if not values:
             failures.append(f"{name}: no figures (see {out.relative_to(ROOT)}/spec/blocks/{name}/command.log)")
-            lines.append(f"| {name} | {scale(table[name]['temp']):.4f} | failed | | | | | | |")
+            lines.append(f"| {name} | {scale(table[name]):.4f} | failed | | | | | | |")
             continue
         lines.append(
-            f"| {name} | {scale(table[name]['temp']):.4f} | {number(values.get('vout_v'), 5)} | "
+            f"| {name} | {scale(table[name]):.4f} | {number(values.get('vout_v'), 5)} | "
             f"{number(values.get('error_mv'))} | {number(values.get('line_mv'))} | {number(values.get('load_mv'))} | "
             f"{number(values.get('budget_mv'))} | {number(values.get('error_max_mv'))} | {number(values.get('unit_na'), 2)} |")
     budget, error = largest(blocks, "budget_mv"), largest(blocks, "error_max_mv")
@@ -269,7 +327,7 @@ def temperature(cores):
     lines += ["", "## Spot check against the extracted regulator", "",
               "The full model bench at two corners: the model's DC output at 10 uA and the extracted "
               "regulator's at the same corner, supply and resistor scale.", "",
-              "| Corner | Model (V) | Extracted regulator (V) | Difference (mV) | Model noise (uV rms) | Transistor .noise (uV rms) |",
+              "| Corner | Model (V) | Extracted regulator (V) | Difference (mV) | Model noise (uV rms) | Device .noise (uV rms) |",
               "|---|---|---|---|---|---|"]
     for name, values in spot.items():
         if not values:
@@ -278,13 +336,13 @@ def temperature(cores):
             continue
         lines.append(f"| {name} | {number(values.get('vout_v'), 5)} | {number(values.get('regulator_vout_v'), 5)} | "
                      f"{number(values.get('dc_error_mv'))} | {number(values.get('noise_uvrms'), 1)} | "
-                     f"{number(values.get('transistor_noise_uvrms'), 1)} |")
+                     f"{number(values.get('device_noise_uvrms'), 1)} |")
     return finish("temperature.md", lines, failures)
 
 
 def mismatch(cores):
     started = time.monotonic()
-    _, commands, failures = begin("mismatch", cores)
+    table, commands, failures = begin("mismatch", cores)
     out = BUILD / "mismatch"
     spots = BUILD / "mismatch_spots"
     simulate("blocks", out, cores, commands, failures, corner="tt", samples=MISMATCH_SAMPLES)
@@ -301,14 +359,15 @@ def mismatch(cores):
 
     lines = header("Model: output error over mismatch at tt", commands, started, cores)
     lines += [
-        f"tt at 1.8 V and 27 C, {MISMATCH_SAMPLES} mismatch samples with signoff's fixed seeds, of "
+        f"{described(table['tt'])} and {table['tt']['temp']} C, {MISMATCH_SAMPLES} mismatch samples with signoff's fixed seeds, of "
         f"which the first {SPOT_SAMPLES} are the output rows' batch. In each sample the model reads "
         "the amplifier's offset with the systematic error in its null input, and line and load "
         "regulation from the same sample's blocks.", ""]
     if good:
         lines += ["| Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Least | Greatest |",
                   "|---|---|---|---|---|---|---|"]
-        for key, label in (("vout_v", "Output at 10 uA, 1.8 V (V)"), ("error_mv", "Error at 10 uA, 1.8 V (mV)"),
+        supply = f"{table['tt']['vdd']:g} V"
+        for key, label in (("vout_v", f"Output at 10 uA, {supply} (V)"), ("error_mv", f"Error at 10 uA, {supply} (mV)"),
                            ("line_mv", "Line, 1.4 to 1.8 V (mV)"), ("load_mv", "Load, 1 to 100 uA (mV)"),
                            ("budget_mv", "Budget (mV)"), ("error_max_mv", "Worst over line and load (mV)")):
             column = [values[key] for values in good if values.get(key) is not None]
@@ -326,7 +385,7 @@ def mismatch(cores):
 
     lines += ["", "## Spot check against the extracted regulator", "",
               f"The full model bench over the first {SPOT_SAMPLES} samples: the model's output and the "
-              "extracted regulator's, at 10 uA and 1.8 V. ngspice draws each device's mismatch in the "
+              f"extracted regulator's, at 10 uA and {table['tt']['vdd']:g} V. ngspice draws each device's mismatch in the "
               "order of the netlist it simulates, so a sample's block decks and its regulator deck draw "
               "different values from the same seed: the two agree as distributions, not sample by "
               "sample. The two points checked are the batch's mean and its sigma.", ""]

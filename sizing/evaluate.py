@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model import equations as eq
+
 from . import circuit, cost, decks, limits, measure, runner
 
 MIM_F_PER_UM2 = 2e-15
@@ -105,7 +107,7 @@ def deck_figures(folder, figures, batch):
 def _summary(parts):
     """Worst figures over the decks of one candidate (tt batches and corners)."""
     join = {key: np.concatenate([part[key] for part in parts]) for key in parts[0]}
-    spread = [{key: measure.mean_plus_3sigma(part[key]) for key in ("error", "dropout", "undershoot")} for part in parts]
+    spread = [{key: eq.mean_plus_three_sigma(part[key]) for key in ("error", "dropout", "undershoot")} for part in parts]
     return {
         "vout_error_v": max(item["error"] for item in spread),
         "dropout_v": max(item["dropout"] for item in spread),

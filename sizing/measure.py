@@ -92,19 +92,6 @@ def undershoot(t, y, t_start, baseline=None):
     return max(0.0, float(np.max(baseline - after)))
 
 
-def _batch(values):
-    values = _array("values", values)
-    if values.size < 2:
-        raise ValueError("a spread needs at least two values")
-    return values
-
-
-def mean_plus_3sigma(values):
-    """Mean plus three sample standard deviations (ddof=1)."""
-    values = _batch(values)
-    return float(np.mean(values) + 3.0 * np.std(values, ddof=1))
-
-
 def worst(values, kind="min"):
     """Smallest value for kind='min', largest for kind='max'."""
     values = _array("values", values)

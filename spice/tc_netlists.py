@@ -1,6 +1,8 @@
 """Extracted cells at each corner's temperature, for a configuration with a [library] netlist key.
 
-    python3 spice/tc_netlists.py CONFIG SOURCE_DIR CELL=BODIES...
+    python3 spice/tc_netlists.py CONFIG SOURCE_DIR
+
+Each cell must hold at least its bodies of spice/resistor_bodies.toml.
 """
 
 import sys
@@ -10,25 +12,26 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from resistor_temperature import main as scale  # noqa: E402
+import resistor_temperature  # noqa: E402
 from sizing.limits import merged  # noqa: E402
 
 
 def main(argv):
-    if len(argv) < 3:
+    if len(argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
     config, source = argv[0], Path(argv[1])
-    bodies = dict(pair.split("=", 1) for pair in argv[2:])
-    # corners and temperatures from the included limits file, never typed here
+    # corners, temperatures and passives from the included limits file, never typed here
     data = merged(ROOT / config)
+    bodies = resistor_temperature.resistor_bodies()
 
     library = data.get("library", {})
     cells, pattern = library.get("cells", []), library.get("netlist")
     if not pattern:
         raise SystemExit(f"{config}: no [library] netlist key")
-    if sorted(cells) != sorted(bodies):
-        raise SystemExit(f"{config} lists cells {sorted(cells)}, the resistor counts cover {sorted(bodies)}")
+    uncounted = sorted(set(cells) - set(bodies))
+    if uncounted:
+        raise SystemExit(f"{config} lists cells without a body count: {', '.join(uncounted)}")
     corners = data.get("corner", [])
     if not corners:
         raise SystemExit(f"{config}: no corners")
@@ -38,11 +41,12 @@ def main(argv):
         if "temp" not in corner:
             raise SystemExit(f"{config}: corner {corner['name']} has no temperature")
         for cell in cells:
-            target = pattern.format(corner=corner["name"], cell=cell)
-            status = scale([str(source / f"{cell}.spice"), str(ROOT / target), str(corner["temp"]), bodies[cell]])
+            target = ROOT / pattern.format(corner=corner["name"], cell=cell)
+            status = resistor_temperature.main([str(source / f"{cell}.spice"), str(target), str(corner["temp"]),
+                            corner.get("res", "typical"), str(bodies[cell])])
             if status:
                 raise SystemExit(f"{corner['name']}/{cell}: resistor scaling failed")
-            targets.append(ROOT / target)
+            targets.append(target)
 
     # kind models does not check that a corner's netlist exists
     missing = [str(target) for target in targets if not target.is_file() or target.stat().st_size == 0]

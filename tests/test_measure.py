@@ -163,18 +163,6 @@ def test_undershoot_rejects_bad_input(t, y):
 
 # Batch statistics
 
-def test_three_sigma_uses_sample_deviation():
-    spread = 3.0 * math.sqrt(5.0 / 3.0)
-    assert measure.mean_plus_3sigma([1.0, 2.0, 3.0, 4.0]) == pytest.approx(2.5 + spread)
-    assert measure.mean_plus_3sigma([4.0, 3.0, 2.0, 1.0]) == pytest.approx(2.5 + spread)
-
-
-@pytest.mark.parametrize("values", [[], [1.0], [1.0, math.nan]])
-def test_three_sigma_rejects_bad_batches(values):
-    with pytest.raises(ValueError):
-        measure.mean_plus_3sigma(values)
-
-
 @pytest.mark.parametrize("values", [[52.0, 47.5], [47.5, 52.0]])
 def test_worst_in_both_orders(values):
     assert measure.worst(values, "min") == 47.5

@@ -100,6 +100,18 @@ def test_mean_plus_three_sigma_of_a_known_sample():
         eq.mean_plus_three_sigma([1.0])
 
 
+def test_three_sigma_uses_sample_deviation_in_either_order():
+    spread = 3.0 * math.sqrt(5.0 / 3.0)
+    assert eq.mean_plus_three_sigma([1.0, 2.0, 3.0, 4.0]) == pytest.approx(2.5 + spread)
+    assert eq.mean_plus_three_sigma([4.0, 3.0, 2.0, 1.0]) == pytest.approx(2.5 + spread)
+
+
+@pytest.mark.parametrize("values", [[], [1.0], [1.0, math.nan]])
+def test_three_sigma_rejects_bad_batches(values):
+    with pytest.raises(ValueError):
+        eq.mean_plus_three_sigma(values)
+
+
 def test_null_input_of_a_linear_amplifier():
     # output current 2 nA at balance, gm 10 uS: zero at -0.2 mV, whichever the sign of the step
     assert eq.null_input(2e-9, 2e-9 + 10e-6 * 1e-3, 1e-3) == pytest.approx(-0.2e-3)

@@ -177,6 +177,40 @@ def test_positive_feedback_has_no_margin_and_no_noise():
     assert figures["noise_uvrms"] is None
 
 
+def test_tail_and_bleed_carry_the_same_bias_noise_and_add_in_amplitude():
+    # With the bleed at T0 times the tail's input share, the two cancel at DC:
+    # (bleed - T tail_input) / (1 + T) = tail_input T0 (j f/fp) / (1 + T0 + j f/fp)
+    tail = 0.5
+    tail_input = tail / AMP_GAIN
+    bias, passing, amp = blocks(nbias_noise=2e-6, tail=tail, bleed=DC_GAIN * tail_input)
+    _, density = bench.block_figures(bias, passing, amp, 1.8)
+    ratio = FREQUENCY / POLE
+    expected = 2e-6 * tail_input * DC_GAIN * ratio / np.sqrt((1 + DC_GAIN) ** 2 + ratio**2)
+    assert density == pytest.approx(expected, rel=1e-6)
+    assert density[0] < 1e-3 * density[-1]
+
+
+def test_negative_feedback_with_a_negative_margin_has_its_margin_and_no_noise(capsys):
+    # two more poles at 100 Hz: |T| falls through one near 450 Hz with about -64 degrees left
+    bias, passing, amp = blocks(amp_noise=50e-9)
+    second = 100.0
+    passing["gain"] = PASS_GAIN / (1 + 1j * FREQUENCY / second) ** 2
+    figures, _ = bench.block_figures(bias, passing, amp, 1.8)
+
+    def magnitude(frequency):
+        return DC_GAIN / (math.hypot(1, frequency / POLE) * (1 + (frequency / second) ** 2))
+
+    low, high = 100.0, 1e4
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    margin = 180 - math.degrees(math.atan(low / POLE) + 2 * math.atan(low / second))
+    assert margin < -60
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["noise_uvrms"] is None
+    assert "no noise estimate" in capsys.readouterr().out
+
+
 # the whole bench on made-up blocks
 
 def corner_environment(tmp_path, netlist_text):
@@ -213,7 +247,7 @@ def test_model_builds_every_figure_from_its_blocks(tmp_path, monkeypatch):
     assert figures["kit_resistor_noise_ratio"] == pytest.approx(0.02)
     expected = math.hypot(closed_loop_rms(50e-9), suppressed_rms(20e-9))
     assert figures["noise_uvrms"] == pytest.approx(expected / MICRO, rel=2e-3)
-    assert figures["transistor_noise_uvrms"] == pytest.approx(60e-9 * math.sqrt(100e3 - 10) / MICRO, rel=1e-3)
+    assert figures["device_noise_uvrms"] == pytest.approx(60e-9 * math.sqrt(100e3 - 10) / MICRO, rel=1e-3)
 
     noisy = (tmp_path / "cells_with_resistor_noise.spice").read_text().splitlines()
     assert "rx6_noise nx6_noise 0 290050" in noisy
@@ -240,6 +274,69 @@ def test_model_fails_unless_every_strip_gets_its_noise(tmp_path, monkeypatch, ce
 def test_model_fails_without_its_corner():
     with pytest.raises(SimulationError):
         bench.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "high"})
+
+
+# the extracted regulator's checks, each just inside and just outside
+
+def regulator_corner(tmp_path, monkeypatch, log, noise=True):
+    monkeypatch.setattr(bench, "run", lambda name, workdir, **values: log)
+    if noise:
+        np.savetxt(tmp_path / "regulator_noise.txt", np.column_stack([FREQUENCY, 60e-9 * np.ones_like(FREQUENCY)]))
+    return bench.Corner(corner_environment(tmp_path, CELLS))
+
+
+def regulator_line(late=1.0004, early=1.0, nbias=0.55, resistor=0.3, zero=1.2):
+    return f"model: regulator {late:.9g} {early:.9g} {nbias:.9g} {resistor:.9g} {zero:.9g}\n"
+
+
+@pytest.mark.parametrize("values", [
+    {}, {"nbias": 0.201}, {"resistor": 0.999}, {"zero": 1.99},
+    {"late": 1.00049}, {"late": 0.99951},
+])
+def test_a_settled_live_regulator_passes(tmp_path, monkeypatch, values):
+    corner = regulator_corner(tmp_path, monkeypatch, regulator_line(**values))
+    assert bench.regulator(corner, corner.netlist) == pytest.approx(values.get("late", 1.0004))
+
+
+@pytest.mark.parametrize("values", [
+    {"nbias": 0.199}, {"resistor": 1.001}, {"zero": 2.01},
+    {"late": 1.00051}, {"late": 0.99949},
+])
+def test_a_regulator_just_unsettled_or_dead_fails(tmp_path, monkeypatch, values):
+    corner = regulator_corner(tmp_path, monkeypatch, regulator_line(**values))
+    with pytest.raises(SimulationError, match="not settled or not alive"):
+        bench.regulator(corner, corner.netlist)
+
+
+def regulator_operating_point(vout=1.0, nbias=0.55, resistor=0.3, zero=0.0):
+    return f"model: regulator_op {vout:.9g} {nbias:.9g} {resistor:.9g} {zero:.9g}\n"
+
+
+@pytest.mark.parametrize("values", [
+    {}, {"nbias": 0.201}, {"resistor": 0.999}, {"zero": 0.099}, {"zero": -0.099},
+    {"vout": 1.0299}, {"vout": 0.9701},
+])
+def test_a_regulating_operating_point_gives_its_noise(tmp_path, monkeypatch, values):
+    corner = regulator_corner(tmp_path, monkeypatch, regulator_operating_point(**values))
+    frequency, noise = bench.regulator_noise(corner, corner.netlist)
+    assert frequency == pytest.approx(FREQUENCY)
+    assert noise == pytest.approx(60e-9 * np.ones_like(FREQUENCY))
+
+
+@pytest.mark.parametrize("values", [
+    {"nbias": 0.199}, {"resistor": 1.001}, {"zero": 0.101}, {"zero": -0.101},
+    {"vout": 1.0301}, {"vout": 0.9699},
+])
+def test_an_operating_point_just_off_gives_no_noise(tmp_path, monkeypatch, values, capsys):
+    corner = regulator_corner(tmp_path, monkeypatch, regulator_operating_point(**values))
+    assert bench.regulator_noise(corner, corner.netlist) is None
+    assert "does not regulate" in capsys.readouterr().out
+
+
+def test_regulator_noise_without_its_table_fails(tmp_path, monkeypatch):
+    corner = regulator_corner(tmp_path, monkeypatch, regulator_operating_point(), noise=False)
+    with pytest.raises(SimulationError):
+        bench.regulator_noise(corner, corner.netlist)
 
 
 # resistor bodies
@@ -397,6 +494,20 @@ def test_an_off_or_incomplete_pass_cell_fails(tmp_path, log, vdd, missing):
         (tmp_path / missing).unlink()
     with pytest.raises(SimulationError):
         bench.read_pass(log, tmp_path, [1.4, 1.8], vdd)
+
+
+@pytest.mark.parametrize("through, held_out", [(10.19e-6, 1.0), (9.81e-6, 1.0), (10e-6, 1.0009), (10e-6, 0.9991)])
+def test_a_pass_cell_just_inside_its_operating_point_passes(tmp_path, through, held_out):
+    write_pass(tmp_path, [1.4, 1.8])
+    passing = bench.read_pass(f"model: pass_op {through:.9g} 1.29 {held_out:.9g}\n", tmp_path, [1.4, 1.8], 1.8)
+    assert passing["gm"] == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("through, held_out", [(10.21e-6, 1.0), (9.79e-6, 1.0), (10e-6, 1.0011), (10e-6, 0.9989)])
+def test_a_pass_cell_just_outside_its_operating_point_fails(tmp_path, through, held_out):
+    write_pass(tmp_path, [1.4, 1.8])
+    with pytest.raises(SimulationError, match="operating point"):
+        bench.read_pass(f"model: pass_op {through:.9g} 1.29 {held_out:.9g}\n", tmp_path, [1.4, 1.8], 1.8)
 
 
 def write_amp(folder, grid=GRID):

@@ -9,15 +9,17 @@ crossings="ss_cold_typical_passives ff_hot_low_supply ff_hot_high_passives ss_co
 signoff extract signoff/leith_rail_core.toml leith_rail_core leith_rail_bias
 
 # netlists by corner: the extraction as it is, except at the two _scaled corners, where every
-# res_xhigh_po length is taken to 0 C or 70 C (13 bodies in the core, 10 in the bias cell)
-for entry in leith_rail_core=13 leith_rail_bias=10; do
-  cell=${entry%=*} bodies=${entry#*=}
+# res_xhigh_po length is taken to 0 C with high passives or 70 C with low ones; each cell must
+# hold its bodies of spice/resistor_bodies.toml
+for cell in leith_rail_core leith_rail_bias; do
+  bodies=$(awk -v cell="$cell" '$1 == cell && $2 == "=" {print $3}' spice/resistor_bodies.toml)
+  [ -n "$bodies" ] || { echo "$cell: no body count in spice/resistor_bodies.toml" >&2; exit 1; }
   for corner in ss_cold_typical_passives ff_hot_low_supply ff_hot_high_passives ss_cold_low_passives ss_cold ff_hot; do
     mkdir -p "build/crossings/$corner"
     cp "build/extracted/$cell.spice" "build/crossings/$corner/$cell.spice"
   done
-  python3 spice/resistor_temperature.py "build/extracted/$cell.spice" "build/crossings/ss_cold_scaled/$cell.spice" 0 "$bodies"
-  python3 spice/resistor_temperature.py "build/extracted/$cell.spice" "build/crossings/ff_hot_scaled/$cell.spice" 70 "$bodies"
+  python3 spice/resistor_temperature.py "build/extracted/$cell.spice" "build/crossings/ss_cold_scaled/$cell.spice" 0 high "$bodies"
+  python3 spice/resistor_temperature.py "build/extracted/$cell.spice" "build/crossings/ff_hot_scaled/$cell.spice" 70 low "$bodies"
 done
 mkdir -p "$parts"
 

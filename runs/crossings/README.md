@@ -27,8 +27,9 @@ the sizes of runs/size, with
 
 which took 17 minutes on 8 cores. In that run the scaling was done by `runs/crossings/prepare.py`
 with the factors 1.063 and 0.894 written into it. The scaling has since moved to
-`spice/resistor_temperature.py`, which `run.sh` calls and which computes 1.0634 and 0.8943 from the
-card. The crossings have not been rerun since that move.
+`spice/resistor_temperature.py`, which `run.sh` calls and which computes the factors from the card
+at each corner's sheet resistance: 1.0672 at 0 C with high passives (2300 ohm/sq) and 0.9011 at
+70 C with low ones (1700 ohm/sq). The crossings have not been rerun since that move.
 
 The static start also ran at ss_cold and ff_hot, and the 100 ms supply ramp (`slow_ramp.sp`, 1 uA
 into 50 pF) at ss_cold, ff_hot and both scaled corners. The loop bench ran over 30 mismatch samples

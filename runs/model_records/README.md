@@ -19,8 +19,11 @@ The temperature corners use the same supplies and resistor and capacitor corners
 corners (tt at 1.8 V, ss at 1.4 V with high passives, ff at 1.8 V with low ones). ngspice drops
 the temperature coefficient of res_xhigh_po, so every res_xhigh_po length in the extracted
 netlists is scaled to the corner's temperature by `spice/resistor_temperature.py`, from the
-coefficients of the kit's combined model card. The factor is 1.0634 at 0 C, 0.9951 at 27 C and
-0.8943 at 70 C.
+coefficients of the kit's combined model card at the sheet resistance of the corner's passives
+(2000 ohm/sq typical, 2300 high, 1700 low). The factor at tt is 1.0634 at 0 C, 0.9951 at 27 C and
+0.8943 at 70 C; ss runs 1.0672 at 0 C and ff 0.9011 at 70 C. The corners, supplies, passives and
+the temperature span come from `signoff/leith_rail.limits.toml`, as does the spot check's batch
+of 30 samples, the three-sigma output rows' own.
 
 ## The committed records
 
