@@ -3,13 +3,13 @@
 
 vsup sup 0 pwl(0 0 100u {vdd})
 rsup sup vdd 10
-xbias vdd 0 nbias leith_rail_bias
+xbias vdd 0 nbias pg leith_rail_bias
 
 * nbias loaded as in the core: the amplifier's tail, the pass cell's bleed and the boost's units,
 * with the rest of the regulator around them
 vref_source ref_ideal 0 1.0
 rref ref_ideal vref 100k
-xamp vdd 0 vout vref nbias gate leith_rail_amp
+xamp vdd 0 vout vref nbias gate tail leith_rail_amp
 xpass vdd 0 gate nbias vout leith_rail_pass
 xboost vdd 0 vout vref nbias gate leith_rail_boost
 cl vout 0 5p

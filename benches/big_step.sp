@@ -55,11 +55,60 @@ foreach copy small large
   let settled_delta_mv = (before_late - before_early)*1e3
   print before_late high_level end_level settled_delta_mv
 
-  * excursions
+  * excursions; the overshoot is the highest output above the level that each edge settles to,
+  * so a ring after the step up counts as well as the rise after the step down
   meas tran lowest min vout from=20u to=70u
-  meas tran highest max vout from=70u to=150u
+  meas tran highest_up max vout from=20u to=70u
+  meas tran highest_down max vout from=70u to=150u
   let undershoot_mv = (before_late - lowest)*1e3
-  let overshoot_mv = (highest - high_level)*1e3
+  let overshoot_up_mv = (highest_up - high_level)*1e3
+  let overshoot_down_mv = (highest_down - end_level)*1e3
+  let overshoot_mv = max(overshoot_up_mv, overshoot_down_mv)
+  print overshoot_up_mv overshoot_down_mv
+
+  * ring after each edge, read on the output's slope as the ring bench does: after the step up,
+  * the second rising-slope peak over the first, bounded by the slope's zero crossings; after the
+  * step down, the same on the falling slope. Each search starts at the edge's extreme output,
+  * because kinks during the 1 us edge cross zero slope too. No second period inside the edge's
+  * window reads 0.
+  let slope = deriv(vout)
+  let ring_up = 0
+  let up_bottom = -1
+  let up_top = -1
+  let up_next = -1
+  let lowest_mark = lowest + 1e-4
+  meas tran lowest_at when vout=$&lowest_mark fall=1 td=20u
+  meas tran up_bottom when slope=0 rise=1 td=$&lowest_at
+  if up_bottom gt 0 and up_bottom lt 70u
+    meas tran up_top when slope=0 fall=1 td=$&up_bottom
+  end
+  if up_top gt 0 and up_top lt 70u
+    meas tran up_next when slope=0 rise=1 td=$&up_top
+  end
+  if up_next gt 0 and up_next lt 70u
+    meas tran up_first max slope from=$&up_bottom to=$&up_top
+    meas tran up_second max slope from=$&up_next to=70u
+    let ring_up = up_second/up_first
+  end
+  let ring_down = 0
+  let down_top = -1
+  let down_bottom = -1
+  let down_next = -1
+  let highest_mark = highest_down - 1e-4
+  meas tran highest_at when vout=$&highest_mark rise=1 td=70u
+  meas tran down_top when slope=0 fall=1 td=$&highest_at
+  if down_top gt 0 and down_top lt 150u
+    meas tran down_bottom when slope=0 rise=1 td=$&down_top
+  end
+  if down_bottom gt 0 and down_bottom lt 150u
+    meas tran down_next when slope=0 fall=1 td=$&down_bottom
+  end
+  if down_next gt 0 and down_next lt 150u
+    meas tran down_first min slope from=$&down_top to=$&down_bottom
+    meas tran down_second min slope from=$&down_next to=150u
+    let ring_down = down_second/down_first
+  end
+  print ring_up ring_down
 
   * recovery: last time outside 2% of the settled level, from the start of each edge
   let deviation_up = abs(vout - high_level)
@@ -83,9 +132,14 @@ foreach copy small large
     print overshoot_mv recovery_us release_na
     let recovery_us = recovery_down_us
     print recovery_us
+    let ring_ratio = ring_up
+    print ring_ratio
+    let ring_ratio = ring_down
+    print ring_ratio
   else
     echo "undershoot_{$copy}_mv = failed"
     echo "overshoot_mv = failed"
+    echo "ring_ratio = failed"
     echo "recovery_us = failed"
     echo "release_na = failed"
   end

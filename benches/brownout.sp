@@ -59,10 +59,11 @@ foreach copy deep shallow
   let settled_delta_mv = (before_late - before_early)*1e3
   print before_late end_level settled_delta_mv
 
-  * peak after the return, and the last time outside 2% of the end level, from the return edge's end;
-  * a rail that stays inside the band from the edge's end on has recovered at once (0 us), which a
-  * last-crossing measure cannot tell from a failed one, so the last sample outside is found instead
-  meas tran peak_v max vout from=230u to=400u
+  * peak from the start of the falling edge, since the rail can rise while the supply falls, and
+  * the last time outside 2% of the end level, from the return edge's end; a rail that stays
+  * inside the band from the edge's end on has recovered at once (0 us), which a last-crossing
+  * measure cannot tell from a failed one, so the last sample outside is found instead
+  meas tran peak_v max vout from=20u to=400u
   let deviation = abs(vout - end_level)
   let band = 0.02*end_level
   let outside_after = (time ge 240u) * (deviation gt band)

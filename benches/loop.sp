@@ -15,6 +15,9 @@ vsense_fb fb_side vfb dc 0
 iinj 0 joint dc 0 ac 0
 cl vout 0 5p
 
+* bench sink on the amplifier's tail, off for the margins and 320 nA for the held-boost margins
+iboost xdut.tail 0 dc 0
+
 * load mirror
 iload 0 load_gate dc 10u
 rload load_gate 0 100meg
@@ -29,11 +32,22 @@ option reltol=1e-5
 * res_xhigh_po expression can overflow it (4.8e265 out of range for ^).
 option gminsteps=0
 save v(vout) v(joint) v(fb_side) i(vsense_out) i(vsense_fb) v(xdut.nbias) v(xdut.xbias_src) v(xdut.xpass_zero)
-+ v(xdut.xboost_kick)
 
-foreach load 1u 3u 10u 30u 100u
+* The first pass reads the margins at rest; the second holds the tail at three times its rest
+* current (160 nA), as the boost does in a large step, and prints phase_margin_boosted instead.
+foreach held 0 1
+  if $held eq 0
+    set loads = ( 1u 3u 10u 30u 100u )
+    alter iboost dc = 0
+    set margin_name = phase_margin
+  else
+    set loads = ( 1u 100u )
+    alter iboost dc = 320n
+    set margin_name = phase_margin_boosted
+  end
+  foreach load $loads
   foreach cap 5p 50p
-    echo "load $load, rail capacitance $cap"
+    echo "held $held: load $load, rail capacitance $cap"
     alter iload dc = $load
     alter cl = $cap
 
@@ -43,11 +57,9 @@ foreach load 1u 3u 10u 30u 100u
     let vres_max_v = v(xdut.xbias_src)
     let vout_v = v(vout)
     let vrz_v = v(xdut.xpass_zero) - vout_v
-    * the boost at rest: a margin read with kick high would be the auxiliary amplifier's
-    let kick_v = v(xdut.xboost_kick)
-    print nbias_v vres_max_v vout_v vrz_v kick_v
+    print nbias_v vres_max_v vout_v vrz_v
     set healthy = 1
-    if nbias_v lt 0.2 or nbias_v gt 0.8 or vres_max_v gt 1 or abs(vrz_v) gt 0.1 or abs(vout_v - 1) gt 0.1 or kick_v gt 0.2
+    if nbias_v lt 0.2 or nbias_v gt 0.8 or vres_max_v gt 1 or abs(vrz_v) gt 0.1 or abs(vout_v - 1) gt 0.1
       set healthy = 0
     end
 
@@ -78,13 +90,19 @@ foreach load 1u 3u 10u 30u 100u
     meas ac unity_gain when magnitude_db=0 fall=1
     meas ac unity_phase find phase_deg at=$&unity_gain
     let unity_gain_khz = unity_gain/1e3
-    let phase_margin = 180 + unity_phase
+    let margin = 180 + unity_phase
     if $healthy and loop_gain_db gt 20
-      print phase_margin unity_gain_khz
+      echo "$margin_name = $&margin"
+      if $held eq 0
+        print unity_gain_khz
+      end
     else
-      echo "phase_margin = failed"
-      echo "unity_gain_khz = failed"
+      echo "$margin_name = failed"
+      if $held eq 0
+        echo "unity_gain_khz = failed"
+      end
     end
+  end
   end
 end
 .endc

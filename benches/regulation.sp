@@ -24,7 +24,7 @@ xload_in load_gate load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as
 xload_out vout load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
-save v(vout) v(xdut.xcore.nbias) v(xdut.xcore.xbias_src) v(xdut.xcore.xpass_zero) v(xdut.xcore.gate) v(xdut.xcore.xamp_tail)
+save v(vout) v(xdut.xcore.nbias) v(xdut.xcore.xbias_src) v(xdut.xcore.xpass_zero) v(xdut.xcore.gate) v(xdut.xcore.tail)
 * A 0.5 us step let the boost's start-up kick drive Rz's expression resistor into a numeric
 * runaway in one mismatch sample; 0.2 us holds it.
 tran 0.2u 1150u 0 0.2u
@@ -55,7 +55,7 @@ print settled_delta_mv
 
 * gate headroom at 1.4 V and 100 uA
 meas tran gate_v avg v(xdut.xcore.gate) from=580u to=600u
-meas tran tail_v avg v(xdut.xcore.xamp_tail) from=580u to=600u
+meas tran tail_v avg v(xdut.xcore.tail) from=580u to=600u
 
 let vout_nominal = level[0]
 let vout_max = vecmax(level)

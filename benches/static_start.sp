@@ -3,13 +3,13 @@
 
 vsup sup 0 dc {vdd}
 rsup sup vdd 10
-xbias vdd 0 nbias leith_rail_bias
+xbias vdd 0 nbias pg leith_rail_bias
 
 * nbias loaded as in the core: the amplifier's tail, the pass cell's bleed and the boost's units,
 * with the rest of the regulator around them
 vref_source ref_ideal 0 1.0
 rref ref_ideal vref 100k
-xamp vdd 0 vout vref nbias gate leith_rail_amp
+xamp vdd 0 vout vref nbias gate tail leith_rail_amp
 xpass vdd 0 gate nbias vout leith_rail_pass
 xboost vdd 0 vout vref nbias gate leith_rail_boost
 cl vout 0 5p
@@ -23,7 +23,7 @@ vtail tail 0 0.4
 xtail tail nbias 0 0 sky130_fd_pr__nfet_01v8 L=1.82 W=1.58 nf=1 ad=0.4582 as=0.4582 pd=3.74 ps=3.74 nrd=0.183544 nrs=0.183544 sa=0 sb=0 sd=0 mult=1 m=1
 
 * The zero-current state, forced while the operating point is solved and released at t = 0.
-.ic v(nbias)=0 v(xbias.pg)={vdd} v(xbias.st)=0
+.ic v(nbias)=0 v(pg)={vdd} v(xbias.st)=0
 
 .control
 save i(vtail) v(nbias) v(xbias.st) v(xbias.src)

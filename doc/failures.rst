@@ -273,3 +273,38 @@ li.3 and li.c2, so it was drawn 0.5 um long. MA4's source, moved off vdd, gained
 beside MA3's drain stub in the abutted mirror, 0.13 um apart (m1.2), so the mirror was drawn MA4
 before MA3. The switch is not in the drawn cell.
 
+
+The kicked boost rang, held the gate and woke at power-up
+---------------------------------------------------------
+
+The first boost tripped a latch (kick) from slope detectors on vfb and let it turn on an auxiliary
+amplifier at the pass gate. On the extracted core the latch stayed high 6.3 to 9.7 us after one
+trip, because its nanoamp resets and the layout's 60 to 80 fF on each detector node were slow, and
+so the rail rang at 7.7 to 12.2 MHz after the 1 to 100 uA step and reached 1.324 V at ss_cold.
+The auxiliary amplifier's mirror had no headroom below about 1.3 V of supply, so on the falling
+edge of the dip to 1.0 V it could only pull the gate down and drove the rail to 1.24 V. At power-up
+kick followed vdd while the bias was still dead and the rail followed the supply to 1.35 V. The
+big-step bench read overshoot only after the step down and the brown-out bench only after the
+return edge, so none of this failed a row.
+
+The cell was replaced, not mended. The new boost has no latch and no second amplifier: it adds
+current to the error amplifier's own tail from sensors whose sources sit on vfb, behind a limit
+on nbias that is off while the bias is dead. The big-step bench now reads the overshoot after
+either edge above the level that edge settles to, and the ring after either edge; the brown-out
+bench reads its peak from the start of the falling edge. Run on the old cell (extracted core of
+fa6922b), the mended big-step bench read 257 mV (tt) and 327 mV (ss_cold) above the 100 uA level
+after the step up, and the brown-out bench's window now holds the 1.239 V that the rail reached
+27 us into the run on the falling edge of the dip to 1.0 V at tt.
+
+A flipped-voltage-follower tail was too slow at its sense current
+-----------------------------------------------------------------
+
+The first tail boost held each input's sense device, a tenth of a pair side in series units, at
+6.7 nA from the bias mirror, and let the starved one's drain turn on a sink on the tail. The
+drain node could only rise at 6.7 nA into its few femtofarads, so the sink came on 150 to 200 ns
+after the step started, and the rail fell 495 mV into 5 pF at tt, as far as with no boost. Once on,
+the sink pulled the gate past its level, the other sense device then emptied the drain node at
+once, and the rail sawed between 0.8 and 1.0 V for about 15 us (a relaxation, not a ring). A larger
+sense current costs its own quiescent current twice, and quiescent_boost leaves about 30 nA. The
+sensors of the drawn boost act at once instead, because the error sits on their own gate-source
+voltage (runs/boost, tail boost attempts 1 to 3).

@@ -275,7 +275,7 @@ foreach row $rows {
 join_spines via track_at track_at $rail_y(vss) {_(upper|lower)$}
 
 # pins on the cell edge
-set pin_tracks {nbias nbias_high.nbias vfb pair_low.vfb vref pair_high.vref gate pair_mid.gate_upper}
+set pin_tracks {nbias nbias_high.nbias vfb pair_low.vfb vref pair_high.vref gate pair_mid.gate_upper tail tail_mid.tail}
 foreach {net track} $pin_tracks {
     set y $track_at($track)
     if {$net eq "gate"} {
@@ -293,7 +293,7 @@ set pin(vdd) [list 0 [expr {$cell_height - $rail_height}] $cell_width $cell_heig
 draw_tracks $cell_width $track_width
 
 # labels and ports
-make_ports {vdd vss vfb vref nbias gate}
+make_ports {vdd vss vfb vref nbias gate tail}
 puts "$top: [format %.3f $cell_width] x [format %.3f $cell_height] um"
 
 file mkdir $out_dir

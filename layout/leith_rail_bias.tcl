@@ -344,6 +344,7 @@ join_spines via track_from track_y $rail_y(vss)
 
 # tracks, rails and pins
 reach bias.nbias $cell_width
+reach base.pg $cell_width
 foreach track [array names track_from] {
     set from [expr {max(0, $track_from($track) - 0.2)}]
     set to [expr {min($cell_width, $track_to($track) + 0.2)}]
@@ -355,9 +356,12 @@ set pin(vss) [list 0 0 $cell_width $rail]
 set nbias_y $track_y(bias.nbias)
 set pin(nbias) [list [expr {$cell_width - $pin_size}] [expr {$nbias_y - $pin_size / 2}] \
     $cell_width [expr {$nbias_y + $pin_size / 2}]]
+set pg_y $track_y(base.pg)
+set pin(pg) [list [expr {$cell_width - $pin_size}] [expr {$pg_y - $pin_size / 2}] \
+    $cell_width [expr {$pg_y + $pin_size / 2}]]
 
 set index 1
-foreach net {vdd vss nbias} {
+foreach net {vdd vss nbias pg} {
     rect metal2 {*}$pin($net)
     label $net c metal2
     port make $index
@@ -365,7 +369,7 @@ foreach net {vdd vss nbias} {
 }
 
 # Internal nets that testbenches force and probe are labelled on their tracks.
-foreach track {base.pg start.st base.src} {
+foreach track {start.st base.src} {
     set net [lindex [split $track .] 1]
     set x [middle $track_from($track) $track_to($track)]
     set y $track_y($track)
@@ -375,10 +379,10 @@ foreach track {base.pg start.st base.src} {
 }
 
 puts "leith_rail_bias: [format %.3f $cell_width] x [format %.3f $cell_height] um"
-foreach net {vdd vss nbias} {
+foreach net {vdd vss nbias pg} {
     puts "pin $net: [lmap value $pin($net) {grid $value}]"
 }
-foreach net {pg st src} {
+foreach net {st src} {
     puts "label $net: $label_at($net)"
 }
 

@@ -2,47 +2,59 @@
 set top leith_rail_boost
 source [file join [file dirname [info script]] common.tcl]
 
-# devices and MIMs as the schematic holds them
+# devices as the schematic holds them
 set export {
 import json
-from sizing.circuit import BOOST_MIM, BOOST_MOS
+from sizing.circuit import BOOST_MOS
 mos = {row[0][1:]: dict(zip(["drain", "gate", "source", "body", "model", "w", "l", "count"], row[1:]))
        for row in BOOST_MOS}
-mim = {row[0][1:]: dict(zip(["top", "bottom", "side"], row[1:])) for row in BOOST_MIM}
-print(json.dumps({"mos": mos, "mim": mim}))
+print(json.dumps(mos))
 }
 set python python3
 if {[info exists env(PYTHON)]} {set python $env(PYTHON)}
-set boost [json::json2dict [exec $python -c $export]]
-set mos [dict get $boost mos]
-set mim [dict get $boost mim]
+set mos [json::json2dict [exec $python -c $export]]
 
 # Rows, left to right. D:NAME is a dummy of NAME's size and | a gap between groups.
-# The pb row holds the five pfets of the pb mirror as equal units about MB1.
-set pb_row {D:MR4 MR4 MD6 MR4 MD6 MR4 MD6 MR4 MD6 MR1 MB1 MD1 MD6 MR4 MD6 MR4 MD6 MR4 MD6 MR4 D:MR4
-    MK1 MK2 | D:MA3 MA3 MA4 D:MA3}
-set mirror_row {D:MR3 MR3 MR3 MR2 MR3 MR3 MD4 MD4 MD2 MD3 MD4 MD4 D:MR3 D:MA1 MA1 MA2 D:MA1}
-set small_row {MB2 MD5 MK3 MK3 MA5}
+# The sensors MN and MP sit amid the diode units they copy.
+set limit_row {ML ML ML ML ML ML ML ML}
+set sink_row {MH MZ MH MH MK MK MY MK MK MK}
+set pdiode_row {D:MQ MQ MQ MQ MQ MP MQ MQ MQ MQ D:MQ MX1 MX2}
+set ndiode_row {MT3 MT2 MT1 | D:MR MR MR MN MR MR D:MR}
+set supply_row {MS3 MS2 MS1}
 
 # Stack, bottom up. A row sends its gates to the channel on its gate side and its
-# strips to the other one, except sources on vdd, which go to the rail.
+# strips to the other one; two rows may share the channel between them. A row marked
+# right is pushed against the region's right side, where the spines of its nets run.
 set stack {
     {rail vss}
-    {channel small_gates}
-    {row small b}
-    {channel small_strips}
-    {channel mirror_strips}
-    {row mirror t}
-    {channel mirror_gates}
-    {floor}
-    {channel pb_gates}
-    {row pb b}
-    {channel pb_strips}
+    {channel limit_gates}
+    {row limit b}
+    {channel limit_sink}
+    {row sink t}
+    {channel sink_pdiode}
+    {row pdiode b}
+    {channel pdiode_ndiode}
+    {row ndiode t right}
+    {channel ndiode_supply}
+    {row supply b right}
+    {channel supply_strips}
     {rail vdd}
 }
 
-# track order in every channel, top down
-set net_order {gate adrain atail kick vref ad au pb vm uu ds vfb vb nbias vss}
+# track order within each group of a channel, top down
+set net_order {vdd pg vgn nbias vref vfb vgp x y z tail lim vss}
+
+# spines nearest the region first, so that the nanoamp nets run the shortest tracks
+set spine_order {x y z vgn vgp lim nbias vss vdd}
+
+# ports on the cell's edges, each on its net's track in the channel named
+set edge_pins {
+    pg left ndiode_supply
+    vfb right pdiode_ndiode
+    vref right pdiode_ndiode
+    nbias right limit_gates
+    tail right limit_sink
+}
 
 # wiring, in um
 set rail_height 2.0
@@ -50,13 +62,12 @@ set track_width 0.4
 set track_pitch 0.8
 set channel_margin 0.5
 set stub_width 0.23
+set stub_clearance 0.42
+set bridge_height 0.4
 set spine_width 0.4
 set spine_pitch 0.9
 set pin_length 1.2
 set group_gap 1.4
-set mim_gap 2.0
-set mim_column_gap 4.5
-set mim_tab 1.6
 
 units microns
 drc off
@@ -80,20 +91,19 @@ proc via1 {x y} {
     square via1 $x $y 0.26
 }
 
-proc via2 {x y} {
-    square metal2 $x $y 0.38
-    square metal3 $x $y 0.38
-    square via2 $x $y 0.28
-}
-
-proc via3 {x y} {
-    square metal3 $x $y 0.38
-    square metal4 $x $y 0.33
-    square via3 $x $y 0.32
-}
-
 proc middle {low high} {
     return [expr {($low + $high) / 2.0}]
+}
+
+proc permutations {items} {
+    if {[llength $items] <= 1} {return [list $items]}
+    set result {}
+    foreach item $items {
+        foreach rest [permutations [lsearch -all -inline -not -exact $items $item]] {
+            lappend result [concat [list $item] $rest]
+        }
+    }
+    return $result
 }
 
 # Each kit cell is generated once and measured about its own origin, the centre of
@@ -144,15 +154,17 @@ proc edge {info side} {
 }
 
 # Unit centres across a row from its left bbox edge: units abut on their guard rings,
-# groups keep the gap between their bboxes.
+# groups keep the gap between their bboxes. Each centre comes with the index of its group.
 proc row_layout {units side left} {
     global group_gap
     set centres {}
     set previous {}
     set gap 0
+    set group 0
     foreach kind $units {
         if {$kind eq "|"} {
             set gap 1
+            incr group
             continue
         }
         set info [unit_info $kind $side]
@@ -163,7 +175,7 @@ proc row_layout {units side left} {
         } else {
             set x [expr {$x + [dict get $previous half_x] + [dict get $info half_x]}]
         }
-        lappend centres [list $kind [grid $x]]
+        lappend centres [list $kind [grid $x] $group]
         set previous $info
         set gap 0
     }
@@ -172,8 +184,11 @@ proc row_layout {units side left} {
 
 # each schematic device drawn as its count of units
 foreach name [dict keys $mos] {set placed($name) 0}
-foreach kind [concat $pb_row $mirror_row $small_row] {
-    if {[info exists placed($kind)]} {incr placed($kind)}
+foreach entry $stack {
+    if {[lindex $entry 0] ne "row"} continue
+    foreach kind [set [lindex $entry 1]_row] {
+        if {[info exists placed($kind)]} {incr placed($kind)}
+    }
 }
 foreach name [dict keys $mos] {
     if {$placed($name) != [dict get $mos $name count]} {
@@ -181,115 +196,219 @@ foreach name [dict keys $mos] {
     }
 }
 
-# The channels on either side of each row, and the nets each channel carries
-set below {}
-foreach entry $stack {
-    switch [lindex $entry 0] {
-        channel {
-            set name [lindex $entry 1]
-            set channel_nets($name) {}
-            if {[info exists open_row]} {
-                set channel_above($open_row) $name
-                unset open_row
-            }
-            set below $name
-        }
-        row {
-            lassign $entry - name side
-            set row_side($name) $side
-            set channel_below($name) $below
-            set open_row $name
-        }
+# Each row's gate and strip channels, with the side of the channel the row is on, and
+# the rail beside each outer channel
+set rows {}
+for {set index 0} {$index < [llength $stack]} {incr index} {
+    lassign [lindex $stack $index] kind name side align
+    if {$kind ne "row"} continue
+    lappend rows $name
+    set row_side($name) $side
+    set row_align($name) [expr {$align eq "" ? "left" : $align}]
+    set channel_below($name) [lindex $stack [expr {$index - 1}] 1]
+    set channel_above($name) [lindex $stack [expr {$index + 1}] 1]
+}
+set channels {}
+for {set index 0} {$index < [llength $stack]} {incr index} {
+    lassign [lindex $stack $index] kind name
+    if {$kind ne "channel"} continue
+    lappend channels $name
+    foreach neighbour [list [lindex $stack [expr {$index - 1}]] [lindex $stack [expr {$index + 1}]]] {
+        if {[lindex $neighbour 0] eq "rail"} {set rail_beside($name) [lindex $neighbour 1]}
     }
 }
-
-foreach name [array names row_side] {
+foreach name $rows {
     if {$row_side($name) eq "b"} {
-        set channel_of($name.gate) $channel_below($name)
-        set channel_of($name.strip) $channel_above($name)
+        set gate_channel($name) [list $channel_below($name) above]
+        set strip_channel($name) [list $channel_above($name) below]
     } else {
-        set channel_of($name.gate) $channel_above($name)
-        set channel_of($name.strip) $channel_below($name)
+        set gate_channel($name) [list $channel_above($name) below]
+        set strip_channel($name) [list $channel_below($name) above]
     }
-    foreach kind [set ${name}_row] {
-        if {$kind eq "|" || [string match D:* $kind]} continue
-        set row [dict get $mos $kind]
-        lappend channel_nets($channel_of($name.gate)) [dict get $row gate]
-        foreach net [list [dict get $row source] [dict get $row drain]] {
-            if {$net ne "vdd"} {lappend channel_nets($channel_of($name.strip)) $net}
+}
+
+# unit positions in each row
+foreach name $rows {
+    lassign [row_layout [set ${name}_row] $row_side($name) 0] row_centres($name) row_width($name)
+}
+
+# terminals of each net
+foreach name $rows {
+    foreach entry $row_centres($name) {
+        set kind [lindex $entry 0]
+        if {[string match D:* $kind]} continue
+        foreach terminal {drain gate source} {
+            set net [dict get $mos $kind $terminal]
+            if {![info exists uses($net)]} {set uses($net) 0}
+            incr uses($net)
         }
     }
 }
 
-foreach channel [array names channel_nets] {
-    set tracks {}
-    foreach net $net_order {
-        if {$net in $channel_nets($channel)} {lappend tracks $net}
+# A net made only of two facing strips of abutting units, as inside a series chain, is
+# bridged across their guard rings on metal1 and needs no track.
+set bridges {}
+foreach name $rows {
+    set previous {}
+    foreach entry $row_centres($name) {
+        lassign $entry kind x group
+        if {$previous ne "" && [lindex $previous 2] == $group
+                && ![string match D:* $kind] && ![string match D:* [lindex $previous 0]]} {
+            set net [dict get $mos [lindex $previous 0] drain]
+            if {$net eq [dict get $mos $kind source] && $uses($net) == 2} {
+                lappend bridges [list $name $net [lindex $previous 0] [lindex $previous 1] $kind $x]
+                set bridged($name.[lindex $previous 1].drain) 1
+                set bridged($name.$x.source) 1
+            }
+        }
+        set previous $entry
     }
-    foreach net $channel_nets($channel) {
-        if {$net ni $net_order} {error "$net has no place in net_order"}
-    }
-    set channel_tracks($channel) $tracks
 }
 
-# Nets on more than one channel, and vss for its rail, get a spine on the left.
+# Terminals and the channel each one reaches, x from the row's left edge. A dummy ties
+# every terminal to its guard ring, which its source strip joins to the body net.
+foreach name $rows {
+    set row_terminals($name) {}
+    foreach entry $row_centres($name) {
+        lassign $entry kind x
+        set info [unit_info $kind $row_side($name)]
+        set unit [dict get $mos [lindex [split $kind :] end]]
+        set strip_y [middle [dict get $info strip_y1] [dict get $info strip_y2]]
+        set strips [list source [expr {$x - [dict get $info strip_x]}] drain [expr {$x + [dict get $info strip_x]}]]
+        if {[string match D:* $kind]} {
+            lappend row_terminals($name) [list [dict get $unit body] [dict get $strips source] $strip_y {*}$strip_channel($name)]
+            continue
+        }
+        foreach {terminal strip_x} $strips {
+            if {[info exists bridged($name.$x.$terminal)]} continue
+            lappend row_terminals($name) [list [dict get $unit $terminal] $strip_x $strip_y {*}$strip_channel($name)]
+        }
+        lappend row_terminals($name) [list [dict get $unit gate] $x [dict get $info gate_y] {*}$gate_channel($name)]
+    }
+}
+
+# Tracks top down: nets of the row above only, nets of both rows, nets of the row below
+# only. Stubs from the two rows into shared tracks may meet in one column, so the shared
+# tracks take the first order in which no stub crosses another net's. Rail nets in a
+# channel beside their rail go straight to it. Rows not yet placed are left out.
+proc stubs_cross {terminals order} {
+    global stub_clearance
+    set rank [dict create]
+    foreach net $order {dict set rank $net [dict size $rank]}
+    foreach below $terminals {
+        lassign $below net_below x_below from
+        if {$from ne "below"} continue
+        foreach above $terminals {
+            lassign $above net_above x_above from
+            if {$from ne "above" || $net_above eq $net_below} continue
+            if {abs($x_above - $x_below) < $stub_clearance
+                    && [dict get $rank $net_above] >= [dict get $rank $net_below]} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+proc track_order {channel} {
+    global rows row_terminals row_offset rail_beside net_order
+    set terminals {}
+    set sides [dict create]
+    foreach row $rows {
+        if {![info exists row_offset($row)]} continue
+        foreach terminal $row_terminals($row) {
+            lassign $terminal net x y into from
+            if {$into ne $channel} continue
+            if {[info exists rail_beside($channel)] && $rail_beside($channel) eq $net} continue
+            if {$net ni $net_order} {error "$net has no place in net_order"}
+            lappend terminals [list $net [expr {$row_offset($row) + $x}] $from]
+            dict lappend sides $net $from
+        }
+    }
+    foreach group {above both below} {set members($group) {}}
+    foreach net $net_order {
+        if {![dict exists $sides $net]} continue
+        set from [lsort -unique [dict get $sides $net]]
+        lappend members([expr {[llength $from] > 1 ? "both" : $from}]) $net
+    }
+    foreach shared [permutations $members(both)] {
+        set order [concat $members(above) $shared $members(below)]
+        if {![stubs_cross $terminals $order]} {return [list 1 $order]}
+    }
+    return {0 {}}
+}
+
+# Rows placed bottom up, each at the nearest offset from its side of the region, on
+# the grid, at which the channel it shares with the row below has a track order.
+set widest [tcl::mathfunc::max {*}[lmap name $rows {set row_width($name)}]]
+set region_width 0
+foreach name $rows {
+    set start [expr {$row_align($name) eq "right" ? [grid [expr {$widest - $row_width($name)}]] : 0}]
+    set candidates {}
+    for {set step 0} {$step <= 200} {incr step} {
+        foreach offset [list [expr {$start - 0.05 * $step}] [expr {$start + 0.05 * $step}]] {
+            if {$offset >= 0} {lappend candidates [grid $offset]}
+        }
+    }
+    foreach offset $candidates {
+        set row_offset($name) $offset
+        if {[lindex [track_order $channel_below($name)] 0]} break
+        unset row_offset($name)
+    }
+    if {![info exists row_offset($name)]} {error "$name: no place keeps the stubs in $channel_below($name) apart"}
+    set region_width [expr {max($region_width, $row_offset($name) + $row_width($name))}]
+}
+foreach channel $channels {
+    set channel_tracks($channel) [lindex [track_order $channel] 1]
+}
+
+# Nets on more than one channel, and rail nets on any, get a spine beside the region,
+# on the side that holds most of their terminals; vss has one in any case, for its rail.
 foreach channel [array names channel_tracks] {
     foreach net $channel_tracks($channel) {lappend channels_of($net) $channel}
 }
-set spines {}
-foreach net $net_order {
-    if {[info exists channels_of($net)] && ([llength $channels_of($net)] > 1 || $net eq "vss")} {
-        lappend spines $net
+foreach name $rows {
+    foreach terminal $row_terminals($name) {
+        lassign $terminal net x
+        lappend terminal_x($net) [expr {$row_offset($name) + $x}]
     }
 }
+set spined {vss}
+foreach net [array names channels_of] {
+    if {$net ni $spined && ($net eq "vdd" || [llength $channels_of($net)] > 1)} {lappend spined $net}
+}
+set spines(left) {}
+set spines(right) {}
+foreach net $spined {
+    if {$net ni $spine_order} {error "$net has no place in spine_order"}
+}
+foreach net $spine_order {
+    if {$net ni $spined} continue
+    set mean [expr {[tcl::mathop::+ {*}$terminal_x($net)] / [llength $terminal_x($net)]}]
+    lappend spines([expr {$mean < $region_width / 2 ? "left" : "right"}]) $net
+}
+
 set x 0.6
-foreach net $spines {
+foreach net [lreverse $spines(left)] {
     set spine_x($net) $x
     set x [expr {$x + $spine_pitch}]
 }
-set region_left [expr {$x - $spine_pitch + 1.0}]
-
-# MIM cells, measured from one placement each. Two equal MIMs can't share a spot, so
-# each is made apart from the others before it is moved into place.
-set mims [dict create]
-set offset 0
-foreach name [dict keys $mim] {
-    set side [dict get $mim $name side]
-    box values $offset -100 $offset -100
-    set offset [expr {$offset + 100}]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c$name w $side l $side wmax 60 lmax 60
-    select cell c$name
-    dict set mims $name [select bbox]
-    select clear
-}
-
-proc mim_size {name axis} {
-    global mims
-    lassign [dict get $mims $name] x1 y1 x2 y2
-    return [expr {$axis eq "x" ? $x2 - $x1 : $y2 - $y1}]
-}
-
-# Region widths: the pb row, or the mirror row beside the MIMs, whichever is wider.
-# C2 stands alone; C3 and C1 share a column, C3 below.
-lassign [row_layout $pb_row b 0] - pb_width
-lassign [row_layout $mirror_row t 0] - mirror_width
-set mim_width [expr {[mim_size C1 x] + $mim_column_gap + [mim_size C2 x] + $mim_tab}]
-set region_width [expr {max($pb_width, $mirror_width + $mim_column_gap + $mim_width)}]
+set region_left [grid [expr {$x - $spine_pitch + 1.0}]]
 set region_right [expr {$region_left + $region_width}]
-set cell_width [grid [expr {$region_right + 1.0 + $pin_length}]]
+set x [expr {$region_right + 1.0}]
+foreach net $spines(right) {
+    set spine_x($net) $x
+    set x [expr {$x + $spine_pitch}]
+}
+set cell_width [grid [expr {$x - $spine_pitch + 1.0 + $pin_length}]]
 
 # heights
-set mim_floor [expr {$rail_height + $mim_gap + max([mim_size C2 y], \
-    [mim_size C3 y] + $mim_gap + [mim_size C1 y]) + $mim_gap}]
 set y 0
 foreach entry $stack {
     switch [lindex $entry 0] {
         rail {
             set rail_y([lindex $entry 1]) [expr {$y + $rail_height / 2}]
             set y [expr {$y + $rail_height}]
-        }
-        floor {
-            set y [expr {max($y, $mim_floor)}]
         }
         channel {
             set name [lindex $entry 1]
@@ -318,128 +437,88 @@ foreach entry $stack {
 }
 set cell_height [grid $y]
 
-# metal1 from a terminal to its track, or to the vdd rail
-proc stub {net channel x y} {
-    global track_at rail_y stub_width
-    if {$net eq "vdd"} {
-        set target $rail_y(vdd)
-    } else {
-        set target $track_at($channel.$net)
-        reach $channel.$net $x
-    }
-    vwire metal1 $x $y $target $stub_width
-    via1 $x $target
-}
-
 # One unit. A strip on the ring's own net is tied to the ring on local interconnect;
 # a dummy has every terminal tied.
-proc unit {kind x y side gate_channel strip_channel} {
+proc unit {kind x y side} {
     global mos
     set info [unit_info $kind $side]
     box values 0 0 0 0
     getcell [dict get $info name] child 0 0 parent $x $y
 
-    set name [lindex [split $kind :] end]
-    set row [dict get $mos $name]
+    set row [dict get $mos [lindex [split $kind :] end]]
     set ring_net [dict get $row body]
     set dummy [string match D:* $kind]
     set half_x [dict get $info half_x]
     set half_y [dict get $info half_y]
     set strip_y1 [expr {$y + [dict get $info strip_y1]}]
     set strip_y2 [expr {$y + [dict get $info strip_y2]}]
-    set gate_y [expr {$y + [dict get $info gate_y]}]
 
     foreach {terminal direction} {source -1 drain 1} {
-        set net [expr {$dummy ? $ring_net : [dict get $row $terminal]}]
-        set strip_x [expr {$x + $direction * [dict get $info strip_x]}]
-        if {$net eq $ring_net} {
-            rect locali [expr {$x + $direction * $half_x}] $strip_y1 $strip_x $strip_y2
+        if {$dummy || [dict get $row $terminal] eq $ring_net} {
+            rect locali [expr {$x + $direction * $half_x}] $strip_y1 \
+                [expr {$x + $direction * [dict get $info strip_x]}] $strip_y2
         }
-        if {!$dummy} {stub $net $strip_channel $strip_x [middle $strip_y1 $strip_y2]}
     }
-
     if {$dummy} {
         set ring_y [expr {$side eq "b" ? $y - $half_y : $y + $half_y}]
-        vwire locali $x $gate_y $ring_y 0.2
-    } else {
-        stub [dict get $row gate] $gate_channel $x $gate_y
+        vwire locali $x [expr {$y + [dict get $info gate_y]}] $ring_y 0.2
     }
 }
 
 # rows
-foreach name {small mirror pb} {
-    set side $row_side($name)
-    lassign [row_layout [set ${name}_row] $side $region_left] centres
-    foreach entry $centres {
+foreach name $rows {
+    foreach entry $row_centres($name) {
         lassign $entry kind x
-        unit $kind $x $row_y($name) $side $channel_of($name.gate) $channel_of($name.strip)
-        set right_x $x
+        unit $kind [expr {$region_left + $row_offset($name) + $x}] $row_y($name) $row_side($name)
     }
-    set row_right($name) [expr {$right_x + [edge [unit_info $kind $side] right]}]
 }
 
-# MIMs, lower left corner at x y. The top plate leaves on the left through a metal4 tab,
-# the bottom plate on the right through a metal3 tab, each to a track of its net that
-# the plate spans. Metal3 keeps 1.34 um from capm (Magic's capm.11).
-proc track_within {net low high} {
-    global track_at
-    foreach name [lsort [array names track_at *.$net]] {
-        set y $track_at($name)
-        if {$y >= $low && $y <= $high} {return $name}
+# metal1 from each terminal to its track, or to its rail
+foreach name $rows {
+    foreach terminal $row_terminals($name) {
+        lassign $terminal net x y channel
+        set x [expr {$region_left + $row_offset($name) + $x}]
+        if {[info exists track_at($channel.$net)]} {
+            set target $track_at($channel.$net)
+            reach $channel.$net $x
+        } else {
+            set target $rail_y($net)
+        }
+        vwire metal1 $x [expr {$row_y($name) + $y}] $target $stub_width
+        via1 $x $target
     }
-    error "no $net track between $low and $high um"
 }
 
-proc place_mim {name x y} {
-    global mims mim track_at
-    set x [grid $x]
-    set y [grid $y]
-    lassign [dict get $mims $name] x1 y1 x2 y2
-    select cell c$name
-    move to $x $y
-    select clear
-    set x2 [expr {$x + $x2 - $x1}]
-    set y2 [expr {$y + $y2 - $y1}]
-    set capm_x1 [expr {$x + 0.2}]
-    set capm_y1 [expr {$y + 0.2}]
-    set capm_y2 [expr {$y2 - 0.2}]
-
-    set track [track_within [dict get $mim $name top] [expr {$capm_y1 + 0.8}] [expr {$capm_y2 - 0.8}]]
-    set tab_y $track_at($track)
-    set via3_x [expr {$capm_x1 - 1.6}]
-    set via2_x [expr {$via3_x - 0.7}]
-    rect metal4 $via3_x [expr {$tab_y - 0.2}] [expr {$capm_x1 + 0.6}] [expr {$tab_y + 0.2}]
-    via3 $via3_x $tab_y
-    rect metal3 $via2_x [expr {$tab_y - 0.25}] $via3_x [expr {$tab_y + 0.25}]
-    via2 $via2_x $tab_y
-    reach $track $via2_x
-
-    set track [track_within [dict get $mim $name bottom] [expr {$y + 0.5}] [expr {$y2 - 0.5}]]
-    set tab_y $track_at($track)
-    set via_x [expr {$x2 + 1.2}]
-    rect metal3 [expr {$x2 - 0.2}] [expr {$tab_y - 0.3}] [expr {$via_x + 0.19}] [expr {$tab_y + 0.3}]
-    via2 $via_x $tab_y
-    reach $track $via_x
-    return [list $x $y $x2 $y2]
+# bridges across abutting guard rings
+foreach bridge $bridges {
+    lassign $bridge row net left_kind left_x right_kind right_x
+    set left [unit_info $left_kind $row_side($row)]
+    set right [unit_info $right_kind $row_side($row)]
+    set y [expr {$row_y($row) + [middle [dict get $left strip_y1] [dict get $left strip_y2]]}]
+    set x1 [expr {$region_left + $row_offset($row) + $left_x + [dict get $left strip_x]}]
+    set x2 [expr {$region_left + $row_offset($row) + $right_x - [dict get $right strip_x]}]
+    rect metal1 $x1 [expr {$y - $bridge_height / 2}] $x2 [expr {$y + $bridge_height / 2}]
+    set bridge_at($net) [list [middle $x1 $x2] $y]
 }
 
-set mim_y [expr {$rail_height + $mim_gap}]
-set c2_x [expr {$region_right - $mim_tab - [mim_size C2 x]}]
-set column_x [expr {$c2_x - $mim_column_gap - [mim_size C1 x]}]
-if {$column_x - 2.6 < $row_right(mirror)} {error "MIMs overlap the mirror row"}
-place_mim C2 $c2_x $mim_y
-lassign [place_mim C3 $column_x $mim_y] - - - c3_top
-place_mim C1 $column_x [expr {$c3_top + $mim_gap}]
-
-# spines join the tracks of their net, and vss its rail
+# spines join the tracks of their net, and vss and vdd their rails
+if {[info exists spine_x(vdd)]} {
+    via1 $spine_x(vdd) $rail_y(vdd)
+    lappend spine_stops(vdd) $rail_y(vdd)
+}
 join_spines via1 track_at track_at $rail_y(vss)
 
-# pins on the right edge, each on a track that runs out to it
-set pin_tracks {nbias small_gates.nbias vfb mirror_gates.vfb vref mirror_gates.vref gate pb_strips.gate}
-foreach {net track} $pin_tracks {
-    reach $track $cell_width
+# pins, each on a track that runs out to its edge
+foreach {net side channel} $edge_pins {
+    set track $channel.$net
     set y $track_at($track)
-    set pin($net) [list [expr {$cell_width - $pin_length}] [expr {$y - $track_width / 2}] $cell_width [expr {$y + $track_width / 2}]]
+    if {$side eq "left"} {
+        reach $track 0
+        set pin($net) [list 0 [expr {$y - $track_width / 2}] $pin_length [expr {$y + $track_width / 2}]]
+    } else {
+        reach $track $cell_width
+        set pin($net) [list [expr {$cell_width - $pin_length}] [expr {$y - $track_width / 2}] $cell_width [expr {$y + $track_width / 2}]]
+    }
 }
 set pin(vss) [list 0 0 $cell_width $rail_height]
 set pin(vdd) [list 0 [expr {$cell_height - $rail_height}] $cell_width $cell_height]
@@ -448,20 +527,25 @@ set pin(vdd) [list 0 [expr {$cell_height - $rail_height}] $cell_width $cell_heig
 draw_tracks $cell_width $track_width
 
 # ports
-make_ports {vdd vss vfb vref nbias gate}
+make_ports {vdd vss vfb vref nbias pg tail}
 
-# Internal nets are labelled on one of their tracks, so that testbenches can probe them.
-foreach net {pb uu au vb vm ds ad kick atail adrain} {
+# Internal nets are labelled on a track or bridge of theirs, so that testbenches can probe them.
+foreach net [lsort [array names channels_of]] {
+    if {[info exists pin($net)]} continue
     set name [lindex [lsort [array names track_at *.$net]] 0]
     set x [grid [middle $track_from($name) $track_to($name)]]
     set y $track_at($name)
     rect metal2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $net c metal2
 }
+foreach net [lsort [array names bridge_at]] {
+    lassign $bridge_at($net) x y
+    rect metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $net c metal1
+}
 puts "$top: [format %.3f $cell_width] x [format %.3f $cell_height] um"
 
 file mkdir $out_dir
 cd $out_dir
-select top cell
-writeall force
+writeall force $top {*}[lmap info [dict values $devices] {dict get $info name}]
 quit -noprompt

@@ -118,10 +118,11 @@ proc track {gap index} {
     return [expr {$gap + 0.9 + $index * $track_pitch}]
 }
 set track(nbias_bias) [track $gap_bias 0]
+set track(pg) [track $gap_bias 1]
 set track(vref) [track $gap_boost 0]
 set track(vfb) [track $gap_boost 1]
 set track(nbias) [track $gap_boost 2]
-set track(gate_boost) [track $gap_boost 3]
+set track(tail) [track $gap_boost 3]
 set track(gate) [track $gap_amp 0]
 set track(vout) [track $gap_amp 1]
 set track(nbias_pass) [track $gap_amp 2]
@@ -158,7 +159,7 @@ foreach leaf $leaves {
 }
 
 # nbias: up from the bias in the first gap and over the boost and the amplifier on metal4,
-# down to the boost and the amplifier's tail in the second gap and to the bleed in the third
+# down to the boost and the amplifier's tail units in the second gap and to the bleed in the third
 set nbias_bias_y [pin leith_rail_bias nbias y]
 set nbias_boost_y [pin leith_rail_boost nbias y]
 set nbias_amp_y [pin leith_rail_amp nbias y]
@@ -176,20 +177,27 @@ via3 $track(nbias_pass) $nbias_cross_y
 vwire metal3 $track(nbias_pass) $nbias_pass_y $nbias_cross_y
 stub $origin(leith_rail_pass) $track(nbias_pass) $nbias_pass_y
 
-# gate: amplifier output to the pass gate in the third gap, and over the amplifier on
-# metal4 to the boost's output in the second gap
+# gate: amplifier output to the pass gate in the third gap
 set gate_amp_y [pin leith_rail_amp gate y]
 set gate_pass_y [pin leith_rail_pass gate y]
-set gate_boost_y [pin leith_rail_boost gate y]
-set gate_cross_y [expr {$nbias_cross_y - 1.4}]
+set gate_label_y [expr {max($gate_amp_y, $gate_pass_y)}]
 stub [right_edge leith_rail_amp] $track(gate) $gate_amp_y
 stub $origin(leith_rail_pass) $track(gate) $gate_pass_y
-vwire metal3 $track(gate) [expr {min($gate_amp_y, $gate_pass_y)}] $gate_cross_y
-via3 $track(gate) $gate_cross_y
-hwire metal4 $gate_cross_y $track(gate_boost) $track(gate)
-via3 $track(gate_boost) $gate_cross_y
-vwire metal3 $track(gate_boost) $gate_boost_y $gate_cross_y
-stub [right_edge leith_rail_boost] $track(gate_boost) $gate_boost_y
+vwire metal3 $track(gate) [expr {min($gate_amp_y, $gate_pass_y)}] $gate_label_y
+
+# pg: bias mirror gate to the boost's level chain in the first gap
+set pg_bias_y [pin leith_rail_bias pg y]
+set pg_boost_y [pin leith_rail_boost pg y]
+stub [right_edge leith_rail_bias] $track(pg) $pg_bias_y
+stub $origin(leith_rail_boost) $track(pg) $pg_boost_y
+vwire metal3 $track(pg) $pg_bias_y $pg_boost_y
+
+# tail: the boost's sinks to the amplifier's tail in the second gap
+set tail_boost_y [pin leith_rail_boost tail y]
+set tail_amp_y [pin leith_rail_amp tail y]
+stub [right_edge leith_rail_boost] $track(tail) $tail_boost_y
+stub $origin(leith_rail_amp) $track(tail) $tail_amp_y
+vwire metal3 $track(tail) $tail_boost_y $tail_amp_y
 
 # vref, vfb and vout run down their tracks to pins under the core; the boost's vref and
 # vfb join them from the left
@@ -221,7 +229,8 @@ foreach net {vdd vss vref vout vfb} {
 }
 
 # Nets that testbenches probe are labelled on the core's own tracks.
-foreach {net x y} [list nbias $track(nbias) $nbias_cross_y gate $track(gate) $gate_cross_y] {
+foreach {net x y} [list nbias $track(nbias) $nbias_cross_y gate $track(gate) $gate_label_y \
+        tail $track(tail) $tail_amp_y pg $track(pg) $pg_boost_y] {
     box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $net c metal3
 }

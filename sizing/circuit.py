@@ -38,40 +38,38 @@ WIRES = {
     "bias": {"nbias": 5, "pg": 4, "src": 3, "st": 2, "r1": 2, "r2": 2, "r3": 2},
     "amp": {"vfb": 2, "vref": 2, "nbias": 3, "gate": 4, "drain": 3, "tail": 3},
     "pass": {"gate": 10, "nbias": 3, "vout": 10, "zero": 3},
-    "boost": {"pb": 3, "uu": 2, "au": 2, "vb": 2, "vm": 1, "ds": 2, "ad": 2, "kick": 3, "atail": 2, "adrain": 2},
-    "core": {"nbias": 15, "gate": 10, "vfb": 8, "vref": 5, "vout": 10},
+    "boost": {"vgn": 10, "vgp": 17, "x": 6, "y": 8, "z": 7, "lim": 43},
+    "core": {"nbias": 15, "gate": 10, "vfb": 8, "vref": 5, "vout": 10, "pg": 5, "tail": 5},
 }
 
 # Boost cell, fixed sizes (not genes): each row is name, drain, gate, source, body, model, W, L, count.
 # Small units are ratioed by count, never by W, so that every ratio is made of equal devices.
-BOOST_MOS = [
-    ("XMB1", "pb", "pb", "vdd", "vdd", "pfet_01v8", 0.42, 4, 1),
-    ("XMB2", "pb", "nbias", "vss", "vss", "nfet_01v8", 0.42, 8, 1),
-    ("XMR1", "uu", "pb", "vdd", "vdd", "pfet_01v8", 0.42, 4, 1),
-    ("XMR2", "uu", "uu", "vss", "vss", "nfet_01v8", 1, 2, 1),
-    ("XMR3", "au", "uu", "vss", "vss", "nfet_01v8", 1, 2, 4),
-    ("XMR4", "au", "pb", "vdd", "vdd", "pfet_01v8", 0.42, 4, 8),
-    ("XMD1", "vb", "pb", "vdd", "vdd", "pfet_01v8", 0.42, 4, 1),
-    ("XMD2", "vb", "vb", "vm", "vss", "nfet_01v8", 1, 2, 1),
-    ("XMD3", "vm", "vm", "vss", "vss", "nfet_01v8", 1, 2, 1),
-    ("XMD4", "ad", "vb", "ds", "vss", "nfet_01v8", 1, 2, 4),
-    ("XMD5", "ds", "nbias", "vss", "vss", "nfet_01v8", 0.42, 1.82, 1),
-    ("XMD6", "ad", "pb", "vdd", "vdd", "pfet_01v8", 0.42, 4, 8),
-    ("XMK1", "kick", "au", "vdd", "vdd", "pfet_01v8", 0.42, 0.5, 1),
-    ("XMK2", "kick", "ad", "vdd", "vdd", "pfet_01v8", 0.42, 0.5, 1),
-    ("XMK3", "kick", "nbias", "vss", "vss", "nfet_01v8", 0.42, 1.82, 2),
-    ("XMA1", "adrain", "vfb", "atail", "vss", "nfet_01v8", 1, 0.5, 1),
-    ("XMA2", "gate", "vref", "atail", "vss", "nfet_01v8", 1, 0.5, 1),
-    ("XMA3", "adrain", "adrain", "vdd", "vdd", "pfet_01v8", 2, 0.5, 1),
-    ("XMA4", "gate", "adrain", "vdd", "vdd", "pfet_01v8", 2, 0.5, 1),
-    ("XMA5", "atail", "kick", "vss", "vss", "nfet_01v8", 0.42, 2, 1),
-]
+BOOST_CHAIN_SERIES = 3
+
+
+def _chain(prefix, top, gate, bottom, body, model, width, length, count, inner):
+    """count devices in series from top to bottom, named prefix1 (at top) onwards."""
+    nets = [top] + [f"{inner}{i}" for i in range(1, count)] + [bottom]
+    return [(f"{prefix}{i + 1}", nets[i], gate, nets[i + 1], body, model, width, length, 1) for i in range(count)]
+
+
+BOOST_MOS = (
+    _chain("XMS", "vgn", "pg", "vdd", "vdd", "pfet_01v8", 2.31, 5.12, BOOST_CHAIN_SERIES, "s")
+    + [("XMR", "vgn", "vgn", "vref", "vss", "nfet_01v8_lvt", 1, 0.5, 4),
+       ("XMQ", "vgp", "vgp", "vref", "vdd", "pfet_01v8_lvt", 0.5, 0.5, 8)]
+    + _chain("XMT", "vgp", "nbias", "vss", "vss", "nfet_01v8", 1.58, 1.82, BOOST_CHAIN_SERIES, "t")
+    + [("XMN", "x", "vgn", "vfb", "vss", "nfet_01v8_lvt", 1, 0.5, 1),
+       ("XMP", "z", "vgp", "vfb", "vdd", "pfet_01v8_lvt", 0.5, 0.5, 1),
+       ("XMX1", "x", "x", "vdd", "vdd", "pfet_01v8_lvt", 0.42, 0.5, 1),
+       ("XMX2", "y", "x", "vdd", "vdd", "pfet_01v8_lvt", 0.42, 0.5, 1),
+       ("XMY", "y", "y", "vss", "vss", "nfet_01v8", 0.42, 0.5, 1),
+       ("XMZ", "z", "z", "vss", "vss", "nfet_01v8", 0.42, 0.5, 1),
+       ("XMK", "tail", "y", "lim", "vss", "nfet_01v8", 0.42, 0.5, 5),
+       ("XMH", "tail", "z", "lim", "vss", "nfet_01v8", 0.42, 0.5, 3),
+       ("XML", "lim", "nbias", "vss", "vss", "nfet_01v8", 17.75, 1.82, 8)]
+)
 # name, top plate, bottom plate, side in um
-BOOST_MIM = [
-    ("XC1", "vfb", "uu", 12),
-    ("XC2", "vfb", "ds", 34),
-    ("XC3", "vb", "vss", 12),
-]
+BOOST_MIM = []
 
 
 def rounded(genes):
@@ -103,7 +101,7 @@ def _wires(cell, wires=True):
 def bias(genes, wires=True, res_scale=1.0):
     g = rounded(genes)
     w, l = g["bias_w"], g["bias_l"]
-    lines = [".subckt leith_rail_bias vdd vss nbias"]
+    lines = [".subckt leith_rail_bias vdd vss nbias pg"]
     lines.append(_mos("XM1", "nbias", "nbias", "vss", "vss", "nfet_01v8", w, l))
     lines += [_mos(f"XM2[{i}]", "pg", "nbias", "src", "vss", "nfet_01v8", w, l) for i in range(BETA_K)]
     chain = ["src", "r1", "r2", "r3", "vss"]
@@ -123,7 +121,7 @@ def bias(genes, wires=True, res_scale=1.0):
 
 def amp(genes, tail_slots=None, wires=True):
     g = rounded(genes)
-    lines = [".subckt leith_rail_amp vdd vss vfb vref nbias gate"]
+    lines = [".subckt leith_rail_amp vdd vss vfb vref nbias gate tail"]
     pair_w, load_w = g["pair_w"] / PAIR_UNITS, g["load_w"] / LOAD_UNITS
     lines += [_mos(f"XM1[{i}]", "drain", "vfb", "tail", "vss", "nfet_01v8", pair_w, g["pair_l"]) for i in range(PAIR_UNITS)]
     lines += [_mos(f"XM2[{i}]", "gate", "vref", "tail", "vss", "nfet_01v8", pair_w, g["pair_l"]) for i in range(PAIR_UNITS)]
@@ -151,7 +149,7 @@ def pass_device(genes, bleed_slots=None, wires=True, res_scale=1.0):
 
 def boost(wires=True):
     """The boost cell at its fixed sizes."""
-    lines = [".subckt leith_rail_boost vdd vss vfb vref nbias gate"]
+    lines = [".subckt leith_rail_boost vdd vss vfb vref nbias pg tail"]
     for name, drain, gate, source, body, model, width, length, count in BOOST_MOS:
         names = [name] if count == 1 else [f"{name}[{i}]" for i in range(count)]
         lines += [_mos(each, drain, gate, source, body, model, width, length) for each in names]
@@ -174,9 +172,9 @@ def _units(name, drain, count, slots, g):
 
 def core(wires=True):
     """The core as spice/leith_rail_core.spice joins the leaves, with the estimated wires between them."""
-    lines = [".subckt leith_rail_core vdd vss vref vout vfb", "xbias vdd vss nbias leith_rail_bias",
-             "xamp vdd vss vfb vref nbias gate leith_rail_amp", "xpass vdd vss gate nbias vout leith_rail_pass",
-             "xboost vdd vss vfb vref nbias gate leith_rail_boost"]
+    lines = [".subckt leith_rail_core vdd vss vref vout vfb", "xbias vdd vss nbias pg leith_rail_bias",
+             "xamp vdd vss vfb vref nbias gate tail leith_rail_amp", "xpass vdd vss gate nbias vout leith_rail_pass",
+             "xboost vdd vss vfb vref nbias pg tail leith_rail_boost"]
     lines += _wires("core", wires)
     lines.append(".ends")
     return "\n".join(lines) + "\n"

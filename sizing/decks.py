@@ -84,7 +84,7 @@ def deck(folder, genes, corner="tt", seed=1, batch=16):
         control += [f"alter vsup dc={supply}"] + loads(current) + ["op"]
         control += each(f"let line{index}_{{k}} = v(out{{k}})")
         if (supply, current) == (1.4, 100e-6):
-            control += each("let margin{k} = v(x{k}.gate) - v(x{k}.xamp.tail) - 0.1")
+            control += each("let margin{k} = v(x{k}.gate) - v(x{k}.tail) - 0.1")
             control += ["print " + " ".join(each("margin{k}"))]
         control += ["print " + " ".join(each(f"line{index}_{{k}}"))]
 

@@ -12,6 +12,7 @@ C {devices/ipin.sym} 40 -500 0 0 {name=p3 lab=vfb}
 C {devices/ipin.sym} 40 -470 0 0 {name=p4 lab=vref}
 C {devices/ipin.sym} 40 -440 0 0 {name=p5 lab=nbias}
 C {devices/opin.sym} 20 -410 0 0 {name=p6 lab=gate}
+C {devices/iopin.sym} 40 -380 0 0 {name=p7 lab=tail}
 T {load mirror} 160 -500 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -320 0 1 {name=M3[0:1]
 W=1.83
@@ -132,4 +133,5 @@ C {devices/lab_pin.sym} 530 370 0 1 {name=l25 lab=vss}
 N 530 300 610 300 {lab=vss}
 C {devices/lab_pin.sym} 610 300 0 1 {name=l26 lab=vss}
 T {12 units of the bias nfet
-12 x 13.35 nA = 0.16 uA tail sets gm and fu} 900 260 0 0 0.3 0.3 {}
+12 x 13.35 nA = 0.16 uA tail sets gm and fu;
+tail is brought out for the boost's sinks} 900 260 0 0 0.3 0.3 {}

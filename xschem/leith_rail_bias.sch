@@ -9,6 +9,7 @@ T {leith_rail_bias: beta-multiplier bias, 13.35 nA unit current on nbias at tt (
 C {devices/iopin.sym} 40 -560 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 -530 0 0 {name=p2 lab=vss}
 C {devices/opin.sym} 20 -500 0 0 {name=p3 lab=nbias}
+C {devices/opin.sym} 20 -470 0 0 {name=p4 lab=pg}
 T {bias core} 160 -500 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -320 0 1 {name=M3
 W=2.31

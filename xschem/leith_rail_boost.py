@@ -9,23 +9,23 @@ sys.path.insert(0, str(HERE.parent))
 from sizing.circuit import BOOST_MIM, BOOST_MOS  # noqa: E402
 
 HEADER = "v {xschem version=3.4.5 file_version=1.2\n}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-PINS = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "vfb"), ("ipin", "vref"), ("ipin", "nbias"), ("opin", "gate")]
+PINS = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "vfb"), ("ipin", "vref"), ("ipin", "nbias"), ("ipin", "pg"),
+        ("iopin", "tail")]
 
 # groups, their place on the sheet and the reasons beside them
 GROUPS = [
-    ("bias", ["XMB1", "XMB2"], 0,
-     "pb: about 1.5 nA from nbias (L = 8 um),\nmirrored by the pfet units of both detectors"),
-    ("rise detector", ["XC1", "XMR1", "XMR2", "XMR3", "XMR4"], 1,
-     "C1 couples vfb into the diode uu (1.5 nA).\nMR3 rests at 4 x 1.5 nA against 8 units of load,\n"
-     "so au stays high until vfb rises ~25 mV faster than\nuu can follow; the small C1 keeps that memory near 1 us"),
-    ("dip detector", ["XC2", "XC3", "XMD1", "XMD2", "XMD3", "XMD4", "XMD5"], 2,
-     "common gate, so a falling vfb pulls ds down and MD4 on;\nvss-referred, so supply edges do not trip it.\n"
-     "C3 holds vb still against MD4's gate capacitance.\nMD4 rests at one 6 nA unit against 8 units of load"),
-    ("dip load", ["XMD6"], 3, ""),
-    ("kick", ["XMK1", "XMK2", "XMK3"], 4,
-     "either detector pulls kick to vdd; two nbias units\ndischarge it, about 1 us after the last trip on the\nschematic and much later on the drawn cell, whose\nwiring slows au and ad"),
-    ("auxiliary amplifier", ["XMA1", "XMA2", "XMA3", "XMA4", "XMA5"], 5,
-     "short pair and mirror, no current at rest;\nkick turns on MA5 (several uA), and the pair\ndecides the direction at the pass gate"),
+    ("levels", ["XMS1", "XMS2", "XMS3", "XMR", "XMQ", "XMT1", "XMT2", "XMT3"], 0,
+     "three bias units in series each way pass about 4.5 nA\nthrough vref: vgn stands a diode above vref and vgp\n"
+     "a diode below it, and vref sees only the two\nchains' mismatch"),
+    ("sensors", ["XMN", "XMP"], 1,
+     "copies of the diodes with their sources on vfb itself:\nMN carries a quarter of the chain's current times\n"
+     "exp(-error / n Vt), MP an eighth times exp(+error / n Vt),\nwith no node to charge first. MP's current is drawn\n"
+     "from the rail, so it also sinks the rail while it is high"),
+    ("mirrors", ["XMX1", "XMX2", "XMY", "XMZ"], 2,
+     "lvt pfets keep x high enough for MN at 1.4 V"),
+    ("tail sinks and limit", ["XMK", "XMH", "XML"], 3,
+     "5 and 3 units on the amplifier's tail: its current\ngrows with the error on either side and the pair\n"
+     "turns it into gate current. The limit on nbias\n(about 1.2 uA) caps the tail and turns the boost\noff while the bias is dead"),
 ]
 
 MOS = {row[0]: row for row in BOOST_MOS}
@@ -76,7 +76,7 @@ def label(row):
 
 def schematic():
     text = HEADER
-    text += ("T {leith_rail_boost: slope detectors on vfb and a kicked auxiliary amplifier at the pass gate\n"
+    text += ("T {leith_rail_boost: tail sinks driven by sensors whose sources sit on vfb\n"
              "written by xschem/leith_rail_boost.py from sizing/circuit.py} 0 -780 0 0 0.4 0.4 {}\n")
     for index, (kind, pin) in enumerate(PINS):
         text += f"C {{devices/{kind}.sym}} 40 {-660 + 30 * index} 0 0 {{name=p{index + 1} lab={pin}}}\n"
@@ -118,14 +118,17 @@ B 5 -122.5 -2.5 -117.5 2.5 {name=vref dir=in}
 L 4 -120 0 -100 0 {}
 B 5 -122.5 37.5 -117.5 42.5 {name=nbias dir=in}
 L 4 -120 40 -100 40 {}
-B 5 117.5 -2.5 122.5 2.5 {name=gate dir=out}
+B 5 -122.5 57.5 -117.5 62.5 {name=pg dir=in}
+L 4 -120 60 -100 60 {}
+B 5 117.5 -2.5 122.5 2.5 {name=tail dir=inout}
 L 4 120 0 100 0 {}
 T {vdd} 0 -76 0 0 0.2 0.2 {hcenter=true}
 T {vss} 0 64 0 0 0.2 0.2 {hcenter=true}
 T {vfb} -95 -46 0 0 0.2 0.2 {}
 T {vref} -95 -6 0 0 0.2 0.2 {}
 T {nbias} -95 34 0 0 0.2 0.2 {}
-T {gate} 95 -6 0 1 0.2 0.2 {}
+T {pg} -95 54 0 0 0.2 0.2 {}
+T {tail} 95 -6 0 1 0.2 0.2 {}
 T {@symname} -100 105 0 0 0.25 0.25 {}
 T {@name} -100 -125 0 0 0.25 0.25 {}
 T {boost} 0 -52 0 0 0.2 0.2 {hcenter=true layer=13}

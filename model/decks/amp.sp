@@ -8,7 +8,7 @@ vbias nbias 0 dc %nbias ac 0
 vref_source ref_ideal 0 dc %vref
 rref ref_ideal vref 100k
 vin vfb 0 dc %vref ac 0
-xamp vdd 0 vfb vref nbias gate leith_rail_amp
+xamp vdd 0 vfb vref nbias gate tail leith_rail_amp
 
 * The inductor holds the output at DC and frees it in AC.
 vhold hold 0 dc %gate

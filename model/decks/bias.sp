@@ -4,7 +4,7 @@
 .options sparse
 
 vsup vdd 0 dc %vdd
-xbias vdd 0 nbias leith_rail_bias
+xbias vdd 0 nbias pg leith_rail_bias
 
 * one mirror unit as a probe of the unit current
 vprobe probe 0 dc 0.5

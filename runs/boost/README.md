@@ -1,5 +1,102 @@
 # Boost attempts
 
+## The tail boost
+
+The kicked boost below was replaced by a boost without memory that adds current to the error
+amplifier's own tail. The candidates were first run as ideal elements, then as transistors, both
+on the flat extraction of the core at commit e98613b (before any boost was drawn), by
+`ideal_tail.py` in this folder: it copies that extraction, adds behavioural elements or
+transistor lines, and runs one bench of `signoff/leith_rail.benches.toml` at one corner with
+`signoff sim`. Every figure of this section is from those runs (extracted core plus added lines,
+no layout of the added parts), worst copy of the bench; a blank is a run that was not made.
+
+    python3 runs/boost/ideal_tail.py EXTRACTION_DIR VARIANT BENCH CORNER
+
+The mended benches were first run once on the old cell (`signoff sim signoff/leith_rail.toml`,
+extracted core of fa6922b): the big step now reads 257 mV (tt) and 327 mV (ss_cold) above the
+100 uA level after the step up, where the old bench read nothing, and a ring ratio of 0.60 to 1.00;
+the brown-out window now holds the 1.239 V that the rail reached on the falling edge of the dip to
+1.0 V at tt (27 us into the run) as well as the 1.31 to 1.35 V peaks on the return.
+
+### Ideal transfers
+
+Each tail variant adds a current source from the tail to vss. `tailF` grows the tail so that the
+starved side of the pair keeps F nA, F (1 + exp(|e| / n Vt)) - 160 nA with n = 1.35, limited to
+3 uA (`L6`, `L10`: 6 and 10 uA); `dT` delays the sensed error through a first-order lag of T ns;
+`expI` is a detector resting at I nA, I (exp(|e| / n Vt) - 1), with no floor from the pair;
+`shunt1` sinks the rail once the pull-up side asks for more than 1 uA and `lift4` lifts the gate
+by 4 pF times the rising supply's slope. None means the core as it is.
+
+| Variant | Corner | Undershoot 5 / 50 pF (mV) | Overshoot (mV) | Recovery (us) | Ring | Supply step (mV) | Brown-out peak (V) | Start-up peak (mV) |
+|---|---|---|---|---|---|---|---|---|
+| none | tt | 502 / 427 | 344 | 20.1 | 0.19 | 161 | 1.429 | 49 |
+| none | ss_cold | 535 / 453 | 348 | 16.9 | 0.18 | 215 | 1.474 | 20 |
+| none | ff_hot | 450 / 393 | 324 | 18.8 | 0.12 | 108 | 1.515 | 94 |
+| tail80 | tt | 200 / 151 | 136 | 14.2 | 0.63 | 50 | 1.113 | 30 |
+| tail80 | ss_cold |  |  |  |  | 50 | 1.099 | 86 |
+| tail80 | ff_hot | 210 / 164 | 152 | 12.3 | 0.51 | 50 |  | 91 |
+| tail80L6 | tt | 189 / 149 | 136 | 14.2 | 1.27 |  |  |  |
+| tail80L6 | ss_cold |  |  |  |  |  |  |  |
+| tail80L6 | ff_hot | 202 / 163 | 153 | 12.3 | 2.17 |  |  |  |
+| tail80L10 | tt | 189 / 149 | 136 | 14.2 | 1.07 |  |  |  |
+| tail80L10 | ss_cold | 180 / 140 | 125 | 15.5 | 1.06 |  |  |  |
+| tail80L10 | ff_hot | 202 / 163 | 153 | 12.3 | 1.37 |  |  |  |
+| tail40 | tt | 222 / 171 | 153 | 16.9 | 0.58 | 68 | 1.132 |  |
+| tail40 | ss_cold | 214 / 162 | 141 | 18.4 | 0.75 | 66 | 1.114 |  |
+| tail40 | ff_hot | 233 / 187 | 172 | 14.2 | 0.52 | 68 |  |  |
+| tail80d50 | tt | 256 / 171 | 146 | 14.9 | 1.26 |  |  |  |
+| tail80d50 | ss_cold | 249 / 167 | 135 | 17.2 | 0.97 |  |  |  |
+| tail80d50 | ff_hot | 266 / 185 | 164 | 12.5 | 1.15 |  |  |  |
+| tail80d100 | tt | 303 / 208 | 157 | 15.2 | 0.99 |  |  |  |
+| tail80d100 | ss_cold | 295 / 201 | 146 | 17.7 | 1.00 |  |  |  |
+| tail80d100 | ff_hot | 310 / 208 | 174 | 12.7 | 0.83 |  |  |  |
+| tail80d200 | tt | 366 / 247 | 174 | 15.7 | 0.73 |  |  |  |
+| tail80d200 | ss_cold |  |  |  |  |  |  |  |
+| tail80d200 | ff_hot |  |  |  |  |  |  |  |
+| exp10 | tt | 257 / 208 | 190 | 18.5 | 0.57 |  |  |  |
+| exp10 | ss_cold | 247 / 195 | 174 | 19.4 | 0.40 |  |  |  |
+| exp10 | ff_hot | 271 / 227 | 213 | 15.5 | 0.22 |  |  |  |
+| exp20 | tt | 237 / 187 | 170 | 17.3 | 0.56 |  |  |  |
+| exp20 | ss_cold | 228 / 176 | 156 | 18.3 | 0.67 |  |  |  |
+| exp20 | ff_hot | 249 / 205 | 191 | 14.6 | 0.48 |  |  |  |
+| tail80L6+lift4 | tt |  |  |  |  | 50 | 1.070 |  |
+| tail80L6+lift4 | ss_cold |  |  |  |  | 54 | 1.074 |  |
+| tail80L6+lift4 | ff_hot |  |  |  |  | 50 |  |  |
+| tail80L6+lift4+shunt1 | tt | 189 / 149 | 104 | 10.5 | 0.69 |  |  |  |
+| tail80L6+lift4+shunt1 | ss_cold | 181 / 140 | 95 | 7.7 | 0.58 |  |  |  |
+| tail80L6+lift4+shunt1 | ff_hot | 202 / 163 | 118 | 11.1 | 0.50 |  |  |  |
+
+The class-AB tail (tail80) meets the undershoot rows only with a 6 or 10 uA limit and only at tt
+and ss_cold (ff_hot 202 / 163 mV), rings at every corner (0.50 to 2.17 per period against 0.25),
+and misses recovery even with the rail shunt (7.7 to 11.1 us); the lift holds the brown-out peak
+at 1.07 V and leaves the supply step at 50 to 54 mV. At ss_cold tail80 with the 3 uA limit found a
+rail that had not settled before the step (8 mV), so its big step there is not given. The decisive figures are the lagged ones: a 50 ns lag in
+sensing the error costs 56 mV of the 5 pF undershoot at tt and a 100 ns lag costs 103 mV, so
+whatever senses the error must act at once. A detector that rests at 10 or 20 nA and acts at once
+(exp10, exp20) gives 228 to 271 mV, and its rest current is paid for out of the 30 nA that
+quiescent_boost leaves.
+
+### Transistor attempts of the tail boost
+
+| Attempt | Circuit | Corner | Undershoot 5 / 50 pF (mV) | Overshoot (mV) | Recovery (us) | Ring | Quiescent (uA, tt) |
+|---|---|---|---|---|---|---|---|
+{ATTEMPTS}
+
+Attempt 1 is the flipped-voltage-follower tail of the plan: each input's sense device (pair units
+in series, a sixth to a tenth of a pair side) is held at 6.7 or 13.35 nA from the bias mirror,
+and its drain turns on a short sink on the tail when it starves. The drain node rises at its sense
+current, so the sink comes on 150 to 200 ns late; at 13.35 nA the cell costs 40 nA (0.379 uA) and
+the ring bench's decay at tt grows from 0.185 to 0.303. Attempt 2 puts the follower's sinks on more
+of the rest tail (fixed tail 8 to 12 units), adds capacitance, a diode or a clamp at the drains, or
+shrinks the limit: with the sinks carrying current at rest the follower oscillates on its own
+(2 MHz, fixed tail 6 or 8 units), and otherwise the rail relaxes between 0.8 and 1.0 V for about
+15 us after the step up or the boost does nothing. Attempt 3, the cell drawn, senses at vfb itself:
+an lvt nfet and an lvt pfet with their sources on vfb are copies of diodes that stand on vref, so
+each carries its rest current times exp(|e| / n Vt) with no node to charge first; their currents
+are mirrored into sinks on the tail behind one limit on nbias.
+
+## The kicked boost
+
 The boost was designed on the schematic at tt, ss_cold and ff_hot, with the big-step, supply-step
 and brown-out benches of `benches/` (copies with the schematic's net names) run by
 `signoff sim ... --schematic`, one candidate netlist a folder. Every figure below is from the
@@ -36,7 +133,7 @@ too far at each trip, so the rail saws between 0.92 and 1.07 V for more than 80 
 release row fails. After the return from 0.6 V the bias is dead for the first microseconds of
 the edge, so nothing holds the gate and the rail follows vdd to about 1.35 to 1.39 V.
 
-## On the extracted core
+### On the extracted core
 
 The drawn cell (attempt 7) was then simulated on the extracted core, and it misses by far more than
 on the schematic. The detectors run on 1.5 to 6 nA, and the layout puts 60 to 80 fF of wiring on
@@ -66,7 +163,7 @@ with the bench stepping at 2 ns (at commit 64924ec, its step changed in the work
 18.4 us of recovery. The figures at every corner are those of the sign-off run named in the
 README.
 
-## Variants of the extracted core
+### Variants of the extracted core
 
 From here on every attempt edits the extracted core itself, so that the layout's wiring is in
 every figure: `python3 runs/boost/extracted_variants.py VARIANT BENCH CORNER` copies the flat
@@ -99,7 +196,7 @@ after the brown-out (tt).
 | 18 | ff4, ff8 | on the switch cell: a pfet diode on a 0.97 pF MIM to vss, mirrored 4 or 8 times into the pass gate, so a rising supply pulls the gate up in proportion to its slope | line step (tt) 47.0 and 46.4 mV on the rising edge, but 155.0 and 168.1 mV on the falling one; brown-out peak 1.195 V (tt), unchanged; 0.3597 uA at rest (ff8) |
 | 18 | ffb | ff8 with a common-gate nfet on vb whose source a 1.8 pF MIM couples to vdd, pulling the gate down on a falling supply | line step 132.9 mV (tt), 190.4 mV (ss_cold), 57.3 mV (ff_hot); every regulation sample at tt unsettled (the coupled source recovers through its own 3.5 nA) |
 
-## Why the big step stays out of reach
+### Why the big step stays out of reach
 
 Every detector that can run on the few nanoamps that the 0.37 uA row leaves (about 12 nA over the
 core) turns on exponentially: a common-gate device resting at I0 passes I0 exp(dV / n Vt) when
