@@ -16,11 +16,18 @@ set mos [json::json2dict [exec $python -c $export]]
 
 # Rows, left to right. D:NAME is a dummy of NAME's size and | a gap between groups.
 # The sensors MN and MP sit amid the diode units they copy.
-set limit_row {ML ML ML ML ML ML ML ML}
-set sink_row {MH MZ MH MH MK MK MY MK MK MK}
+set limit_row [lrepeat [dict get $mos ML count] ML]
+# each sink's units flank its diode, so their counts set the row
+proc flanked {units diode} {
+    global mos
+    set count [dict get $mos $units count]
+    set before [expr {$count / 2}]
+    return [concat [lrepeat $before $units] $diode [lrepeat [expr {$count - $before}] $units]]
+}
+set sink_row [concat [flanked MH MZ] [flanked MK MY]]
 set pdiode_row {D:MQ MQ MQ MQ MQ MP MQ MQ MQ MQ D:MQ MX1 MX2}
-set ndiode_row {MT3 MT2 MT1 | D:MR MR MR MN MR MR D:MR}
-set supply_row {MS3 MS2 MS1}
+set ndiode_row [concat [lreverse [lsearch -all -inline -glob [dict keys $mos] MT*]] | {D:MR MR MR MN MR MR D:MR}]
+set supply_row [lmap index [lreverse [lsearch -all -inline -glob [dict keys $mos] MS*]] {set index}]
 
 # Stack, bottom up. A row sends its gates to the channel on its gate side and its
 # strips to the other one; two rows may share the channel between them. A row marked

@@ -44,7 +44,7 @@ WIRES = {
 
 # Boost cell, fixed sizes (not genes): each row is name, drain, gate, source, body, model, W, L, count.
 # Small units are ratioed by count, never by W, so that every ratio is made of equal devices.
-BOOST_CHAIN_SERIES = 3
+BOOST_CHAIN_SERIES = 4
 
 
 def _chain(prefix, top, gate, bottom, body, model, width, length, count, inner):
@@ -66,7 +66,7 @@ BOOST_MOS = (
        ("XMZ", "z", "z", "vss", "vss", "nfet_01v8", 0.42, 0.5, 1),
        ("XMK", "tail", "y", "lim", "vss", "nfet_01v8", 0.42, 0.5, 5),
        ("XMH", "tail", "z", "lim", "vss", "nfet_01v8", 0.42, 0.5, 3),
-       ("XML", "lim", "nbias", "vss", "vss", "nfet_01v8", 17.75, 1.82, 8)]
+       ("XML", "lim", "nbias", "vss", "vss", "nfet_01v8", 12, 0.5, 8)]
 )
 # name, top plate, bottom plate, side in um
 BOOST_MIM = []

@@ -14,8 +14,9 @@ PINS = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "vfb"), ("ipin", "vref"), (
 
 # groups, their place on the sheet and the reasons beside them
 GROUPS = [
-    ("levels", ["XMS1", "XMS2", "XMS3", "XMR", "XMQ", "XMT1", "XMT2", "XMT3"], 0,
-     "three bias units in series each way pass about 4.5 nA\nthrough vref: vgn stands a diode above vref and vgp\n"
+    ("levels", [row[0] for row in BOOST_MOS if row[0].startswith("XMS")] + ["XMR", "XMQ"]
+     + [row[0] for row in BOOST_MOS if row[0].startswith("XMT")], 0,
+     "four bias units in series each way pass about 3.4 nA\nthrough vref: vgn stands a diode above vref and vgp\n"
      "a diode below it, and vref sees only the two\nchains' mismatch"),
     ("sensors", ["XMN", "XMP"], 1,
      "copies of the diodes with their sources on vfb itself:\nMN carries a quarter of the chain's current times\n"
@@ -25,7 +26,7 @@ GROUPS = [
      "lvt pfets keep x high enough for MN at 1.4 V"),
     ("tail sinks and limit", ["XMK", "XMH", "XML"], 3,
      "5 and 3 units on the amplifier's tail: its current\ngrows with the error on either side and the pair\n"
-     "turns it into gate current. The limit on nbias\n(about 1.2 uA) caps the tail and turns the boost\noff while the bias is dead"),
+     "turns it into gate current. The limit on nbias\ncaps the tail and turns the boost off while the\nbias is dead; it is short so that its gate adds\nlittle to nbias"),
 ]
 
 MOS = {row[0]: row for row in BOOST_MOS}
