@@ -9,9 +9,9 @@ xbias vdd 0 nbias pg leith_rail_bias
 * with the rest of the regulator around them
 vref_source ref_ideal 0 1.0
 rref ref_ideal vref 100k
-xamp vdd 0 vout vref nbias gate tail leith_rail_amp
+xamp vdd 0 vout vref nbias gate amp_tail leith_rail_amp
 xpass vdd 0 gate nbias vout leith_rail_pass
-xboost vdd 0 vout vref nbias gate leith_rail_boost
+xboost vdd 0 vout vref nbias pg amp_tail leith_rail_boost
 cl vout 0 5p
 iload 0 load_gate dc 1u
 rload load_gate 0 100meg

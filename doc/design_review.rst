@@ -472,3 +472,175 @@ signoff/pending with their records in runs/boost.
      - The bench takes the last sample outside the band instead, and a rail that stays inside
        has recovered at once (0 us).
      - brownout bench, row brownout_recovery
+
+Review of the tail boost
+------------------------
+
+The kicked boost was replaced by one without memory that adds current to the error amplifier's
+own tail (runs/boost, "The tail boost"). The findings K1 to K7 on the kicked boost and F1 to F5 of
+the plan's own review are answered first, each with the run or row that now covers it. Figures
+marked D are from `signoff sim signoff/leith_rail.toml` on the extracted core of commit e9ca291
+(worst copy of the bench); those marked S are from the sign-off run named in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Finding on the kicked boost
+     - Now
+     - Covered by
+   * - K1
+     - The rail rang at 7.7 to 12.2 MHz after the step up and reached 1.324 V at ss_cold; the
+       bench read overshoot only after the step down.
+     - The bench reads overshoot after either edge and the ring after either edge. After the
+       step up the rail now rises 2.8 to 4.2 mV above its 100 uA level (D); the ring's decay per
+       period after the step up is 0.18 to 0.54, still above 0.25 at tt and ff_hot.
+     - rows big_step_overshoot and big_step_ring (open)
+   * - K2
+     - kick was a memory; recovery at ss_cold doubled to 34.4 us.
+     - The cell holds no latch and no capacitor; every current in it follows the error at once.
+       Recovery is 17.3 us at ss_cold and 17.7 us at tt (D), against 16.9 and 20.1 us with no
+       boost.
+     - row big_step_recovery (open)
+   * - K3
+     - The auxiliary amplifier could only pull the gate down below 1.3 V of supply, and drove the
+       rail to 1.24 V on the falling edge of the dip to 1.0 V, outside the bench's window.
+     - There is no second amplifier, and the brown-out window starts at the falling edge. Over
+       the falling edge and the dip the rail now stays at or under 1.002 V (D, tt and ff_hot).
+     - row brownout_peak (open, see N3)
+   * - K4
+     - kick followed vdd at power-up and the rail followed the supply to 1.35 V.
+     - The tail sinks stand behind a limit on nbias, so they carry nothing while the bias is
+       dead. The start-up peak is within its row (S).
+     - row startup_peak (met)
+   * - K5
+     - The brown-out peak comes from the core's gate winding up in dropout.
+     - Not fixed, and made worse after the deep dip: see N3.
+     - row brownout_peak (open)
+   * - K6
+     - The rising supply edge was unchanged.
+     - The boost acts on the error at vfb on both edges (S).
+     - row line_step (open)
+   * - K7
+     - The boost was 8200 um2.
+     - 39.17 um by 54.26 um, 2125 um2; the core is 0.0177 mm2 (`make layout`).
+     - README, area
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Finding of the plan's review
+     - Now
+     - Covered by
+   * - F1
+     - Adaptive biasing is too weak; the boost needs a class-AB strength, each transfer run as an
+       ideal element first.
+     - The ideal transfers were run at three corners (runs/boost). The class-AB tail (the pair's
+       starved side held at 80 nA) nearly meets the undershoot rows, but only if it acts at once:
+       a 50 ns lag costs 56 mV and a 100 ns lag 103 mV of the 5 pF undershoot at tt.
+     - runs/boost, ideal transfers
+   * - F2
+     - A boosted gm puts gm Rz far above one, and no bench saw a ring.
+     - New row big_step_ring; the loop bench prints the margin with the tail held at three times
+       its rest (S).
+     - rows big_step_ring (open) and phase_margin_boosted (printed, not gated)
+   * - F3
+     - A positive-feedback bias latches under mismatch.
+     - The cell has no positive-feedback loop: its sensors are copies of fixed diodes, and the
+       only loop is the regulator's own.
+     - none needed
+   * - F4
+     - On the return from the dip to 1.0 V the gate must move 167 to 186 mV on the error alone.
+     - After the dip to 1.0 V the rail peaks at 1.14 to 1.18 V (D); the wind-up limit and the
+       supply-edge lift of the bound were not built.
+     - row brownout_peak (open)
+   * - F5
+     - A tail that follows a pass replica is not common mode at balance.
+     - The sinks follow the error, not the load; at rest they carry only their rest currents.
+     - rows phase_margin and ring_decay (met)
+
+One reviewer, given only the specification, the boost's rows and the change, read the cell and
+ran it, added as transistor lines to the extraction of commit e98613b (as attempt 3 of
+runs/boost), with the project's benches and decks of its own: operating points at 1.8, 1.4 and
+1.0 V, an open-loop sweep of vfb and 30 mismatch seeds at 1.8 V at each corner. It found no
+second operating point, the tail sinks stay off (at most 0.1 nA) while the bias is dead in the
+deep dip, boost_release holds, and vref present before vdd does not move vref by more than
+1 mV at 0.6 V of supply. It did not run the loop bench, the line step without the boost, the
+start-up at ss_cold and ff_hot, or mismatch at 1.4 V. The reviewed cell had level chains of three
+units and a limit of eight units of W 17.75, L 1.82 um. The drawn cell's chains have four units,
+which brought quiescent_boost from 0.3720 to 0.3652 uA on the extracted core, and its limit is
+eight units of W 12, L 0.5 um, after N3's first cause. Its findings, with the drawn cell's
+figures where they were run again (D):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The ring after the step up into 50 pF rises from 0.08 without the boost to 0.58 with it
+       (tt); the boost raises the loop's gain-bandwidth on each half period of the ring.
+     - serious
+     - Open. A boost that stays off near zero error (a dead zone) rings less but gives up
+       undershoot (runs/boost, tail40 and attempt 2).
+     - row big_step_ring (open)
+   * - N2
+     - The big-step rows are missed at every corner (drawn cell: 318, 418 and 293 mV into 5 pF
+       at tt, ss_cold and ff_hot), though each is better than with no boost (502, 535, 450 mV).
+     - serious
+     - Open; the undershoot rows need the error sensed within tens of nanoseconds from a
+       current the pair already carries (runs/boost).
+     - rows big_step_undershoot, _50p, _overshoot, _recovery (open)
+   * - N3
+     - The deep brown-out's peak is worse with the boost: 1.586 V at tt and 1.689 V at ff_hot
+       after the dip to 0.6 V, against 1.429 and 1.515 V without it (D). On the return edge the
+       rail is still in dropout, the rail-low sensor asks for the full limit and the gate winds
+       down further than the 160 nA tail alone would take it. In the reviewed cell the limit's
+       258 um2 gate also held nbias at 0.30 V through the dip (1.702 V at tt); the drawn limit's
+       gate is 48 um2.
+     - serious
+     - Open. A wind-up limit on the gate or a sensor that stays off while the supply is in
+       dropout; neither is drawn.
+     - row brownout_peak (open)
+   * - N4
+     - No headroom at 1.4 V: vgn stands at vref plus an lvt nfet's Vgs under body effect,
+       1.433 V at tt, above a 1.4 V supply, so the level chain runs in triode and the rail-low
+       side's extra tail current at vfb = 0.90 V falls from 202 nA (1.8 V) to 13 nA (ss_cold,
+       1.4 V). At 1.0 V of supply the rail-low side is off.
+     - serious
+     - Open. A native diode and sensor would leave headroom but the diode-connected native runs
+       with too little drain voltage to be copied (runs/boost, option n1).
+     - rows big_step_undershoot at ss_cold (open)
+   * - N5
+     - The short (L 0.5 um) sensors and mirrors copy with large systematic errors because their
+       drain voltages differ: the rail-low gain is 10.2 at tt and 27 at ff_hot against the
+       drawn 5, and the tail's rest current grows 15.8 nA at tt and 58.9 nA at ff_hot.
+     - serious
+     - Open. Longer units did not draw in the layout script and were not kept.
+     - rows quiescent_boost (met at tt, 0.3652 uA, D), phase_margin_mismatch
+   * - N6
+     - Mismatch sets the rest current: over 30 seeds at 1.8 V the extra tail current has a mean
+       of 24.3 nA at tt and 75.0 nA at ff_hot, and at most 127.9 and 209.1 nA.
+     - serious
+     - Open; larger sensor and mirror areas.
+     - rows phase_margin_mismatch (S), quiescent_boost (tt only)
+   * - N7
+     - The schematic's note says that vref sees only the two chains' mismatch, which is not so at
+       1.4 V, where the starved chain left 3.2 nA into vref (0.32 mV through 100 kOhm) in the
+       reviewed cell.
+     - minor
+     - The note now names the supply range.
+     - schematic note
+   * - N8
+     - The line step with the boost reads 99.1 mV at tt; the same bench without the boost was
+       not run by the reviewer.
+     - minor
+     - Without the boost it reads 161 mV at tt (runs/boost, none).
+     - row line_step (open)

@@ -66,7 +66,7 @@ BOOST_MOS = (
        ("XMZ", "z", "z", "vss", "vss", "nfet_01v8", 0.42, 0.5, 1),
        ("XMK", "tail", "y", "lim", "vss", "nfet_01v8", 0.42, 0.5, 5),
        ("XMH", "tail", "z", "lim", "vss", "nfet_01v8", 0.42, 0.5, 3),
-       ("XML", "lim", "nbias", "vss", "vss", "nfet_01v8", 12, 0.5, 8)]
+       ("XML", "lim", "nbias", "vss", "vss", "nfet_01v8", 12, 0.5, 4)]
 )
 # name, top plate, bottom plate, side in um
 BOOST_MIM = []

@@ -17,7 +17,7 @@ GROUPS = [
     ("levels", [row[0] for row in BOOST_MOS if row[0].startswith("XMS")] + ["XMR", "XMQ"]
      + [row[0] for row in BOOST_MOS if row[0].startswith("XMT")], 0,
      "four bias units in series each way pass about 3.4 nA\nthrough vref: vgn stands a diode above vref and vgp\n"
-     "a diode below it, and vref sees only the two\nchains' mismatch"),
+     "a diode below it. Above about 1.55 V of supply vref\nsees only the two chains' mismatch; below it the\nupper chain runs short of headroom and vref takes\nthe difference"),
     ("sensors", ["XMN", "XMP"], 1,
      "copies of the diodes with their sources on vfb itself:\nMN carries a quarter of the chain's current times\n"
      "exp(-error / n Vt), MP an eighth times exp(+error / n Vt),\nwith no node to charge first. MP's current is drawn\n"

@@ -17,8 +17,10 @@ C {devices/iopin.sym} 40 -480 0 0 {name=p7 lab=tail}
 T {levels} 200 -500 0 0 0.35 0.35 {}
 T {four bias units in series each way pass about 3.4 nA
 through vref: vgn stands a diode above vref and vgp
-a diode below it, and vref sees only the two
-chains' mismatch} 200 -460 0 0 0.25 0.25 {}
+a diode below it. Above about 1.55 V of supply vref
+sees only the two chains' mismatch; below it the
+upper chain runs short of headroom and vref takes
+the difference} 200 -460 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -200 0 0 {name=MS1
 W=2.31
 L=5.12
@@ -448,7 +450,7 @@ C {devices/lab_pin.sym} 2880 60 0 0 {name=l71 lab=z}
 N 2960 60 3040 60 {lab=vss}
 C {devices/lab_pin.sym} 3040 60 0 1 {name=l72 lab=vss}
 T {3 units of W = 0.42, L = 0.5} 3060 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 320 0 0 {name=ML[0:7]
+C {sky130_fd_pr/nfet_01v8.sym} 2940 320 0 0 {name=ML[0:3]
 W=12
 L=0.5
 nf=1
@@ -470,4 +472,4 @@ N 2920 320 2880 320 {lab=nbias}
 C {devices/lab_pin.sym} 2880 320 0 0 {name=l75 lab=nbias}
 N 2960 320 3040 320 {lab=vss}
 C {devices/lab_pin.sym} 3040 320 0 1 {name=l76 lab=vss}
-T {8 units of W = 12, L = 0.5} 3060 300 0 0 0.25 0.25 {}
+T {4 units of W = 12, L = 0.5} 3060 300 0 0 0.25 0.25 {}

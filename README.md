@@ -8,30 +8,31 @@ MIM Miller capacitor with a res_xhigh_po nulling resistor splits the poles. A PT
 biases the amplifier and a small output bleed. Its unit current is 13.35 nA at tt (extracted
 layout, `signoff sim` of bench bias_start at commit 0ffb15f). Its start-up is static: a long stack
 of pfets, each turned on by its gate at vss, pulls the injector's gate up at any supply slope, and
-the running bias pulls it back down. A boost cell watches vfb for fast rises and falls and, while
-one lasts, turns on a small auxiliary amplifier that drives the pass gate with microamps; at rest
-it costs about 19 nA. On the drawn core it does not yet hold the big load step, supply step or
-brown-out that it was made for (see Boost below).
+the running bias pulls it back down. A boost cell adds current to the amplifier's own tail while
+vfb stands away from vref: two lvt sensors with their sources on vfb, copies of diodes that stand
+a threshold above and below vref, carry their nanoamp rest currents times exp(|error| / n Vt),
+and mirrors turn that into tail current behind a limit on nbias. It has no memory and costs about
+25 nA at rest. It cuts the rail's dip in the big load step by a third, but it does not yet meet
+the boost's own rows (see the datasheet's Boost section).
 The sizes come from a genetic algorithm that scores every candidate over a fixed-seed mismatch
 batch (`sizing/`, record in `runs/size`). The whole core is drawn by one Magic script a cell, and
 every row is judged on its extracted transistors. The datasheet, with its curves, is
 [doc/datasheet.md](doc/datasheet.md).
 
 ```
-  vdd ──┬────────────────┬──────────────────┬──────────────────────┐
-        │                │                  │                      │
-  ┌─────┴──────┐   ┌─────┴───────┐   gate   │               ┌──────┴───────┐
-  │ bias       │   │ amplifier   ├──────────┼──────────────►│ pass         ├──┬──► vout
-  │ beta mult. │   │ 5T, NMOS in │          │               │ pfet, Cm, Rz │  │
-  │ start-up   │   │ lvt load    │   ┌──────┴───────┐  gate │ bleed        │  │
-  └─────┬──────┘   └──┬───┬───┬──┘   │ boost        ├──────►│              │  │
-        │ nbias       │   │   │      │ slope detect │       └──────┬───────┘  │
-        │             │   │   │      │ aux. amp     │              │          │
-        │             │   │   │      └──┬───┬───┬───┘              │          │
-        ├─────────────┘   │   │ vfb     │   │   │ vfb              │          │
-        ├─────────────────┼───┴─────────┼───┼───┴──────────────────┼──────────┘
-        └─────────────────┼─────────────┘   │                      │
-                   vref ──┴─────────────────┘        nbias to pass ┘
+  vdd ──┬────────────────┬─────────────────────────────────┬──────────────────┐
+        │                │                                 │                  │
+  ┌─────┴──────┐   ┌─────┴───────┐  pg ┌──────────────┐    │           ┌──────┴───────┐
+  │ bias       ├───┼─────────────┼────►│ boost        │    │    gate   │ pass         ├──┬──► vout
+  │ beta mult. │   │             │     │ vfb sensors  │    │  ┌───────►│ pfet, Cm, Rz │  │
+  │ start-up   │   │ amplifier   │tail │ tail sinks   │    │  │        │ bleed        │  │
+  └─────┬──────┘   │ 5T, NMOS in │◄────┤ nbias limit  │    │  │        └──────┬───────┘  │
+        │ nbias    │ lvt load    ├─────┼──────────────┼────┼──┘               │          │
+        │          └──┬───┬───┬──┘     └──┬───┬───┬───┘    │                  │          │
+        ├─────────────┘   │   │ vfb       │   │   │ vfb    │                  │          │
+        ├─────────────────┼───┴───────────┼───┼───┴────────┼──────────────────┼──────────┘
+        └─────────────────┼───────────────┘   │            │   nbias to pass  │
+                   vref ──┴───────────────────┘                               ┘
 ```
 
 ## Results
@@ -166,13 +167,15 @@ flow or logic fault applies.
 
 ![leith_rail_core layout](doc/layout.png)
 
-The core is 342.1 um by 74.1 um (0.0253 mm2, from `make layout`). From left to right it holds
+The core is 239.5 um by 74.1 um (0.0177 mm2, from `make layout`). From left to right it holds
 the bias cell, the boost cell, the error amplifier and the pass cell, with the supply bus on metal3
-along the top and vss on metal2 along the bottom. nbias crosses the boost and the amplifier on metal4,
-and the pass gate crosses the amplifier back to the boost. The bias resistor is a column of res_xhigh_po strips with a dummy at each
-side, and its four beta units sit around M1. The boost cell draws the 19 pfets of its pb mirror
-as one row of equal units around MB1, its nfet mirrors side by side in one row with the auxiliary
-pair beside them, and its three MIMs in the lower right corner. The input pair is a common-centroid
+along the top and vss on metal2 along the bottom. nbias crosses the boost and the amplifier on metal4;
+pg runs from the bias cell to the boost in the first gap and the amplifier's tail from the boost
+in the second. The bias resistor is a column of res_xhigh_po strips with a dummy at each
+side, and its four beta units sit around M1. The boost cell is 39.2 um by 54.3 um (2125 um2,
+against an aim of at most 3000 um2). It draws each sensor among the units of the diode it copies,
+with dummies at the row ends, each sink's units beside its diode, the limit in one row along vss
+and the level chains' series units abutted. The input pair is a common-centroid
 array of two units a side with dummies, and the mirror load is interdigitated. The pass cell
 holds eight pass units in one well, the Miller MIM beside them, Rz in segments and the bleed row.
 Pins vref, vfb and vout are on metal3 at the bottom edge. Each leaf has its own script in

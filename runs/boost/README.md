@@ -80,7 +80,17 @@ quiescent_boost leaves.
 
 | Attempt | Circuit | Corner | Undershoot 5 / 50 pF (mV) | Overshoot (mV) | Recovery (us) | Ring | Quiescent (uA, tt) |
 |---|---|---|---|---|---|---|---|
-{ATTEMPTS}
+| 1 | follower tail, sense 3 units in series at 13.35 nA, sink W 1 L 0.5 | tt | 489 / 334 | 284 | 15.2 | 11.1 (relaxes) | |
+| 1 | the same, sink W 0.42 L 0.15, 1 fF on the drains | tt | 456 / 298 | 289 | 17.0 | 1.82 | 0.379 |
+| 1 | sense 5 units in series at 6.7 nA (two mirror units in series) | tt | 495 / 353 | 185 | 16.2 | 3.97 (relaxes) | 0.362 |
+| 2 | 1, fixed tail 8 of 12 units | tt | 335 / 235 | 322 | 18.6 | 13.9 (oscillates at rest) | |
+| 2 | 1 at 6.7 nA, limit 1.2 uA | tt | 496 / 356 | 196 | 16.6 | 0.71 (relaxes) | |
+| 2 | the same, 30 fF on the drains | tt | 494 / 419 | 339 | 22.5 | 0.27 | |
+| 2 | the same, a diode at each drain (shortfall mirrored) | tt | 492 / 417 | 292 | 20.5 | 0.18 | |
+| 3 | sensors on vfb, sinks 5 and 3 units (the cell drawn) | tt | 287 / 230 | 263 | 17.5 | 0.58 | 0.366 |
+| 3 | the same, sinks 8 and 8 units | tt | 263 / 205 | 180 | 15.1 | 0.46 | 0.428 |
+| 3 | the same | ss_cold | 357 / 295 | 174 | 19.0 | 0.43 | |
+| 3 | the same | ff_hot | 252 / 202 | 179 | 11.8 | 0.57 | |
 
 Attempt 1 is the flipped-voltage-follower tail of the plan: each input's sense device (pair units
 in series, a sixth to a tenth of a pair side) is held at 6.7 or 13.35 nA from the bias mirror,
