@@ -25,8 +25,8 @@ proc flanked {units diode} {
     return [concat [lrepeat $before $units] $diode [lrepeat [expr {$count - $before}] $units]]
 }
 set sink_row [concat [flanked MH MZ] [flanked MK MY]]
-set pdiode_row {D:MQ MQ MQ MQ MQ MP MQ MQ MQ MQ D:MQ MX1 MX2}
-set ndiode_row [concat [lreverse [lsearch -all -inline -glob [dict keys $mos] MT*]] | {D:MR MR MR MN MR MR D:MR}]
+set pdiode_row [concat D:MQ [flanked MQ MP] D:MQ MX1 MX2]
+set ndiode_row [concat [lreverse [lsearch -all -inline -glob [dict keys $mos] MT*]] | D:MR [flanked MR MN] D:MR]
 set supply_row [lmap index [lreverse [lsearch -all -inline -glob [dict keys $mos] MS*]] {set index}]
 
 # Stack, bottom up. A row sends its gates to the channel on its gate side and its

@@ -55,8 +55,8 @@ def _chain(prefix, top, gate, bottom, body, model, width, length, count, inner):
 
 BOOST_MOS = (
     _chain("XMS", "vgn", "pg", "vdd", "vdd", "pfet_01v8", 2.31, 5.12, BOOST_CHAIN_SERIES, "s")
-    + [("XMR", "vgn", "vgn", "vref", "vss", "nfet_01v8_lvt", 1, 0.5, 4),
-       ("XMQ", "vgp", "vgp", "vref", "vdd", "pfet_01v8_lvt", 0.5, 0.5, 8)]
+    + [("XMR", "vgn", "vgn", "vref", "vss", "nfet_01v8_lvt", 1, 0.5, 8),
+       ("XMQ", "vgp", "vgp", "vref", "vdd", "pfet_01v8_lvt", 0.5, 0.5, 16)]
     + _chain("XMT", "vgp", "nbias", "vss", "vss", "nfet_01v8", 1.58, 1.82, BOOST_CHAIN_SERIES, "t")
     + [("XMN", "x", "vgn", "vfb", "vss", "nfet_01v8_lvt", 1, 0.5, 1),
        ("XMP", "z", "vgp", "vfb", "vdd", "pfet_01v8_lvt", 0.5, 0.5, 1),

@@ -158,13 +158,13 @@ def test_cost_of_a_real_deck(case):
     # gate areas are checked against the netlist with the decks
     areas = circuit.gate_areas(GENES)
     # 539.3904 um2 of sized devices over the 0.42 um2 start-up pull-down was 1284.2629; the boost's
-    # fixed devices add 90.0812 um2 and its mirror units set the smallest gate, 0.21 um2
-    assert sum(areas) / min(areas) == pytest.approx((1284.2629 * 0.42 + 90.0812) / 0.21, rel=1e-7)
+    # fixed devices add 94.0812 um2 and its mirror units set the smallest gate, 0.21 um2
+    assert sum(areas) / min(areas) == pytest.approx((1284.2629 * 0.42 + 94.0812) / 0.21, rel=1e-7)
     expected = math.sqrt(sum(areas) / min(areas)) * ((1 + dropout) * (1 + error)) ** 2 * fom
     assert [terms[name] for name in ("phase_penalty", "supply_penalty", "margin_penalty", "window_penalty")] == [1.0] * 4
     assert value == pytest.approx(expected, rel=1e-5)
     # 2.20230e-6 before the boost, times the square root of the area ratio's growth
-    assert value == pytest.approx(2.20230e-6 * math.sqrt(2997.4839 / 1284.2629), rel=1e-5)
+    assert value == pytest.approx(2.20230e-6 * math.sqrt(3016.5315 / 1284.2629), rel=1e-5)
 
 
 def test_flipped_quiescent_sign_raises(case):

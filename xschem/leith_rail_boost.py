@@ -19,8 +19,8 @@ GROUPS = [
      "four bias units in series each way pass about 3.4 nA\nthrough vref: vgn stands a diode above vref and vgp\n"
      "a diode below it. Above about 1.55 V of supply vref\nsees only the two chains' mismatch; below it the\nupper chain runs short of headroom and vref takes\nthe difference"),
     ("sensors", ["XMN", "XMP"], 1,
-     "copies of the diodes with their sources on vfb itself:\nMN carries a quarter of the chain's current times\n"
-     "exp(-error / n Vt), MP an eighth times exp(+error / n Vt),\nwith no node to charge first. MP's current is drawn\n"
+     "copies of the diodes with their sources on vfb itself:\nMN carries an eighth of the chain's current times\n"
+     "exp(-error / n Vt), MP a sixteenth times exp(+error / n Vt),\nwith no node to charge first. MP's current is drawn\n"
      "from the rail, so it also sinks the rail while it is high"),
     ("mirrors", ["XMX1", "XMX2", "XMY", "XMZ"], 2,
      "lvt pfets keep x high enough for MN at 1.4 V"),

@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 180 580 0 0 {name=l15 lab=pg}
 N 260 580 340 580 {lab=vdd}
 C {devices/lab_pin.sym} 340 580 0 1 {name=l16 lab=vdd}
 T {W = 2.31, L = 5.12} 360 560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 840 0 0 {name=MR[0:3]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 840 0 0 {name=MR[0:7]
 W=1
 L=0.5
 nf=1
@@ -135,8 +135,8 @@ N 220 840 180 840 {lab=vgn}
 C {devices/lab_pin.sym} 180 840 0 0 {name=l19 lab=vgn}
 N 260 840 340 840 {lab=vss}
 C {devices/lab_pin.sym} 340 840 0 1 {name=l20 lab=vss}
-T {4 units of W = 1, L = 0.5} 360 820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 1100 0 0 {name=MQ[0:7]
+T {8 units of W = 1, L = 0.5} 360 820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 1100 0 0 {name=MQ[0:15]
 W=0.5
 L=0.5
 nf=1
@@ -158,7 +158,7 @@ N 220 1100 180 1100 {lab=vgp}
 C {devices/lab_pin.sym} 180 1100 0 0 {name=l23 lab=vgp}
 N 260 1100 340 1100 {lab=vdd}
 C {devices/lab_pin.sym} 340 1100 0 1 {name=l24 lab=vdd}
-T {8 units of W = 0.5, L = 0.5} 360 1080 0 0 0.25 0.25 {}
+T {16 units of W = 0.5, L = 0.5} 360 1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 1360 0 0 {name=MT1
 W=1.58
 L=1.82
@@ -253,8 +253,8 @@ C {devices/lab_pin.sym} 340 2140 0 1 {name=l40 lab=vss}
 T {W = 1.58, L = 1.82} 360 2120 0 0 0.25 0.25 {}
 T {sensors} 1100 -500 0 0 0.35 0.35 {}
 T {copies of the diodes with their sources on vfb itself:
-MN carries a quarter of the chain's current times
-exp(-error / n Vt), MP an eighth times exp(+error / n Vt),
+MN carries an eighth of the chain's current times
+exp(-error / n Vt), MP a sixteenth times exp(+error / n Vt),
 with no node to charge first. MP's current is drawn
 from the rail, so it also sinks the rail while it is high} 1100 -460 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 -200 0 0 {name=MN
