@@ -34,7 +34,7 @@ save v(vout_small) v(vout_large) i(vsup_small) i(vsup_large)
 + v(xsmall.xcore.xpass_zero) v(xlarge.xcore.xpass_zero)
 
 * The run starts from the operating point at 1 uA, checked below to be alive and still.
-* The boosted loop can ring near 7 MHz while kick is high, so the step is held to 5 ns.
+* The boosted loop rings at several MHz after each edge, so the step is held to 5 ns.
 tran 5n 150u 0 5n
 
 foreach copy small large

@@ -37,8 +37,8 @@ save v(vout_deep) v(vout_shallow) i(vsup_deep) i(vsup_shallow)
 + v(xdeep.xcore.xpass_zero) v(xshallow.xcore.xpass_zero)
 
 * The run starts from the operating point at 1.8 V, checked below to be alive and still.
-* The boosted loop can ring near 7 MHz while kick is high. A 20 ns step reads every figure
-* within 0.1% of a 5 ns one here, where the ring rides on slow supply edges.
+* The boosted loop can ring at several MHz. With the earlier, kicked boost a 20 ns step read
+* every figure within 0.1% of a 5 ns one, where the ring rides on slow supply edges.
 tran 20n 400u 0 20n
 
 foreach copy deep shallow

@@ -37,8 +37,8 @@ save v(vout_small) v(vout_large)
 + v(xsmall.xcore.xpass_zero) v(xlarge.xcore.xpass_zero)
 
 * The run starts from the operating point at 1.4 V, checked below to be alive and still.
-* The boosted loop can ring near 7 MHz while kick is high. A 10 ns step reads every figure
-* within 0.1% of a 5 ns one here.
+* The boosted loop can ring at several MHz. With the earlier, kicked boost a 10 ns step read
+* every figure within 0.1% of a 5 ns one.
 tran 10n 150u 0 10n
 
 foreach copy small large

@@ -25,7 +25,7 @@ xload_out vout load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.3
 
 .control
 save v(vout) v(xdut.xcore.nbias) v(xdut.xcore.xbias_src) v(xdut.xcore.xpass_zero) v(xdut.xcore.gate) v(xdut.xcore.tail)
-* A 0.5 us step let the boost's start-up kick drive Rz's expression resistor into a numeric
+* A 0.5 us step let the earlier boost's start-up kick drive Rz's expression resistor into a numeric
 * runaway in one mismatch sample; 0.2 us holds it.
 tran 0.2u 1150u 0 0.2u
 

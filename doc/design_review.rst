@@ -479,8 +479,9 @@ Review of the tail boost
 The kicked boost was replaced by one without memory that adds current to the error amplifier's
 own tail (runs/boost, "The tail boost"). The findings K1 to K7 on the kicked boost and F1 to F5 of
 the plan's own review are answered first, each with the run or row that now covers it. Figures
-marked D are from `signoff sim signoff/leith_rail.toml` on the extracted core of commit e9ca291
-(worst copy of the bench); those marked S are from the sign-off run named in the datasheet.
+marked S are from `bash .ci/run` on a clean clone of commit 63f0f6b (the extracted core, worst copy
+of each bench); those marked D are from `signoff sim signoff/leith_rail.toml` on the extracted core
+of commit e9ca291, an earlier drawing of the same cell.
 
 .. list-table::
    :header-rows: 1
@@ -494,25 +495,25 @@ marked D are from `signoff sim signoff/leith_rail.toml` on the extracted core of
      - The rail rang at 7.7 to 12.2 MHz after the step up and reached 1.324 V at ss_cold; the
        bench read overshoot only after the step down.
      - The bench reads overshoot after either edge and the ring after either edge. After the
-       step up the rail now rises 2.8 to 4.2 mV above its 100 uA level (D); the ring's decay per
-       period after the step up is 0.18 to 0.54, still above 0.25 at tt and ff_hot.
+       step up the rail now rises 2.9 to 4.1 mV above its 100 uA level (S); the ring's decay per
+       period after the step up is 0.18 to 1.47, above 0.25 at every corner.
      - rows big_step_overshoot and big_step_ring (open)
    * - K2
      - kick was a memory; recovery at ss_cold doubled to 34.4 us.
      - The cell holds no latch and no capacitor; every current in it follows the error at once.
-       Recovery is 17.3 us at ss_cold and 17.7 us at tt (D), against 16.9 and 20.1 us with no
+       Recovery is 14.2 us at ss_cold and 18.3 us at tt (S), against 16.9 and 20.1 us with no
        boost.
      - row big_step_recovery (open)
    * - K3
      - The auxiliary amplifier could only pull the gate down below 1.3 V of supply, and drove the
        rail to 1.24 V on the falling edge of the dip to 1.0 V, outside the bench's window.
      - There is no second amplifier, and the brown-out window starts at the falling edge. Over
-       the falling edge and the dip the rail now stays at or under 1.002 V (D, tt and ff_hot).
+       the falling edge and the dip the rail now stays at or under 1.002 V (S, every corner).
      - row brownout_peak (open, see N3)
    * - K4
      - kick followed vdd at power-up and the rail followed the supply to 1.35 V.
      - The tail sinks stand behind a limit on nbias, so they carry nothing while the bias is
-       dead. The start-up peak is within its row (S).
+       dead. The start-up peak is 96.6 mV at ff_hot, within its row (S).
      - row startup_peak (met)
    * - K5
      - The brown-out peak comes from the core's gate winding up in dropout.
@@ -520,11 +521,12 @@ marked D are from `signoff sim signoff/leith_rail.toml` on the extracted core of
      - row brownout_peak (open)
    * - K6
      - The rising supply edge was unchanged.
-     - The boost acts on the error at vfb on both edges (S).
+     - The boost acts on the error at vfb on both edges: 155 mV at ss_cold, against 215 mV with
+       no boost (S, runs/boost).
      - row line_step (open)
    * - K7
      - The boost was 8200 um2.
-     - 39.17 um by 54.26 um, 2125 um2; the core is 0.0177 mm2 (`make layout`).
+     - 51.26 um by 54.26 um, 2781 um2; the core is 0.0186 mm2 (`make layout`).
      - README, area
 
 .. list-table::
@@ -545,7 +547,7 @@ marked D are from `signoff sim signoff/leith_rail.toml` on the extracted core of
    * - F2
      - A boosted gm puts gm Rz far above one, and no bench saw a ring.
      - New row big_step_ring; the loop bench prints the margin with the tail held at three times
-       its rest (S).
+       its rest: 32.9 deg at ss_cold, against 45 (S).
      - rows big_step_ring (open) and phase_margin_boosted (printed, not gated)
    * - F3
      - A positive-feedback bias latches under mismatch.
@@ -554,7 +556,7 @@ marked D are from `signoff sim signoff/leith_rail.toml` on the extracted core of
      - none needed
    * - F4
      - On the return from the dip to 1.0 V the gate must move 167 to 186 mV on the error alone.
-     - After the dip to 1.0 V the rail peaks at 1.14 to 1.18 V (D); the wind-up limit and the
+     - After the dip to 1.0 V the rail peaks at 1.14 to 1.27 V (S); the wind-up limit and the
        supply-edge lift of the bound were not built.
      - row brownout_peak (open)
    * - F5
@@ -571,8 +573,11 @@ deep dip, boost_release holds, and vref present before vdd does not move vref by
 1 mV at 0.6 V of supply. It did not run the loop bench, the line step without the boost, the
 start-up at ss_cold and ff_hot, or mismatch at 1.4 V. The reviewed cell had level chains of three
 units and a limit of eight units of W 17.75, L 1.82 um. The drawn cell's chains have four units,
-which brought quiescent_boost from 0.3720 to 0.3652 uA on the extracted core, and its limit is
-eight units of W 12, L 0.5 um, after N3's first cause. Its findings, with the drawn cell's
+which brought quiescent_boost from 0.3720 to 0.3652 uA on the extracted core; its limit is four
+units of W 12, L 0.5 um, after N3's first cause, which also brought the start-up peak at ff_hot
+from 100.7 to 96.9 mV; and its sensors copy an eighth and a sixteenth of their diodes, against a
+quarter and an eighth, after one mismatch sample of the temperature-true configuration at ff_hot
+lost its operating point at 100 uA in the loop bench (N6). Its findings, with the drawn cell's
 figures where they were run again (D):
 
 .. list-table::
@@ -592,15 +597,15 @@ figures where they were run again (D):
        undershoot (runs/boost, tail40 and attempt 2).
      - row big_step_ring (open)
    * - N2
-     - The big-step rows are missed at every corner (drawn cell: 318, 418 and 293 mV into 5 pF
-       at tt, ss_cold and ff_hot), though each is better than with no boost (502, 535, 450 mV).
+     - The big-step rows are missed at every corner (drawn cell: 363, 452 and 333 mV into 5 pF
+       at tt, ss_cold and ff_hot, S), though each is better than with no boost (502, 535, 450 mV).
      - serious
      - Open; the undershoot rows need the error sensed within tens of nanoseconds from a
        current the pair already carries (runs/boost).
      - rows big_step_undershoot, _50p, _overshoot, _recovery (open)
    * - N3
-     - The deep brown-out's peak is worse with the boost: 1.586 V at tt and 1.689 V at ff_hot
-       after the dip to 0.6 V, against 1.429 and 1.515 V without it (D). On the return edge the
+     - The deep brown-out's peak is worse with the boost: 1.541 V at tt and 1.729 V at ff_hot
+       after the dip to 0.6 V, against 1.429 and 1.515 V without it (S). On the return edge the
        rail is still in dropout, the rail-low sensor asks for the full limit and the gate winds
        down further than the 160 nA tail alone would take it. In the reviewed cell the limit's
        258 um2 gate also held nbias at 0.30 V through the dip (1.702 V at tt); the drawn limit's
@@ -624,13 +629,15 @@ figures where they were run again (D):
        drawn 5, and the tail's rest current grows 15.8 nA at tt and 58.9 nA at ff_hot.
      - serious
      - Open. Longer units did not draw in the layout script and were not kept.
-     - rows quiescent_boost (met at tt, 0.3652 uA, D), phase_margin_mismatch
+     - rows quiescent_boost (met at tt, 0.35606 uA, S), phase_margin_mismatch
    * - N6
      - Mismatch sets the rest current: over 30 seeds at 1.8 V the extra tail current has a mean
        of 24.3 nA at tt and 75.0 nA at ff_hot, and at most 127.9 and 209.1 nA.
      - serious
-     - Open; larger sensor and mirror areas.
-     - rows phase_margin_mismatch (S), quiescent_boost (tt only)
+     - The sensors copy an eighth and a sixteenth of their diodes, half the reviewed ratios; every
+       sample then holds, but the lowest margin of the 30 samples fell from 64.5 deg before the
+       tail boost to 49.6 deg at ff_hot (S). Larger sensor and mirror areas are still open.
+     - rows phase_margin_mismatch (met, S), quiescent_boost (tt only)
    * - N7
      - The schematic's note says that vref sees only the two chains' mismatch, which is not so at
        1.4 V, where the starved chain left 3.2 nA into vref (0.32 mV through 100 kOhm) in the

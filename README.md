@@ -2,7 +2,7 @@
 
 leith-rail is a capacitor-less low-dropout regulator for SKY130. It holds a 1.0 V always-on rail
 for an energy-harvesting sensor hub from a 1.4 to 1.8 V supply, with 1 to 100 uA of load and
-5 to 50 pF of rail capacitance, from 0 to 70 C, and draws about 0.34 uA itself at the typical
+5 to 50 pF of rail capacitance, from 0 to 70 C, and draws about 0.36 uA itself at the typical
 corner. An NMOS-input five-transistor amplifier drives the gate of a pfet_01v8 pass device, and a
 MIM Miller capacitor with a res_xhigh_po nulling resistor splits the poles. A PTAT beta multiplier
 biases the amplifier and a small output bleed. Its unit current is 13.35 nA at tt (extracted
@@ -12,7 +12,7 @@ the running bias pulls it back down. A boost cell adds current to the amplifier'
 vfb stands away from vref: two lvt sensors with their sources on vfb, copies of diodes that stand
 a threshold above and below vref, carry their nanoamp rest currents times exp(|error| / n Vt),
 and mirrors turn that into tail current behind a limit on nbias. It has no memory and costs about
-25 nA at rest. It cuts the rail's dip in the big load step by a third, but it does not yet meet
+16 nA at rest. It cuts the rail's dip in the big load step by a third, but it does not yet meet
 the boost's own rows (see the datasheet's Boost section).
 The sizes come from a genetic algorithm that scores every candidate over a fixed-seed mismatch
 batch (`sizing/`, record in `runs/size`). The whole core is drawn by one Magic script a cell, and
@@ -37,7 +37,7 @@ every row is judged on its extracted transistors. The datasheet, with its curves
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit c9fb860, made on
+Every figure below comes from one `bash .ci/run` on a clean clone of commit 63f0f6b, made on
 2026-12-25 with an empty HOME: `signoff run` of the three configurations on the extracted core
 (Magic extraction of the drawn layout with its wire capacitance, without wire resistance). Worst
 is the worst value over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, 0 C, resistors and
@@ -45,59 +45,57 @@ capacitors high) and ff_hot (ff, 1.8 V, 70 C, low), and over 30 mismatch samples
 says so. Where a row names a supply, its bench sets that supply at every corner, so the rows of
 the output at 1.8 V and 10 uA run at 1.8 V at ss_cold as well. The rows after the two model rows
 are the project's own: a live bias, gate drive and start-up, a static start at the supply's full
-value, the phase margin of every mismatch sample, the ring of the local loop that the loop break
-leaves closed, and the boost's rows. The core configuration passes DRC in KLayout and Magic and
-LVS for every cell, boost included. The verdict of the regulator's configurations is SIGNOFF OPEN:
-every row of the specification is met, and the boost's own rows that are missed stand in
-`signoff/pending` with their best figures (records in `runs/boost`, review in
-`doc/design_review.rst`). Supply rejection at 1 kHz is 32.8 dB at ss_cold, short of the 36 dB
-aimed at for the boost. Of the planted faults, injector_on_nbias fails static_start, amp_inputs_swapped fails
-model_agreement, and pair_unit_swapped fails LVS; boost_dip_on_vref is open, because
-big_step_undershoot fails without it too. The whole CI run took 22.2 minutes on 8 cores; the
-regulator's two configurations share no files and run side by side, about 20 minutes for both.
-Later attempts on the extracted core (runs/boost, 14 to 18) held the start-up and the brown-out
-to 0.6 V with an lvt mirror in the auxiliary amplifier, which was not kept: it leaks into the pass
-gate at 70 C, and the model, which holds no boost, then missed the core's output by 6.7 mV at
-ff_hot (review item B9).
+value, the phase margin of every mismatch sample and with the tail held (printed only), the ring
+of the local loop that the loop break leaves closed, and the boost's rows. The core
+configuration ends in SIGNOFF PASS: DRC in KLayout and Magic and LVS for every cell, boost
+included. The regulator's two configurations end in SIGNOFF OPEN: every row of the specification
+is met, and the boost's own rows that are missed stand in `signoff/pending` with their best
+figures and the bound (records in `runs/boost`, review in `doc/design_review.rst`). Of the
+planted faults, injector_on_nbias fails static_start, amp_inputs_swapped fails model_agreement,
+and pair_unit_swapped fails LVS; boost_sense_on_vref is open, because big_step_undershoot fails
+without it too. The whole CI run took 20 minutes on 8 cores; the regulator's two configurations
+share no files and run side by side.
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
-| Quiescent current at no load, 1.8 V | at most 0.8 uA | 0.35832 uA | tt | met | extracted, signoff run c9fb860 |
-| Quiescent current at no load, 1.8 V (stretch) | at most 0.4 uA | 0.35832 uA | tt | met (stretch) | extracted, signoff run c9fb860 |
-| Output at 1.8 V and 10 uA, typical corner | at least 0.97, at most 1.03 V | 0.99888 V | tt | met | extracted, signoff run c9fb860 |
-| Output at 1.8 V and 10 uA | at least 0.97, at most 1.03 V | 0.99884 V | ss_cold | met | extracted, signoff run c9fb860 |
-| Highest output over 1.4 to 1.8 V and 1 to 100 uA, untrimmed, mean plus three sigma | at least 0.97, at most 1.03 V | 1.0122 V | ff_hot, 3sigma of 30 samples | met | extracted, signoff run c9fb860 |
-| Lowest output over 1.4 to 1.8 V and 1 to 100 uA, untrimmed, mean minus three sigma | at least 0.97, at most 1.03 V | 0.98537 V | ff_hot, 3sigma of 30 samples | met | extracted, signoff run c9fb860 |
-| Phase margin over 1 to 100 uA and 5 to 50 pF, Middlebrook double injection | at least 45 deg | 66.366 deg | ff_hot | met | extracted, signoff run c9fb860 |
-| Output within 2% of final after a 0 to 1.8 V supply ramp of 100 us, reference present | at most 500 us | 103.11 us | ff_hot vdd=1.8 | met | extracted, signoff run c9fb860 |
-| Bias current within 5% of final after a supply ramp of 100 us to the corner's supply | at most 200 us | 116.3 us | ss_cold | met | extracted, signoff run c9fb860 |
-| Supply rejection at 1 kHz, 10 uA load | at least 30 dB | 32.752 dB | ss_cold | met | extracted, signoff run c9fb860 |
-| Undershoot for a 1 to 5 uA load step with 5 us edges into 50 pF | at most 200 mV | 44.07 mV | ss_cold | met | extracted, signoff run c9fb860 |
-| Model against transistors, DC output at 10 uA | at most 5 mV | 0.042873 mV | ff_hot | met | model and extracted, signoff run c9fb860 |
-| Output noise from 10 Hz to 100 kHz at 10 uA, estimated from .noise densities | at most 300 uV | 71.622 uV | ff_hot | met (stretch) | model, signoff run c9fb860 |
-| Mirrored bias unit current after start-up, 7.85 to 31.4 nA, about 0.6 to 2.4 times the 13.35 nA unit at tt | at least 7.85, at most 31.4 nA | 9.7095 nA | ss_cold | met | extracted, signoff run c9fb860 |
-| Pass gate above the amplifier's output floor at 1.4 V and 100 uA | at least 50 mV | 157.1 mV | ss_cold | met | extracted, signoff run c9fb860 |
-| Output at the end of the start-up run | at least 0.98, at most 1.02 V | 0.997 V | ss_cold | met | extracted, signoff run c9fb860 |
-| Bias current within 5% of final after release from the zero-current state at the corner's supply | at most 200 us | 23.984 us | tt | met | extracted, signoff run c9fb860 |
-| Phase margin over 1 to 100 uA and 5 to 50 pF, every one of 30 mismatch samples | at least 45 deg | 64.516 deg | ff_hot sample 19 | met | extracted, signoff run c9fb860 |
-| Ring decay per period, second rising-slope peak over the first, after a 10% load step with 100 ns edges, 1 to 100 uA, 5 and 50 pF | at most 0.25 | 0.18526 | tt | met | extracted, signoff run c9fb860 |
-| Output peak-to-peak from 160 to 200 us after a 10% load step with 100 ns edges | at most 50 uV | 0.1 uV | tt | met | extracted, signoff run c9fb860 |
-| Undershoot for a 1 to 100 uA load step with 1 us edges into 5 pF | at most 200 mV | 372.37 mV | ss_cold | open (signoff/pending) | extracted, signoff run c9fb860 |
-| Undershoot for a 1 to 100 uA load step with 1 us edges into 50 pF | at most 150 mV | 284.5 mV | ss_cold | open (signoff/pending) | extracted, signoff run c9fb860 |
-| Overshoot for a 100 to 1 uA load step with 1 us edges, 5 and 50 pF | at most 150 mV | 326.56 mV | ss_cold | open (signoff/pending) | extracted, signoff run c9fb860 |
-| Output back within 2% of its settled level after either 1 us edge of the big step, from the edge's start, 5 and 50 pF | at most 10 us | 34.392 us | ss_cold | open (signoff/pending) | extracted, signoff run c9fb860 |
-| Output excursion for a 1.4 to 1.8 V supply step and back with 10 us edges, 10 uA, 5 and 50 pF | at most 50 mV | 141.36 mV | ss_cold | open (signoff/pending) | extracted, signoff run c9fb860 |
-| Highest output after the return from a brown-out to 0.6 V or 1.0 V (200 us, 10 us edges), 1 uA into 50 pF | at most 1.1 V | 1.355 V | ff_hot | open (signoff/pending) | extracted, signoff run c9fb860 |
-| Output within 2% of its final level after the brown-out's return edge, from the edge's end | at most 100 us | 29.57 us | tt | met | extracted, signoff run c9fb860 |
-| Output peak above its final level after a 0 to 1.8 V supply ramp of 100 us, the brown-out's 1.10 V | at most 100 mV | 360.89 mV | ss_cold | open (signoff/pending) | extracted, signoff run c9fb860 |
-| Quiescent current at no load, 1.8 V, with the boost at rest | at most 0.37 uA | 0.35832 uA | tt | met | extracted, signoff run c9fb860 |
-| Supply current 50 us after the big step's last edge against its figure before the first, at 1 uA | at most 10 nA | 3.911 nA | ss_cold | met | extracted, signoff run c9fb860 |
-| Supply current 50 us after the brown-out's return edge against its figure before the dip, at 1 uA | at most 10 nA | 10.048 nA | tt | open (signoff/pending) | extracted, signoff run c9fb860 |
+| Quiescent current at no load, 1.8 V | at most 0.8 uA | 0.35606 uA | tt | met | extracted, signoff run 63f0f6b |
+| Quiescent current at no load, 1.8 V (stretch) | at most 0.4 uA | 0.35606 uA | tt | met (stretch) | extracted, signoff run 63f0f6b |
+| Output at 1.8 V and 10 uA, typical corner | at least 0.97, at most 1.03 V | 0.99901 V | tt | met | extracted, signoff run 63f0f6b |
+| Output at 1.8 V and 10 uA | at least 0.97, at most 1.03 V | 0.99895 V | ss_cold | met | extracted, signoff run 63f0f6b |
+| Highest output over 1.4 to 1.8 V and 1 to 100 uA, untrimmed, mean plus three sigma | at least 0.97, at most 1.03 V | 1.0133 V | ff_hot, 3sigma of 30 samples | met | extracted, signoff run 63f0f6b |
+| Lowest output over 1.4 to 1.8 V and 1 to 100 uA, untrimmed, mean minus three sigma | at least 0.97, at most 1.03 V | 0.9867 V | ss_cold, 3sigma of 30 samples | met | extracted, signoff run 63f0f6b |
+| Phase margin over 1 to 100 uA and 5 to 50 pF, Middlebrook double injection | at least 45 deg | 64.115 deg | ff_hot | met | extracted, signoff run 63f0f6b |
+| Output within 2% of final after a 0 to 1.8 V supply ramp of 100 us, reference present | at most 500 us | 105.45 us | ss_cold vdd=1.8 | met | extracted, signoff run 63f0f6b |
+| Bias current within 5% of final after a supply ramp of 100 us to the corner's supply | at most 200 us | 124.35 us | ss_cold | met | extracted, signoff run 63f0f6b |
+| Supply rejection at 1 kHz, 10 uA load | at least 30 dB | 32.81 dB | ss_cold | met | extracted, signoff run 63f0f6b |
+| Undershoot for a 1 to 5 uA load step with 5 us edges into 50 pF | at most 200 mV | 43.235 mV | ss_cold | met | extracted, signoff run 63f0f6b |
+| Model against transistors, DC output at 10 uA | at most 5 mV | 0.33413 mV | ff_hot | met | model and extracted, signoff run 63f0f6b |
+| Output noise from 10 Hz to 100 kHz at 10 uA, estimated from .noise densities | at most 300 uV | 71.621 uV | ff_hot | met (stretch) | model, signoff run 63f0f6b |
+| Mirrored bias unit current after start-up, 7.85 to 31.4 nA, about 0.6 to 2.4 times the 13.35 nA unit at tt | at least 7.85, at most 31.4 nA | 9.7111 nA | ss_cold | met | extracted, signoff run 63f0f6b |
+| Pass gate above the amplifier's output floor at 1.4 V and 100 uA | at least 50 mV | 157.59 mV | ss_cold | met | extracted, signoff run 63f0f6b |
+| Output at the end of the start-up run | at least 0.98, at most 1.02 V | 0.99678 V | ss_cold | met | extracted, signoff run 63f0f6b |
+| Bias current within 5% of final after release from the zero-current state at the corner's supply | at most 200 us | 19.994 us | ss_cold | met | extracted, signoff run 63f0f6b |
+| Phase margin over 1 to 100 uA and 5 to 50 pF, every one of 30 mismatch samples | at least 45 deg | 49.59 deg | ff_hot sample 24 | met | extracted, signoff run 63f0f6b |
+| Phase margin at 1 and 100 uA, 5 and 50 pF, with a bench sink holding the amplifier's tail at three times its 160 nA rest | at least 45 deg | 32.894 deg | ss_cold | missed (stretch) | extracted, signoff run 63f0f6b |
+| Ring decay per period, second rising-slope peak over the first, after a 10% load step with 100 ns edges, 1 to 100 uA, 5 and 50 pF | at most 0.25 | 0.1988 | ff_hot | met | extracted, signoff run 63f0f6b |
+| Output peak-to-peak from 160 to 200 us after a 10% load step with 100 ns edges | at most 50 uV | 0 uV | tt | met | extracted, signoff run 63f0f6b |
+| Undershoot for a 1 to 100 uA load step with 1 us edges into 5 pF | at most 200 mV | 452.16 mV | ss_cold | open (signoff/pending) | extracted, signoff run 63f0f6b |
+| Undershoot for a 1 to 100 uA load step with 1 us edges into 50 pF | at most 150 mV | 374.11 mV | ss_cold | open (signoff/pending) | extracted, signoff run 63f0f6b |
+| Highest output above the level that each edge settles to, after either 1 us edge of the 1 to 100 uA step, 5 and 50 pF | at most 150 mV | 304.22 mV | ss_cold | open (signoff/pending) | extracted, signoff run 63f0f6b |
+| Output back within 2% of its settled level after either 1 us edge of the big step, from the edge's start, 5 and 50 pF | at most 10 us | 18.341 us | tt | open (signoff/pending) | extracted, signoff run 63f0f6b |
+| Ring decay per period after either 1 us edge of the 1 to 100 uA step, second slope peak over the first, 5 and 50 pF | at most 0.25 | 1.4731 | ss_cold | open (signoff/pending) | extracted, signoff run 63f0f6b |
+| Output excursion for a 1.4 to 1.8 V supply step and back with 10 us edges, 10 uA, 5 and 50 pF | at most 50 mV | 155.14 mV | ss_cold | open (signoff/pending) | extracted, signoff run 63f0f6b |
+| Highest output from the start of the falling edge to the end of the run, brown-out to 0.6 V or 1.0 V (200 us, 10 us edges), 1 uA into 50 pF | at most 1.1 V | 1.7239 V | ff_hot | open (signoff/pending) | extracted, signoff run 63f0f6b |
+| Output within 2% of its final level after the brown-out's return edge, from the edge's end | at most 100 us | 38.69 us | ss_cold | met | extracted, signoff run 63f0f6b |
+| Output peak above its final level after a 0 to 1.8 V supply ramp of 100 us, the brown-out's 1.10 V | at most 100 mV | 96.57 mV | ff_hot | met | extracted, signoff run 63f0f6b |
+| Quiescent current at no load, 1.8 V, with the boost at rest | at most 0.37 uA | 0.35606 uA | tt | met | extracted, signoff run 63f0f6b |
+| Supply current 50 us after the big step's last edge against its figure before the first, at 1 uA | at most 10 nA | 0.078 nA | ss_cold | met | extracted, signoff run 63f0f6b |
+| Supply current 50 us after the brown-out's return edge against its figure before the dip, at 1 uA | at most 10 nA | 14.198 nA | ss_cold | open (signoff/pending) | extracted, signoff run 63f0f6b |
 
 The temperature-true configuration (`signoff/leith_rail_tc.toml`, same run) holds every row with
 each res_xhigh_po length scaled to its corner's temperature. Its verdict is SIGNOFF OPEN too, with
-the same open rows. The rows that move most are the phase margin (63.9 deg at ff_hot against
-66.4 deg) and the supply rejection (32.3 dB at ss_cold against 32.8 dB); the datasheet lists both
+the same open rows. The rows that move most are the phase margin (62.0 deg at ff_hot against
+64.1 deg) and the supply rejection (32.3 dB at ss_cold against 32.8 dB); the datasheet lists both
 configurations side by side.
 
 The crossings beyond these corners, with the resistor temperature coefficient restored by scaling, are in `runs/crossings`; every figure there is inside its row too.
@@ -155,8 +153,8 @@ locked limits on the extracted core and judges every row. `signoff/leith_rail_tc
 same benches and rows (both include `signoff/leith_rail.benches.toml`) on copies of the extracted
 netlists whose res_xhigh_po lengths are scaled to each corner's temperature, because ngspice drops
 that resistor's temperature coefficient in the kit's combined model set; `make tc_netlists` writes
-the copies with `spice/resistor_temperature.py`, by the combined card (x 1.0634 at 0 C, x 0.9951
-at 27 C, x 0.8943 at 70 C). Its last line is the
+the copies with `spice/resistor_temperature.py`, by the combined card at each corner's own sheet resistance (x 1.0672 at ss_cold, 0 C, high;
+x 0.9951 at tt, 27 C; x 0.9011 at ff_hot, 70 C, low). Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list, `signoff/pending`, which `make check` prints first.
 
@@ -167,12 +165,12 @@ flow or logic fault applies.
 
 ![leith_rail_core layout](doc/layout.png)
 
-The core is 239.5 um by 74.1 um (0.0177 mm2, from `make layout`). From left to right it holds
+The core is 251.6 um by 74.1 um (0.0186 mm2, from `make layout`). From left to right it holds
 the bias cell, the boost cell, the error amplifier and the pass cell, with the supply bus on metal3
 along the top and vss on metal2 along the bottom. nbias crosses the boost and the amplifier on metal4;
 pg runs from the bias cell to the boost in the first gap and the amplifier's tail from the boost
 in the second. The bias resistor is a column of res_xhigh_po strips with a dummy at each
-side, and its four beta units sit around M1. The boost cell is 39.2 um by 54.3 um (2125 um2,
+side, and its four beta units sit around M1. The boost cell is 51.3 um by 54.3 um (2781 um2,
 against an aim of at most 3000 um2). It draws each sensor among the units of the diode it copies,
 with dummies at the row ends, each sink's units beside its diode, the limit in one row along vss
 and the level chains' series units abutted. The input pair is a common-centroid
