@@ -68,7 +68,7 @@ The figures come from these runs, each named in the table by its letter.
 |---|---|---|
 | S | `bash .ci/run` on a clean clone of commit 63f0f6b, 2026-12-25, with an empty HOME: `signoff run` of the core, regulator and temperature-true configurations | extracted layout (Magic, wire capacitance, no wire resistance) |
 | T | the temperature-true configuration (`signoff/leith_rail_tc.toml`) inside run S | extracted layout, res_xhigh_po lengths scaled to each corner's temperature by the kit's combined card |
-| X | `doc/curves/transients.py` at commit 2f602bf, 2026-12-25 (`doc/curves/transients.txt`) | extracted layout |
+| X | `doc/curves/transients.py` at commit 82edc0e, 2026-12-25 (`doc/curves/transients.txt`) | extracted layout |
 | C | `make plots` at commit beda175, 2026-12-25 (`doc/curves/plot.py`, tables in `doc/curves/curves.txt`) | extracted layout |
 | M | the model bench (`python -m model`) inside run S | model built from the extracted blocks |
 | R | `make model_temperature` and `make model_mismatch` at commit c695aae, 2026-12-25 (`runs/model_records/`) | model built from the extracted blocks, with spot checks on the extracted core |

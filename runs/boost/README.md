@@ -87,10 +87,13 @@ quiescent_boost leaves.
 | 2 | 1 at 6.7 nA, limit 1.2 uA | tt | 496 / 356 | 196 | 16.6 | 0.71 (relaxes) | |
 | 2 | the same, 30 fF on the drains | tt | 494 / 419 | 339 | 22.5 | 0.27 | |
 | 2 | the same, a diode at each drain (shortfall mirrored) | tt | 492 / 417 | 292 | 20.5 | 0.18 | |
-| 3 | sensors on vfb, sinks 5 and 3 units (the cell drawn) | tt | 287 / 230 | 263 | 17.5 | 0.58 | 0.366 |
+| 3 | sensors on vfb, a quarter and an eighth of the diodes, chains of 3 units, sinks 5 and 3 units | tt | 287 / 230 | 263 | 17.5 | 0.58 | 0.366 |
 | 3 | the same, sinks 8 and 8 units | tt | 263 / 205 | 180 | 15.1 | 0.46 | 0.428 |
 | 3 | the same | ss_cold | 357 / 295 | 174 | 19.0 | 0.43 | |
 | 3 | the same | ff_hot | 252 / 202 | 179 | 11.8 | 0.57 | |
+| 3, drawn | an eighth and a sixteenth, chains of 4 units, limit 4 units of W 12, L 0.5 (run S) | tt | 363 / 300 | 292 | 18.3 | 0.28 | 0.356 |
+| 3, drawn | | ss_cold | 452 / 374 | 304 | 14.1 | 1.47 | |
+| 3, drawn | | ff_hot | 333 / 269 | 266 | 15.6 | 0.90 | |
 
 Attempt 1 is the flipped-voltage-follower tail of the plan: each input's sense device (pair units
 in series, a sixth to a tenth of a pair side) is held at 6.7 or 13.35 nA from the bias mirror,
@@ -103,7 +106,15 @@ shrinks the limit: with the sinks carrying current at rest the follower oscillat
 15 us after the step up or the boost does nothing. Attempt 3, the cell drawn, senses at vfb itself:
 an lvt nfet and an lvt pfet with their sources on vfb are copies of diodes that stand on vref, so
 each carries its rest current times exp(|e| / n Vt) with no node to charge first; their currents
-are mirrored into sinks on the tail behind one limit on nbias.
+are mirrored into sinks on the tail behind one limit on nbias. The rows of attempt 3 above the
+drawn ones are transistor lines added to the extraction of e98613b; the drawn rows are from
+`bash .ci/run` on a clean clone of 63f0f6b (run S of the datasheet), on the extraction of the
+drawn core. From the first to the drawn sizes the cell gave up strength three times: chains of
+four units brought quiescent_boost under 0.37 uA (0.3720 to 0.3652 uA), a limit with a fifth of
+the gate area let the bias start soon enough for startup_peak at ff_hot (100.7 to 96.9 mV), and
+halving the sensors' ratios kept the loop's operating point in every mismatch sample (design
+review, N3 to N6). `mismatch.md`, written by `mismatch_record.py`, holds the big step of the
+drawn cell over 30 mismatch samples at each corner.
 
 ## The kicked boost
 
