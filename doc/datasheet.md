@@ -219,6 +219,9 @@ on the extraction of commit e98613b. Every row marked open stands in `signoff/pe
 | Supply current 50 us after a brown-out, against before | 1 uA | at most 10 nA | 0.29 | 14.20 | 0.08 | | | open |
 | Quiescent current, boost at rest | no load, 1.8 V | at most 0.37 uA | 0.3561 | | | | 0.3397 | met |
 
+Over 30 mismatch samples at each corner the 5 pF undershoot reaches 469 mV and the 50 pF one
+410 mV (ss_cold), and the rise after the step down 330 mV (runs/boost/mismatch.md, written by
+runs/boost/mismatch_record.py on the extracted core of 63f0f6b).
 The bound's brown-out peak of 1.10 to 1.11 V is without a wind-up limit; with the wind-up limit
 and a supply-edge lift the ideal tail held 1.07 V (runs/boost). In the temperature-true
 configuration (run T) the same rows are open; the largest difference is the supply current after
