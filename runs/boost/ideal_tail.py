@@ -73,9 +73,6 @@ def elements(name, corner):
             threshold = float(part[5:] or 1) * 1e-6
             demand = f"80n * (1 + exp(min(40, max(0, {error}) / {vt:.5g})))"
             lines.append(f"Bshunt vout vss i = {alive} * min(5u, 5 * max(0, {demand} - {threshold:g}))")
-        # the gate's wind-up limited near what 100 uA needs
-        elif part.startswith("wind"):
-            lines.append("Bwind vdd gate i = 1u * max(0, v(vdd) - v(gate) - 0.55) / 0.02")
         # rising supply edge lifts the gate
         elif part.startswith("lift"):
             farads = float(part[4:] or 4) * 1e-12
