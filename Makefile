@@ -3,7 +3,7 @@ export PDK_ROOT
 
 XSCHEM ?= xschem
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS = leith_rail_bias leith_rail_amp leith_rail_pass leith_rail_boost
+CELLS = leith_rail_bias leith_rail_amp leith_rail_pass leith_rail_boost leith_rail_ref
 NETLIST_DIR = build/netlist
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
@@ -13,12 +13,12 @@ TC_CONFIG = signoff/leith_rail_tc.toml
 
 # cells of the tc configuration; spice/resistor_bodies.toml holds the res_xhigh_po bodies of each
 # one's extraction (dummies included), and a cell whose extraction holds fewer fails tc_netlists
-TC_CELLS = leith_rail_core leith_rail_bias leith_rail_amp leith_rail_pass leith_rail_boost
+TC_CELLS = leith_rail_top leith_rail_core leith_rail_ref leith_rail_bias leith_rail_amp leith_rail_pass leith_rail_boost
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR = build/layout
 # leaves first: the core reads their cells
-LAYOUT_CELLS ?= leith_rail_bias leith_rail_amp leith_rail_pass leith_rail_boost leith_rail_core
+LAYOUT_CELLS ?= leith_rail_bias leith_rail_amp leith_rail_pass leith_rail_boost leith_rail_ref leith_rail_core leith_rail_top
 
 .PHONY: netlist clean venv test signoff check table size layout picture plots model_temperature model_mismatch tc_netlists
 
@@ -34,6 +34,7 @@ netlist:
 	  if ! grep -q "^\.subckt $$cell " $(NETLIST_DIR)/$$cell.spice; then echo "$$cell: no .subckt line" >&2; exit 1; fi; \
 	done
 	cat $(foreach cell,$(CELLS),$(NETLIST_DIR)/$(cell).spice) spice/leith_rail_core.spice > $(NETLIST_DIR)/leith_rail_core.spice
+	cat $(NETLIST_DIR)/leith_rail_core.spice spice/leith_rail_top.spice > $(NETLIST_DIR)/leith_rail_top.spice
 
 # Magic draws each cell headless from its script; the GDS and .mag files stay under build/
 layout:

@@ -651,3 +651,102 @@ figures where they were run again (D):
      - minor
      - Without the boost it reads 161 mV at tt (runs/boost, none).
      - row line_step (open)
+
+Review of the reference and the stand-alone top
+-----------------------------------------------
+
+One reviewer, given only the specification, the reference's and the top's rows and the change,
+read the first schematic of leith_rail_ref (six levels, a start-up keyed on the top level, vref
+straight from the buffer with no capacitor) and ran it in plain ngspice on the schematic netlists,
+at the three corners, with ten mismatch seeds at ss_cold. The first layout cut was drawn from the
+same sizes table while the review ran; every fix below went into that table, from which the
+schematic and the layout are both written, so the drawn cell carries them. Findings, with the
+figures of the drawn cell where they were run again (T: the temperature-true configuration on the
+extracted top; the runs are named in the Results table of the README):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The top does not start at tt or ss_cold: after a 100 us ramp with the trim pins on the rail
+       the reference is still dead at 900 us (ng 3 to 6 mV, pc within 30 mV of vdd), because
+       pulling pg down cannot reach ng while the cascodes are off, and the start-up's sense node
+       v6 floats to 0.62 to 0.94 V on leakage.
+     - serious
+     - The start-up is keyed on ng and lifts st from pc; st pulls pg and pc down and ties pt to pg.
+     - rows top_startup, ref_static_start (T)
+   * - V2
+     - The buffer oscillates by itself: a limit cycle of 0.61 to 1.15 V with 100 fF on vref, and
+       vout swings 0.75 to 1.17 V in the top.
+     - serious
+     - A 32 um MIM capacitor on the follower's drain node x makes that loop's dominant pole.
+     - rows top_startup, top_psrr, the plateau checks of trim_search (T)
+   * - V3
+     - The reset value follows process: 1.0278, 1.0034 and 0.9794 V at ss_cold, tt and ff_hot; the
+       two mixed levels add 0, 18 and 54 mV, so reset_window fails at ss_cold.
+     - serious
+     - One mixed level, not two, and a follower 85 mV shorter than the diode above it to bring
+       the sum back to 1 V; the spread stays about 2.5% (schematic: 1.028, 1.003 and 0.976 V).
+     - rows reset_window_high, reset_window_low (T)
+   * - V4
+     - The trim range falls short at ss_cold: steps of 2.6 to 2.8 mV leave 43 mV below the reset
+       code against about 61 mV that a mean-plus-three-sigma sample needs.
+     - serious
+     - A larger base resistor (17 strips of 100 um): about 2.9 to 3.5 mV a step, 16 steps down.
+       The spread that the range must span is smaller after V3.
+     - rows trimmed_window_high, trimmed_window_low (T)
+   * - V5
+     - Supply ripple reaches vref at 1 kHz: -29.8, -29.0 and -23.9 dB at tt, ss_cold and ff_hot for
+       the reference alone, and the top's vout/vdd is -14.7 dB at ss_cold.
+     - serious
+     - Inputs drain into vref, the K side of the generator has a cascode on the pnp's emitter, and
+       the trim units' reference current a cascode too.
+     - row top_psrr (T)
+   * - V6
+     - Slow settling and a large start-up peak: pg carries 95 pfet units (3040 um2), src is still
+       more than 1% off 1.3 ms after a start, and the rail peaks at 1.73 V at tt.
+     - minor
+     - The trim units hang on their own gate pt, the other mirror units are 1.26 by 10.08 um, and
+       the start-up pulls pg through a 2 by 0.5 um nfet. The reference still settles in about
+       300 us, and the kick still lifts the rail.
+     - rows ref_static_start (T, open), top_startup_peak (printed)
+
+The plan's review of the reference (above) gives five cases that the reference's rows answer:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Id
+     - Case
+     - Covered by
+   * - W1
+     - The reset-code rail must hold the specification's untrimmed +-30 mV, and the trim range is
+       sized from that window.
+     - rows reset_window_high and reset_window_low, 30 samples at each corner on the extracted
+       top (T); the trim range is sized from the same window (W9)
+   * - W5
+     - The stand-alone top needs the boost's transient rows, the reference's start-up must not add
+       onto a brown-out's recovery, and trim bits that ride on the rail must not flip in a dip.
+     - rows top_big_step_*, top_line_step, top_brownout_peak, top_brownout_recovery,
+       top_boost_release, top_boost_release_brownout, trim_bit_hold_one and trim_bit_hold_zero
+       (T), every trim pin riding on the rail through 10 kOhm
+   * - W7
+     - The top's quiescent row adds up from its parts.
+     - row top_quiescent, 0.41 uA, printed against the 0.4 uA stretch row as top_quiescent_stretch
+   * - W8
+     - Monotonic trim must be checked under mismatch, where the mid-code step's unit mismatch is
+       about 5.6 units' sigma.
+     - rows trim_monotonic_low and trim_monotonic_high, every sample of the trim search at every
+       corner; the trim units are 2 by 16 um pfets (2.3% current sigma each, schematic), so the
+       mid-code step's three sigma is about 39% of a step
+   * - W9
+     - A range of 4 sigma of the spread leaves parts that pass the reset window untrimmable.
+     - 16 steps below and 15 above the reset code, about 47 mV and 44 mV at tt (T), more than the
+       window's 30 mV plus one step

@@ -308,3 +308,77 @@ once, and the rail sawed between 0.8 and 1.0 V for about 15 us (a relaxation, no
 sense current costs its own quiescent current twice, and quiescent_boost leaves about 30 nA. The
 sensors of the drawn boost act at once instead, because the error sits on their own gate-source
 voltage (runs/boost, tail boost attempts 1 to 3).
+
+The reference's output could not carry the boost's level chains
+---------------------------------------------------------------
+
+The reference was first drawn with vref taken straight from its top level, a diode-connected lvt
+nfet at about 1 nA, so about 36 MOhm. The boost's level chains stand on vref and pass their
+difference through it: 0.7 nA into vref at 1.8 V and 1.7 to 2.5 nA out of it at 1.4 V (schematic
+core, bench reference replaced by an ideal 1.0 V, tt and ss_cold). Joined to the core, vref rose
+to 1.198 V at 1.8 V and fell to 0.955 V at 1.4 V at tt.
+
+Fix: vref is now a super source follower. A pfet diode steps down from the top level and a
+follower steps back up, and an nfet on vref takes whatever vref is handed. Its pfet units leave
+about 4 nA to source at ss_cold and 1.4 V. A MIM capacitor on the follower's drain node makes
+that loop's dominant pole; without it the loop held a limit cycle of 0.6 to 1.15 V at every load
+tried.
+
+The reference's levels followed the supply
+------------------------------------------
+
+With every stage's input device drained to vdd, vref moved 13 to 14 mV between 1.4 and 1.8 V
+(schematic, tt), about 2 mV a level. Cascoding the level currents and self-cascoding the inputs
+only halved it, and so did tops of every length from 0.3 to 12 um. Tying the inputs' drains to a
+fixed 1.8 V source removed it, so the shift was the inputs' own drain-induced threshold shift.
+
+Fix: the inputs drain into vref, which the buffer holds at about 1 V. vref then moves 0.4 to
+0.5 mV over the supply range at the three corners (schematic). A first try of this oscillated
+(20 to 35 mV peak to peak), because the buffer's pfet units could not also source the inputs'
+currents; it settled once they were raised to 32 units and the follower's capacitor to 32 um.
+
+A one-sided self-cascode stopped the generator
+----------------------------------------------
+
+Self-cascoding only the K side of the beta multiplier (and then only the pfet output side) lowered
+that side's effective W/L below the diode side's, so the loop had no operating point but zero:
+the current decayed over milliseconds after the start-up let go (schematic, tt). The nfet K side
+now has an ordinary cascode whose gate is the pnp's emitter, near 0.6 V whatever the supply, and
+the pfet side one on the cascode gate pc.
+
+The start-up read a node that floats
+------------------------------------
+
+The first start-up lifted its node st through long pfets gated by the top level v6, on the idea
+that v6 is low while the reference is dead. It is not: with every tail off, the levels float up
+on the pfets' leakage and the supply ramp's coupling, to 0.62 to 0.94 V, so the start-up stayed
+almost off and the reference did not start at tt or ss_cold (review V1). A second fault hid behind
+it: pulling pg down cannot reach ng while the cascode gate pc sits at vdd.
+
+Fix: st is lifted from pc through a pfet gated by ng, which reads 0 V when the reference is dead;
+st pulls pg and pc down and ties the trim units' gate pt to pg, and once ng carries current an
+nfet on ng holds st low.
+
+Trim switches kicked the pnp's base
+-----------------------------------
+
+With one nfet switch a unit and nothing else, a unit whose switch was off let its drain rise to the
+supply, and the charge it dumped into the base when the switch closed, with the gate charge of the
+switches, moved the base by 0.3 V for a moment. The pnp then pulled its emitter down hard, and the
+emitter, charged back at under 1 nA, took about 100 us to recover (schematic, a code step in a
+transient sweep). Each unit's current is now steered to vss by an lvt pfet when its bit is 0, so
+its drain never leaves the bottom half of the supply, and a 22 um MIM capacitor holds the base.
+
+Benches that start from a plain operating point
+-----------------------------------------------
+
+A plain .op of the reference, alone or in the top, lands on dead states (src under 1 mV) or false
+ones (src at 0.10 V, or -0.8 V with 150 uA of supply current) at tt and ss_cold; DC sweeps and
+operating points begun from the last one's solution stop on states a few millivolts off. An ideal
+current sink on vout, in early trial decks, also held vout at -0.5 V at t = 0 and the reference in a
+false state. The top's benches therefore start from a supply ramp with the kit's nfet load mirror:
+the transient benches run from every net of that ramp by .ic, the supply-rejection bench's
+operating point from .nodeset, and the trim search's operating points hold the two generators'
+gates at their ramp values, reset before each point, and fail when a held gate passes more than
+0.1 nA (1 nA for the core's). On the extracted top at tt those points read within 0.15 mV of 1.5 ms
+transients at codes 0, 1, 15, 16 and 17, and 0.9 mV below at code 31.

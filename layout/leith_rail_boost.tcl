@@ -133,7 +133,7 @@ proc device {model w l side} {
     set ring [property FIXED_BBOX]
     select top cell
     set info [dict create name $name bbox [box values] half_x [lindex $ring 2] half_y [lindex $ring 3]]
-    box values [grid [expr {$l / 2 + 0.01}]] [lindex $ring 1] [lindex $ring 2] [lindex $ring 3]
+    box values [grid [expr {$l / 2.0 + 0.01}]] [lindex $ring 1] [lindex $ring 2] [lindex $ring 3]
     select area metal1
     lassign [select bbox] x1 y1 x2 y2
     dict set info strip_x [middle $x1 $x2]

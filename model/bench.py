@@ -8,8 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
+from sizing.reference import RESET_CODE, TRIM_BITS
+
 from . import equations as eq
-from .spice import SimulationError, printed, run, table
+from .spice import STEPPING, SimulationError, printed, run, table
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "runs" / "size" / "chosen.json"
@@ -27,6 +29,41 @@ LONG_STRIP = 100.0
 
 # the amplifier deck raises vfb by 1 mV for the slope of its output current
 STEP = 1e-3
+
+# the reference block: a 1 bit is driven at the regulated level through the pin's 10 kOhm
+CODES = 2**TRIM_BITS
+TRIM_SOURCE = "10k"
+REFERENCE_LOAD = "1p"
+TRIM_TEMPERATURE = 27.0
+
+# one transient: the supply ramp and 3 ms at the reset code, then 1 ms a code and at each end
+# of the supply range, or 2.5 ms after a move of more than one code or of the supply. An output
+# is the average of the last 50 us of its hold, which must have moved less than 0.5 mV in its
+# last 100 us (1 mV in the first hold's last 0.5 ms). The reference settles in milliseconds at
+# ss_cold and 1.4 V, where 0.5 ms holds still moved 0.74 mV in their last 100 us.
+RAMP = 100e-6
+FIRST_HOLD = 3e-3
+FIRST_SPAN = 0.5e-3
+FIRST_SETTLED = 1e-3
+HOLD = 1e-3
+LONG_HOLD = 2.5e-3
+SPAN = 100e-6
+SETTLED = 0.5e-3
+AVERAGE = 50e-6
+EDGE = 1e-6
+PINS = {"vdd", "vss", "vref", "0"}
+NET = re.compile(r"^[a-z_][a-z0-9_]*$", re.IGNORECASE)
+
+# a live reference: its generator's resistor carries 10 to 200 mV and the supply under 1 uA
+SOURCE_RANGE = (0.01, 0.2)
+REFERENCE_CURRENT = 1e-6
+
+# the top: 5 uA over the load is an order above a live top's idle current and far below a
+# false operating point's
+TOP_SETTLE = 2e-3
+TOP_WINDOW = 50e-6
+TOP_IDLE = 5e-6
+TOP_SETTLED = 1e-3
 
 # res_xhigh_po instances of the extracted netlists
 RESISTOR = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_xhigh_po\S*\s.*\bl=([0-9.eE+-]+)", re.IGNORECASE)
@@ -286,6 +323,232 @@ def read_amp(log, folder, points, grid):
             "tail": tail, "noise": noise}
 
 
+# the reference
+
+def bits(code):
+    if not 0 <= code < CODES:
+        raise SimulationError(f"trim code {code} is outside 0 to {CODES - 1}")
+    return [(code >> bit) & 1 for bit in range(TRIM_BITS)]
+
+
+def static_trims(code, level):
+    lines = []
+    for bit, value in enumerate(bits(code)):
+        lines += [f"vtrim{bit} drive{bit} 0 dc {level * value:g}", f"rtrim{bit} drive{bit} trim[{bit}] {TRIM_SOURCE}"]
+    return "\n".join(lines)
+
+
+def reference_holds(vdd):
+    """The transient's holds in order, as (name, code, supply, start, end, span, settled)."""
+    holds = [("reset", RESET_CODE, vdd, 0.0, RAMP + FIRST_HOLD, FIRST_SPAN, FIRST_SETTLED)]
+    steps = [(f"code{code}", code, vdd) for code in range(CODES)]
+    steps += [(f"supply{k}", RESET_CODE, supply) for k, supply in enumerate(SUPPLIES)]
+    for name, code, supply in steps:
+        _, last_code, last_supply, _, begin, _, _ = holds[-1]
+        long = abs(code - last_code) > 1 or supply_key(supply) != supply_key(last_supply)
+        holds.append((name, code, supply, begin, begin + (LONG_HOLD if long else HOLD), SPAN, SETTLED))
+    return holds
+
+
+def pwl(points):
+    return " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
+
+
+def stepped(holds, value):
+    """A source that takes value(hold) through each hold, moving at the start of the next."""
+    points = [(0.0, value(holds[0]))]
+    for previous, following in zip(holds, holds[1:]):
+        points += [(following[3], value(previous)), (following[3] + EDGE, value(following))]
+    return points
+
+
+def reference_sources(holds, level):
+    supply = [(0.0, 0.0), (RAMP, holds[0][2])] + stepped(holds, lambda hold: hold[2])[1:]
+    lines = []
+    for bit in range(TRIM_BITS):
+        points = stepped(holds, lambda hold: level * bits(hold[1])[bit])
+        lines += [f"vtrim{bit} drive{bit} 0 pwl({pwl(points)})",
+                  f"rtrim{bit} drive{bit} trim[{bit}] {TRIM_SOURCE}"]
+    return pwl(supply), "\n".join(lines)
+
+
+def reference_measures(holds, nets):
+    lines = []
+    for index, (name, _, _, _, end, span, _) in enumerate(holds):
+        average, settling = f"from={end - AVERAGE:.9g} to={end:.9g}", f"from={end - span:.9g} to={end:.9g}"
+        lines += [f"meas tran {name}_vref avg v(vref) {average}",
+                  f"meas tran {name}_low min v(vref) {settling}",
+                  f"meas tran {name}_high max v(vref) {settling}",
+                  f"meas tran {name}_src avg v(xref.src) {average}",
+                  f"meas tran {name}_supply avg i(vsup) {average}",
+                  f'echo "model: ref_hold {index} $&{name}_vref $&{name}_low $&{name}_high $&{name}_src $&{name}_supply"']
+    end = holds[0][4]
+    for index, net in enumerate(nets):
+        lines += [f"meas tran held{index} avg v(xref.{net}) from={end - AVERAGE:.9g} to={end:.9g}",
+                  f'echo "model: ref_net {index} $&held{index}"']
+    return "\n".join(lines)
+
+
+def reference_nets(text):
+    """The inner nets of the first leith_rail_ref in a netlist whose names ngspice can probe."""
+    nets, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1] == "leith_rail_ref" and not nets
+            continue
+        if words[0].lower().startswith(".ends"):
+            if inside:
+                break
+            continue
+        if not inside or words[0][0].lower() not in "xmrcqd":
+            continue
+        head = next((words[:k] for k, word in enumerate(words) if "=" in word), words)
+        kind = words[0][0].lower()
+        ends = {"x": head[1:-1], "m": head[1:5], "q": head[1:4]}.get(kind, head[1:3])
+        for net in ends:
+            if NET.match(net) and net.lower() not in PINS and net not in nets:
+                nets.append(net)
+    if not inside:
+        raise SimulationError("no leith_rail_ref in the netlist: list it in the model bench's cells")
+    missing = {"src", "ng"} - set(nets)
+    if missing:
+        raise SimulationError(f"leith_rail_ref: no net {', '.join(sorted(missing))} in the netlist")
+    return nets
+
+
+def reference_run(corner, netlist, temperature=None):
+    """The reference's holds at the corner, or at another temperature of the corner's process."""
+    holds = reference_holds(corner.vdd)
+    supply, trims = reference_sources(holds, REFERENCE)
+    nets = reference_nets(Path(netlist).read_text())
+    log = run("reference", corner.workdir, deck_name="reference" if temperature is None else "reference_trim",
+              header=corner.header, netlist=netlist, supply=supply, trims=trims, cref=REFERENCE_LOAD,
+              tstep="1u", stop=f"{holds[-1][4]:.9g}", measures=reference_measures(holds, nets),
+              temperature="" if temperature is None else f"option temp = {temperature:g}",
+              nodes=" ".join(f"v(xref.{net})" for net in nets))
+    where = corner.name if temperature is None else f"{corner.name} at {temperature:g} C"
+    return read_reference_holds(log, holds, nets, where)
+
+
+def alive(where, vref, source, current):
+    """A reference whose generator has started, and not on a false operating point."""
+    low, high = SOURCE_RANGE
+    if not (low <= source <= high and abs(current) < REFERENCE_CURRENT):
+        raise SimulationError(f"reference {where} is not alive: vref {vref:g} V, src {source * 1e3:g} mV, "
+                              f"supply {abs(current) * 1e9:g} nA")
+
+
+def read_reference_holds(log, holds, nets, where):
+    rows = printed(log, "ref_hold", 6)
+    if len(rows) != len(holds) or not np.array_equal(rows[:, 0], np.arange(len(holds))):
+        raise SimulationError(f"reference {where}: holds numbered {rows[:, 0].astype(int).tolist()} "
+                              f"for {len(holds)} holds")
+    outputs, line = np.full(CODES, np.nan), {}
+    for (name, code, supply, _, _, span, settled), (_, vref, lowest, highest, source, current) in zip(holds, rows):
+        what = f"at {where}, code {code:0{TRIM_BITS}b}, {supply:g} V"
+        alive(what, vref, source, current)
+        if highest - lowest > settled:
+            raise SimulationError(f"reference {what} does not settle: vref moves from {lowest:g} to "
+                                  f"{highest:g} V in the last {span * 1e6:g} us of its hold")
+        if name.startswith("code"):
+            outputs[code] = vref
+        elif name.startswith("supply"):
+            line[supply_key(supply)] = vref
+    held = printed(log, "ref_net", 2)
+    if not np.array_equal(held[:, 0], np.arange(len(nets))):
+        raise SimulationError(f"reference {where}: {len(held)} inner nets read of {len(nets)}")
+    nodes = dict(zip(nets, held[:, 1]))
+    return {"outputs": outputs, "line": line, "vref": rows[0][1], "current": abs(rows[0][5]), "nodes": nodes}
+
+
+def reference_noise(corner, netlist, held):
+    """.noise at the reset code from an operating point steered by the supply ramp's."""
+    nodesets = " ".join([f"v(xref.{node})={value:.9g}" for node, value in held["nodes"].items()]
+                        + [f"v(vref)={held['vref']:.9g}"])
+    log = run("reference_noise", corner.workdir, tolerated=STEPPING, header=corner.header, netlist=netlist,
+              vdd=corner.vdd, cref=REFERENCE_LOAD, trims=static_trims(RESET_CODE, REFERENCE), nodesets=nodesets)
+    return read_reference_noise(log, corner.workdir, corner.name, held["vref"])
+
+
+def read_reference_noise(log, folder, where, settled):
+    vref, source, current = printed(log, "ref_noise_op", 3)[0]
+    alive(f"at {where} for .noise", vref, source, current)
+    if abs(vref - settled) > FIRST_SETTLED:
+        raise SimulationError(f"reference .op for .noise at {where} is {vref:g} V, the supply ramp settles at {settled:g} V")
+    return table(Path(folder) / "ref_noise.txt", complex_columns=False)
+
+
+def reference_block(corner, netlist):
+    """The reference's outputs at every code at the corner and at the trim temperature, its line
+    and its noise."""
+    held = reference_run(corner, netlist)
+    if abs(corner.kelvin - 273.15 - TRIM_TEMPERATURE) < 1e-9:
+        trimmed = held["outputs"]
+    else:
+        trimmed = reference_run(corner, netlist, TRIM_TEMPERATURE)["outputs"]
+    frequency, (noise,) = reference_noise(corner, netlist, held)
+    return {"outputs": held["outputs"], "trimmed": trimmed, "line": held["line"], "current": held["current"],
+            "frequency": frequency, "noise": noise}
+
+
+def reference_figures(reference, grid, gain, density, levels, supply, stable):
+    """The reference's own figures, and the top's error budget and noise with it in place of the
+    bench's 1.0 V; density is the model's output noise with the bench's reference."""
+    outputs, trimmed = reference["outputs"], reference["trimmed"]
+    residual, step = eq.trim_residual(outputs, REFERENCE)
+    code = eq.trimmed_code(trimmed, REFERENCE)
+    line = eq.slope(SUPPLIES[0], reference["line"][supply_key(SUPPLIES[0])],
+                    SUPPLIES[-1], reference["line"][supply_key(SUPPLIES[-1])])
+    figures = {
+        "ref_vref_v": outputs[RESET_CODE],
+        "ref_code_min_v": float(outputs.min()),
+        "ref_code_max_v": float(outputs.max()),
+        "ref_step_mv": step * 1e3,
+        "trim_residual_mv": residual * 1e3,
+        "trim_code": code,
+        "ref_line_mv_per_v": line * 1e3,
+        "ref_drift_mv": eq.drift(outputs, trimmed, code) * 1e3,
+        "ref_supply_na": reference["current"] * 1e9,
+    }
+
+    core_line = line_regulation(levels)
+    figures["top_line_mv"] = core_line + line * (SUPPLIES[-1] - SUPPLIES[0]) * 1e3
+    figures["top_budget_mv"] = (error_budget(output_error(levels, supply), figures["top_line_mv"],
+                                             load_regulation(levels, supply))
+                                + figures["trim_residual_mv"] + abs(figures["ref_drift_mv"]))
+    figures["top_vout_v"] = outputs[RESET_CODE] + level(levels, supply, LOAD) - REFERENCE
+
+    if not same_grid(reference["frequency"], grid):
+        raise SimulationError("reference noise grid differs from the blocks'")
+    figures["ref_noise_nv_1khz"] = np.interp(1e3, grid, reference["noise"]) * 1e9
+    figures["ref_noise_uvrms"] = output_noise(grid, reference["noise"])
+    top_density = eq.series_noise(density, gain, reference["noise"])
+    figures["top_noise_uvrms"] = output_noise(grid, top_density) if stable else None
+    return figures, top_density
+
+
+def top_trims(code):
+    return "\n".join(f"rtrim{bit} {'vout' if value else '0'} trim[{bit}] {TRIM_SOURCE}"
+                      for bit, value in enumerate(bits(code)))
+
+
+def top(corner, netlist):
+    """The extracted top's output at the reset code and the model's load, after a supply ramp."""
+    log = run("top", corner.workdir, header=corner.header, netlist=netlist, vdd=corner.vdd,
+              cload=CAPACITANCE, load=f"{LOAD:g}", trims=top_trims(RESET_CODE), ramp=f"{RAMP:g}",
+              stop=f"{TOP_SETTLE:g}", early=f"{TOP_SETTLE - 2 * TOP_WINDOW:g}",
+              late=f"{TOP_SETTLE - TOP_WINDOW:g}", tstep="1u")
+    late, early, lowest, highest, drawn = printed(log, "top", 5)[0]
+    idle = abs(drawn) - LOAD
+    if abs(late - early) > 0.5e-3 or highest - lowest > TOP_SETTLED or idle > TOP_IDLE:
+        raise SimulationError(f"top not settled or not alive: vout {early:g} then {late:g} V, "
+                              f"{lowest:g} to {highest:g} V, {idle * 1e6:g} uA over the load")
+    return late
+
+
 # output error: vout sits where the amplifier's output current is zero
 
 def output_levels(offsets):
@@ -420,8 +683,9 @@ def regulator_noise(corner, netlist):
     return frequency, noise
 
 
-def model(corner, with_regulator=True):
-    """Every figure of the model at one corner, and the extracted regulator's where asked."""
+def model(corner, with_regulator=True, with_reference=True):
+    """Every figure of the model at one corner, the extracted regulator's where asked, and the
+    reference's and the top's where asked."""
     sizes = chosen_sizes()
     body, kit_ratio = resistor_line(corner)
     netlist = corner.workdir / "cells_with_resistor_noise.spice"
@@ -435,6 +699,18 @@ def model(corner, with_regulator=True):
 
     frequency = amp["frequency"]
     columns = [frequency, density]
+    if with_reference:
+        _, gain = loop_gain(amp, passing)
+        stable = figures["noise_uvrms"] is not None
+        reference = reference_block(corner, netlist)
+        np.savetxt(corner.workdir / "ref_codes.txt",
+                   np.column_stack([np.arange(CODES), reference["outputs"], reference["trimmed"]]),
+                   fmt=["%d", "%.9g", "%.9g"],
+                   header=f"code vref_v vref_at_{TRIM_TEMPERATURE:g}c_v")
+        found, top_density = reference_figures(reference, frequency, gain, density,
+                                               output_levels(amp["offset"]), corner.vdd, stable)
+        figures.update(found)
+        columns.append(top_density)
     if with_regulator:
         measured = regulator(corner, corner.netlist)
         figures["regulator_vout_v"] = measured
@@ -448,16 +724,23 @@ def model(corner, with_regulator=True):
                 raise SimulationError("regulator noise grid differs from the blocks'")
             figures["device_noise_uvrms"] = output_noise(frequency, devices[1])
             columns.append(devices[1])
-    np.savetxt(corner.workdir / "noise_density.txt", np.column_stack(columns),
-               header="frequency_hz model_v_per_rthz" + (" devices_v_per_rthz" if with_regulator else ""))
+    if with_regulator and with_reference:
+        measured = top(corner, corner.netlist)
+        figures["top_regulator_vout_v"] = measured
+        figures["top_dc_error_mv"] = abs(figures["top_vout_v"] - measured) * 1e3
+    header = ["frequency_hz", "model_v_per_rthz"]
+    header += ["top_model_v_per_rthz"] if with_reference else []
+    header += ["devices_v_per_rthz"] if with_regulator else []
+    np.savetxt(corner.workdir / "noise_density.txt", np.column_stack(columns), header=" ".join(header))
     return figures
 
 
 def main(argv):
-    with_regulator = "--blocks-only" not in argv
+    blocks_only = "--blocks-only" in argv
+    with_reference = not blocks_only and "--core" not in argv
     corner = Corner(os.environ)
     try:
-        figures = model(corner, with_regulator)
+        figures = model(corner, not blocks_only, with_reference)
     except (SimulationError, ValueError) as failure:
         print(f"model bench failed at {corner.name}: {failure}")
         return 1
@@ -467,4 +750,9 @@ def main(argv):
     print("noise_uvrms is an estimate: the blocks' .noise densities referred to vout through the "
           f"model's loop and integrated from {low:g} Hz to {high / 1e3:g} kHz, with the resistor "
           "bodies' noise put back")
+    if with_reference:
+        print("top_noise_uvrms adds the reference's .noise density at the reset code in series with vref; "
+              f"ref_drift_mv is the trimmed code's move from {TRIM_TEMPERATURE:g} C to the corner's "
+              "temperature at the corner's process, with every res_xhigh_po body at the one value "
+              "that the netlist gives it at both temperatures")
     return 0

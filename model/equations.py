@@ -68,6 +68,43 @@ def suppressed(gain):
     return 1 / (1 + gain)
 
 
+def series_noise(density, gain, reference):
+    """Output noise with a reference's noise in series with vref: it reaches vout by T/(1+T) and
+    adds in power to the rest."""
+    return np.sqrt(np.abs(density) ** 2 + np.abs(closed_loop(gain)) ** 2 * np.abs(reference) ** 2)
+
+
+def trim_residual(outputs, target):
+    """Half the gap between the two outputs of a code table around target, and the gap. Outside
+    the table's span the residual is the distance to its nearer end, so a trim that can't reach
+    target shows it."""
+    levels = np.sort(np.asarray(outputs, dtype=float))
+    if levels.size < 2 or not np.all(np.isfinite(levels)):
+        raise ValueError("a trim needs two or more finite outputs")
+    if target < levels[0] or target > levels[-1]:
+        nearer = levels[0] if target < levels[0] else levels[-1]
+        step = levels[1] - levels[0] if target < levels[0] else levels[-1] - levels[-2]
+        return float(abs(target - nearer)), float(step)
+    k = min(int(np.searchsorted(levels, target, side="right")), levels.size - 1)
+    step = levels[k] - levels[k - 1]
+    return float(step / 2), float(step)
+
+
+def trimmed_code(outputs, target):
+    """The code whose output is nearest target; the lower code where two are as near."""
+    outputs = np.asarray(outputs, dtype=float)
+    if outputs.size == 0 or not np.all(np.isfinite(outputs)):
+        raise ValueError("a trim needs finite outputs")
+    return int(np.argmin(np.abs(outputs - target)))
+
+
+def drift(outputs, trimmed, code):
+    """A code's output at the corner less its output where it was trimmed."""
+    if len(outputs) != len(trimmed):
+        raise ValueError(f"code tables of {len(outputs)} and {len(trimmed)} codes")
+    return float(outputs[code] - trimmed[code])
+
+
 def rms(frequency, density, low, high):
     """RMS of a density in V/sqrt(Hz) from low to high, with trapezoids in log frequency."""
     frequency = np.asarray(frequency, dtype=float)

@@ -142,7 +142,7 @@ def write_config(table):
         "",
         "[[bench]]",
         'name = "model"',
-        'command = "build/venv/bin/python -m model"',
+        'command = "build/venv/bin/python -m model --core"',
         "cell = [" + ", ".join(f'"{cell}"' for cell in CELLS) + "]",
         "minutes = 5",
     ]

@@ -17,6 +17,11 @@ FAILURES = re.compile(
 )
 
 
+# a failed source stepping that the transient operating point then rescues; a deck that
+# tolerates it checks its operating point itself
+STEPPING = re.compile(r"^\s*warning: source stepping failed\s*$", re.IGNORECASE)
+
+
 class SimulationError(RuntimeError):
     """A deck that did not run, or printed or wrote something that can't be read."""
 
@@ -33,11 +38,13 @@ def render(name, **values):
         raise SimulationError(f"deck {name}: no value for {missing}") from None
 
 
-def run(name, workdir, **values):
-    """Write the deck into workdir, run it, and return its log."""
+def run(name, workdir, deck_name=None, tolerated=None, **values):
+    """Write the deck into workdir, run it, and return its log. deck_name keeps a second run of
+    one deck apart from the first; log lines that match tolerated don't fail the run."""
     workdir = Path(workdir)
-    deck = workdir / f"model_{name}.sp"
-    log = workdir / f"model_{name}.log"
+    written = deck_name or name
+    deck = workdir / f"model_{written}.sp"
+    log = workdir / f"model_{written}.log"
     deck.write_text(render(name, **values))
     with open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out,
@@ -45,7 +52,7 @@ def run(name, workdir, **values):
     text = log.read_text(errors="replace")
     if status != 0:
         raise SimulationError(f"deck {name}: ngspice exited {status}, see {log}")
-    bad = [line for line in text.splitlines() if FAILURES.match(line)]
+    bad = [line for line in text.splitlines() if FAILURES.match(line) and not (tolerated and tolerated.match(line))]
     if bad:
         raise SimulationError(f"deck {name}: {bad[0].strip()} (see {log})")
     if "Using KLU" in text:

@@ -240,7 +240,7 @@ def test_model_builds_every_figure_from_its_blocks(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "regulator", lambda corner, netlist: 0.99935)
     monkeypatch.setattr(bench, "regulator_noise", lambda corner, netlist: (FREQUENCY, transistors))
 
-    figures = bench.model(bench.Corner(corner_environment(tmp_path, CELLS)))
+    figures = bench.model(bench.Corner(corner_environment(tmp_path, CELLS)), with_reference=False)
     assert figures["vout_v"] == pytest.approx(0.9992)
     assert figures["regulator_vout_v"] == pytest.approx(0.99935)
     assert figures["dc_error_mv"] == pytest.approx(0.15)
@@ -256,7 +256,8 @@ def test_model_builds_every_figure_from_its_blocks(tmp_path, monkeypatch):
     columns = np.loadtxt(tmp_path / "noise_density.txt")
     assert columns.shape == (len(FREQUENCY), 3)
 
-    figures = bench.model(bench.Corner(corner_environment(tmp_path, CELLS)), with_regulator=False)
+    figures = bench.model(bench.Corner(corner_environment(tmp_path, CELLS)), with_regulator=False,
+                          with_reference=False)
     assert "dc_error_mv" not in figures and figures["vout_v"] == pytest.approx(0.9992)
     assert np.loadtxt(tmp_path / "noise_density.txt").shape == (len(FREQUENCY), 2)
 

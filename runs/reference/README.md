@@ -1,0 +1,42 @@
+# The on-chip reference
+
+leith_rail_ref stacks five subthreshold source-coupled levels on a vertical pnp's Vbe, biased by a
+weak-inversion beta multiplier on res_xhigh_po, and trims by steering 31 equal pfet units onto
+the pnp's base resistor. A super source follower drives vref, because the boost's level chains
+pass nanoamps through it. The cell is written by `xschem/leith_rail_ref.py` and
+`layout/leith_rail_ref.tcl` from the table in `sizing/reference.py`; the top joins it to the core.
+
+Figures marked E come from `signoff sim` of the temperature-true configuration
+(`signoff/leith_rail_tc.toml`) on the extracted top of the commit that adds this record, one
+corner and the nominal draw each unless a count of samples is given; those marked S from plain
+ngspice runs of the schematic with the kit's corner files during the design; those marked R from
+the design review's own runs (doc/design_review.rst, V1 to V6), on the first schematic.
+
+## Attempts
+
+| Attempt | Circuit | ref_static_start | top_startup | top_psrr | reset_window |
+|---|---|---|---|---|---|
+| 1 | six levels (four lvt pairs, two nfet_01v8 against lvt), start-up lifted through pfets gated by the top level, vref straight from the buffer, no capacitor | did not start at tt or ss_cold within 900 us (R) | did not start at tt or ss_cold (R) | 14.7 dB at ss_cold (R) | reference alone 1.048 V, mean plus three sigma of 10 samples at ss_cold (R) |
+| 2 | five levels, inputs drained into vref, start-up keyed on ng through a 0.42 by 1 um pull on pg, no tie of pt | started 70 us after the ramp at tt, vref within 1 mV only after about 900 us (E, reference alone, bench ref_dc at 800 us) | | | 1.028, 1.003 and 0.976 V at ss_cold, tt and ff_hot (S, nominal) |
+| 3 (drawn) | the table as committed: a 2 by 0.5 um pull on pg, pc pulled down, pt tied to pg during the kick, 22 um capacitor on the base | 318, 344 and 248 us at tt, ss_cold and ff_hot (E) | 320 to 353 us at tt, 1421 us at ss_cold, 289 to 292 us at ff_hot (E) | 36.6, 16.8 and 35.7 dB at tt, ss_cold and ff_hot (E) | tt over 23 samples (E): highest output mean 1.0015 V, sigma 15.1 mV; lowest mean 0.9971 V, sigma 14.9 mV |
+
+The reference settles in milliseconds at ss_cold and at 1.4 V of supply: its generator is a
+beta multiplier with K = 4, whose loop gain near one makes its last approach slow, and the
+emitter and the levels are charged at under 1 nA through gates of tens of square microns. A larger
+K or smaller inputs would shorten it at the cost of area or of mismatch; neither was tried.
+
+At ss_cold the supply rejection is the core's own 33 dB at 1 kHz less the reference's coupling,
+which the bench at 1.4 V does not separate; at tt and ff_hot the top holds 36 dB.
+
+## Trim
+
+The trim search (`benches/trim_search.py`) finds, at the nominal draw, codes 15, 8 and 22 at tt,
+ss_cold and ff_hot, with steps of 2.93, 2.92 and 2.94 mV, and step ratios over the mean of 0.86,
+0.88 and 0.84 at their smallest (E). Over 23 samples at tt the code runs from 7 to 24, the
+smallest step ratio is 0.68 and the largest 1.09, and the trimmed output over 1.4 to 1.8 V and
+1 to 100 uA has a lowest mean of 0.9968 V and a highest of 1.0011 V, each with 0.9 mV sigma (E).
+
+## Design history
+
+The failures met on the way, with their causes and fixes, are in doc/failures.rst (from "The
+reference's output could not carry the boost's level chains" on).
