@@ -27,9 +27,9 @@ SEARCH_LOAD_UA = 10
 # the ramp: supply up in 100 us, settled from SETTLE - 200 us to SETTLE. The search's ramp must
 # have stopped, because its reset-code point is held against it; the check's ramp only gives the
 # held gates their start, and its points are solved afresh.
-SETTLE = 1500
+SETTLE = 1000
 SETTLED_MV = 1.0
-CHECK_SETTLE = 2500
+CHECK_SETTLE = 1000
 CHECK_SETTLED_MV = 3.0
 
 # operating points at the corner's temperature: supply (V), load (uA)

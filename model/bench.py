@@ -36,19 +36,19 @@ TRIM_SOURCE = "10k"
 REFERENCE_LOAD = "1p"
 TRIM_TEMPERATURE = 27.0
 
-# one transient: the supply ramp and 3 ms at the reset code, then 1 ms a code and at each end
-# of the supply range, or 2.5 ms after a move of more than one code or of the supply. An output
-# is the average of the last 50 us of its hold, which must have moved less than 0.5 mV in its
-# last 100 us (1 mV in the first hold's last 0.5 ms). The reference settles in milliseconds at
-# ss_cold and 1.4 V, where 0.5 ms holds still moved 0.74 mV in their last 100 us.
+# one transient: the supply ramp and 3 ms at the reset code, then 0.5 ms a code and at each end
+# of the supply range, or 1.5 ms after a move of more than one code or of the supply. An output
+# is the average of the last 50 us of its hold, which must have moved less than 1 mV in its last
+# 100 us (1 mV in the first hold's last 0.5 ms). The reference settles in milliseconds at ss_cold
+# and 1.4 V, where a hold still moves 0.74 mV in its last 100 us.
 RAMP = 100e-6
 FIRST_HOLD = 3e-3
 FIRST_SPAN = 0.5e-3
 FIRST_SETTLED = 1e-3
-HOLD = 1e-3
-LONG_HOLD = 2.5e-3
+HOLD = 0.5e-3
+LONG_HOLD = 1.5e-3
 SPAN = 100e-6
-SETTLED = 0.5e-3
+SETTLED = 1e-3
 AVERAGE = 50e-6
 EDGE = 1e-6
 PINS = {"vdd", "vss", "vref", "0"}

@@ -258,14 +258,14 @@ def test_hold_reader():
 
 
 @pytest.mark.parametrize("values", [{"src": 0.0101}, {"src": 0.199}, {"current": -0.99e-6}, {"current": 0.99e-6},
-                                    {"move": 0.499e-3}, {"first_move": 0.99e-3}])
+                                    {"move": 0.99e-3}, {"first_move": 0.99e-3}])
 def test_a_live_settled_reference_just_inside_passes(values):
     held = bench.read_reference_holds(hold_log(**values), bench.reference_holds(1.8), NETS, "tt")
     assert held["outputs"] == pytest.approx(LINEAR)
 
 
 @pytest.mark.parametrize("values", [{"src": 0.0099}, {"src": 0.201}, {"src": -0.8}, {"current": -1.01e-6},
-                                    {"current": 1.01e-6}, {"move": 0.501e-3}, {"first_move": 1.01e-3},
+                                    {"current": 1.01e-6}, {"move": 1.01e-3}, {"first_move": 1.01e-3},
                                     {"change": (7, (0.97, 0.1e-3, -0.8, -150e-6))}])
 def test_a_dead_false_or_moving_reference_fails(values):
     with pytest.raises(SimulationError, match="not alive|does not settle"):

@@ -100,6 +100,30 @@ configurations side by side.
 
 The crossings beyond these corners, with the resistor temperature coefficient restored by scaling, are in `runs/crossings`; every figure there is inside its row too.
 
+## Stand-alone top
+
+`leith_rail_top` joins an on-chip reference, `leith_rail_ref`, to the core, so the rail needs
+nothing from outside but its supply and a 5-bit trim code. The reference stacks five
+subthreshold source-coupled levels on a vertical pnp's Vbe and is biased by its own beta
+multiplier; 31 equal pfet units steered onto the pnp's base trim it by about 2.9 mV a code, and a
+super source follower drives vref against the boost's nanoamps. It draws 28 nA at tt. The trim
+pins come from the hub's always-on registers on the rail, with the reset code 10000. Datasheet:
+"Stand-alone top with the on-chip reference".
+
+```
+  vdd ──┬──────────────────────────────┬──────────────────────────┐
+        │        trim[4:0] (on the rail)│                          │
+  ┌─────┴────────────────────────┐     │                   ┌──────┴──────┐
+  │ reference                    │vref │                   │ core        │
+  │ beta multiplier, pnp Vbe,    ├─────┼──────────────────►│ bias, amp,  ├──┬──► vout
+  │ 5 levels, trim DAC, follower │     │                   │ boost, pass │  │
+  └─────┬────────────────────────┘     │                   └──────┬──────┘  │
+        │                              │                vfb ◄─────┼─────────┘
+  vss ──┴──────────────────────────────┴──────────────────────────┘
+```
+
+RESULTS_TOP
+
 ## Model
 
 `model/` builds the regulator's output error and noise from three block simulations at the corner

@@ -242,6 +242,69 @@ higher than with no boost.
 The curves are run X (`doc/curves/transients.py`, with each curve's lowest and highest output in
 `doc/curves/transients.txt`).
 
+## Stand-alone top with the on-chip reference
+
+`leith_rail_top` (`spice/leith_rail_top.spice`, drawn by `layout/leith_rail_top.tcl`) places the
+on-chip reference `leith_rail_ref` beside the core and feeds its vref, so the regulator needs no
+outside reference. The reference stacks five subthreshold source-coupled levels on a vertical
+pnp's Vbe: four lvt pairs add n Vt ln K each (PTAT), and one pair with an nfet_01v8 input against
+an lvt diode takes their threshold difference back off, which sets where the sum stops moving with
+temperature. A weak-inversion beta multiplier on res_xhigh_po (K = 4) feeds every level, and a
+super source follower drives vref, because the boost's level chains pass a few nanoamps through
+it. The reference draws 28.3 nA at tt (run E below), and the top 0.387 uA with no load.
+
+| Pin | Direction | Range | Notes |
+|---|---|---|---|
+| vdd | supply | 1.4 to 1.8 V | |
+| vss | ground | 0 V | ground and substrate |
+| trim[4:0] | input | 0 or the rail | static CMOS levels from the hub's always-on registers; reset code 10000 |
+| vout | output | 1.00 V | |
+| vfb | input | 1.00 V | feedback; join to vout |
+
+The trim pins draw no current; each gates one nfet and one lvt pfet that steer 2^b equal pfet
+units of about 0.42 nA onto, or away from, the pnp's base resistor. One unit moves vout by about
+2.93 mV, so the 32 codes span about 91 mV, 47 mV below the reset code and 44 mV above it. The
+registers that drive the pins sit on the rail, so at power-up a 1 bit follows the rail and the
+reset code comes up with it.
+
+Trim procedure: at 27 C, 1.8 V and 10 uA, measure vout at each code (or search by halves, which
+the monotonic steps allow) and write the code nearest 1.000 V into the always-on registers.
+
+| Row | Conditions | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| Reference supply current | reset code, 1.8 V | at most 40 nA | 28.3 | | | met |
+| Top quiescent current | no load, 1.8 V | at most 0.41 uA | 0.387 | | | met |
+| Output, untrimmed | reset code, 1.4 to 1.8 V, 1 to 100 uA, nominal draw | 0.97 to 1.03 V | 0.999 to 1.004 | 1.021 to 1.026 | 0.978 to 0.983 | |
+| Output, untrimmed, mean and three sigma | as above, 23 samples at tt | 0.97 to 1.03 V | 0.952 to 1.047 | | | open |
+| Output, trimmed at 27 C | held code, corner's temperature, 1.4 to 1.8 V, 1 to 100 uA, nominal draw | 0.99 to 1.01 V | 0.997 to 1.001 | 1.000 to 1.005 | 0.998 to 1.003 | |
+| Trim step over the mean step | all 32 codes, 27 C, nominal draw | 0.5 to 1.5 | 0.86 to 1.03 | 0.88 to 1.03 | 0.84 to 1.03 | |
+| Reference start from zero current | within 1%, steady supply | at most 200 us | 318 | 344 | 248 | open |
+| Start-up from a supply ramp | 0 to the corner's supply in 100 us, within 2% | at most 500 us | 353 | 1421 | 292 | open at ss_cold |
+| Supply rejection | 1 kHz, 10 uA | at least 30 dB | 36.6 | 16.8 | 35.7 | open at ss_cold |
+| Drift, code held | 0 to 70 C, box method | aim 50 ppm/C | 44.3 | | | printed |
+
+The reference's temperature figures all come from the temperature-true configuration, which
+scales every res_xhigh_po body to the corner's temperature, since ngspice drops the resistor's
+coefficient; the drift bench scales them again at each 10 C step. The reference settles in
+milliseconds at ss_cold and 1.4 V, so its start-up and its start from zero current miss their
+rows, and at ss_cold the top passes supply ripple that the core alone holds to 33 dB. The boost's
+rows run on the top as well, with the trim pins riding on the rail; they miss as the core's do
+(undershoot 477 mV into 5 pF at ss_cold against the core's 452), and after the deep brown-out the
+reference, dropped into its zero-current state, restarts the rail too late for the 100 us row.
+Through the big step the 1 bit stays at or above 0.547 V (ss_cold), so its switch stays on.
+
+The model holds the reference from a block simulation at each corner: its output at every code,
+its line sensitivity (1.2 to 1.5 mV/V) and its noise density, about 9.3 uV/sqrt(Hz) at 1 kHz, so
+the top's output noise from 10 Hz to 100 kHz is about 1.2 mVrms, four times the specification's
+300 uV stretch row. The reference's resistors are heard in that estimate: the kit's res_xhigh_po
+body is silent in .noise, so the model adds each strip's thermal noise back.
+
+The figures are run E: `signoff sim` of the temperature-true configuration on the extracted top
+of commit 40f8218, nominal draw unless a count of samples is given (runs/reference). The curves
+below are run C (`doc/curves/reference.py`, figures in `doc/curves/reference.txt`).
+
+![Output against code, reference drift and trimmed samples](curves/reference.png)
+
 ## Application notes
 
 **Minimum load.** The loop is characterised from 1 uA. The hub's always-on wake-up timer must draw

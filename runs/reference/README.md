@@ -32,7 +32,7 @@ which the bench at 1.4 V does not separate; at tt and ff_hot the top holds 36 dB
 
 The trim search (`benches/trim_search.py`) finds, at the nominal draw, codes 15, 8 and 22 at tt,
 ss_cold and ff_hot, with steps of 2.93, 2.92 and 2.94 mV, and step ratios over the mean of 0.86,
-0.88 and 0.84 at their smallest (E). Over 23 samples at tt the code runs from 7 to 24, the
+0.88 and 0.84 at their smallest (E). Over 23 samples at tt (a first run of the same circuit, whose search also held the trim units' gate pt; 7 of its 30 runs stopped on ngspice messages that the bench now leaves to its health checks) the code runs from 7 to 24, the
 smallest step ratio is 0.68 and the largest 1.09, and the trimmed output over 1.4 to 1.8 V and
 1 to 100 uA has a lowest mean of 0.9968 V and a highest of 1.0011 V, each with 0.9 mV sigma (E).
 
