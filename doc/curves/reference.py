@@ -85,11 +85,15 @@ def main(argv):
             values = rows[:, column]
             lines.append(f"{corner} {name}: mean {values.mean():.4f} V, sigma {values.std(ddof=1) * 1e3:.2f} mV, "
                          f"{len(values)} samples")
+    if not axes[2].lines:
+        axes[2].text(0.5, 0.5, "no sampled run in this folder", ha="center", va="center", transform=axes[2].transAxes)
+        lines.append("trimmed samples: none in this run")
     axes[2].axvline(0.99, color="grey", lw=0.5)
     axes[2].axhline(1.01, color="grey", lw=0.5)
     axes[2].set(xlabel="lowest trimmed vout (V)", ylabel="highest trimmed vout (V)",
                 title="Trimmed samples, 1.4-1.8 V, 1-100 uA")
-    axes[2].legend()
+    if len(axes[2].lines) > 2:
+        axes[2].legend()
     fig.tight_layout()
     fig.savefig(HERE / "reference.png")
     (HERE / "reference.txt").write_text("\n".join(lines) + "\n")

@@ -53,7 +53,7 @@ is met, and the boost's own rows that are missed stand in `signoff/pending` with
 figures and the bound (records in `runs/boost`, review in `doc/design_review.rst`). Of the
 planted faults, injector_on_nbias fails static_start, amp_inputs_swapped fails model_agreement,
 and pair_unit_swapped fails LVS; boost_sense_on_vref is open, because big_step_undershoot fails
-without it too. The whole CI run took 20 minutes on 8 cores; the regulator's two configurations
+without it too. That CI run took 20 minutes on 8 cores; with the reference's trim search over 30 samples at each corner and the top's benches, a CI run now takes well over an hour. The regulator's two configurations
 share no files and run side by side.
 
 | Row | Limit | Worst | Where | Status | Source |
@@ -122,7 +122,31 @@ pins come from the hub's always-on registers on the rail, with the reset code 10
   vss ──┴──────────────────────────────┴──────────────────────────┘
 ```
 
-RESULTS_TOP
+The reference's and the top's rows run in the temperature-true configuration alone, on the
+extracted top with every res_xhigh_po body scaled to the corner's temperature. The figures below
+are run E: `signoff sim` of that configuration on the extracted top of commit 40f8218, whose
+circuit and layout efda9c6 keeps (nominal draw unless a count of samples is given; records in
+`runs/reference`). A `bash .ci/run` on a clean clone of efda9c6 was started at the end of the
+session that wrote them; its result is not quoted here.
+
+| Row | Limit | Worst | Where | Status | Source |
+|---|---|---|---|---|---|
+| Reference supply current, reset code, 1.8 V | at most 40 nA | 28.3 nA | tt | met | extracted, run E |
+| Top quiescent current, no load, 1.8 V | at most 0.41 uA | 0.387 uA | tt | met (also under the 0.4 uA stretch row) | extracted, run E |
+| Top output at 10 uA, reset code (analog configuration) | 0.97 to 1.03 V | 0.9751 V | ff_hot | met | extracted, run E |
+| Reference within 1% after release from zero current | at most 200 us | 344 us | ss_cold | open (signoff/pending) | extracted, run E |
+| Top start-up within 2%, trim pins on the rail | at most 500 us | 1421 us | ss_cold | open (signoff/pending) | extracted, run E |
+| Untrimmed output at the reset code, mean and three sigma | 0.97 to 1.03 V | 0.952 to 1.047 V | tt, 23 samples | open (signoff/pending) | extracted, run E |
+| Trimmed output at the corner's temperature | 0.99 to 1.01 V | 0.997 to 1.005 V | nominal draw, all corners | | extracted, run E |
+| Trim step over the mean step, all 32 codes | 0.5 to 1.5 | 0.84 to 1.03 | nominal draw, all corners | | extracted, run E |
+| Top supply rejection at 1 kHz, 10 uA | at least 30 dB | 16.8 dB | ss_cold | open (signoff/pending) | extracted, run E |
+| Reference drift, 0 to 70 C, box | aim 50 ppm/C | 44.3 ppm/C | tt | printed | extracted, run E |
+| Top output noise, 10 Hz to 100 kHz | aim 300 uV | about 1.2 mV | tt | printed | model |
+| Model against the top, reset code, 10 uA | at most 5 mV | 1.36 mV | ss_cold | not yet read on the extracted top | model against the schematic top, trial run of the model bench |
+| Big step undershoot on the top, 5 pF | at most 200 mV | 477 mV | ss_cold | open (signoff/pending) | extracted, run E |
+| Lowest 1 trim bit through the big step | at least 0.5 V | 0.547 V | ss_cold | met | extracted, run E |
+| Supply step on the top | at most 50 mV | 199 mV | tt | open (signoff/pending) | extracted, run E |
+| Brown-out peak on the top | at most 1.10 V | 1.215 V | ff_hot | open (signoff/pending) | extracted, run E |
 
 ## Model
 
@@ -176,7 +200,8 @@ each corner. `signoff/leith_rail.toml` runs every bench at the corners and misma
 locked limits on the extracted core and judges every row. `signoff/leith_rail_tc.toml` runs the
 same benches and rows (both include `signoff/leith_rail.benches.toml`) on copies of the extracted
 netlists whose res_xhigh_po lengths are scaled to each corner's temperature, because ngspice drops
-that resistor's temperature coefficient in the kit's combined model set; `make tc_netlists` writes
+that resistor's temperature coefficient in the kit's combined model set, and also runs the reference's and
+the stand-alone top's benches and rows (`signoff/leith_rail_top.benches.toml`) with the trim fault; `make tc_netlists` writes
 the copies with `spice/resistor_temperature.py`, by the combined card at each corner's own sheet resistance (x 1.0672 at ss_cold, 0 C, high;
 x 0.9951 at tt, 27 C; x 0.9011 at ff_hot, 70 C, low). Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -209,13 +234,13 @@ like the schematic tests do, and the boost script takes its devices, sizes and n
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols: bias, amplifier, pass device, and the boost with the script that writes it |
-| `spice/` | hand-written core joining the leaves, the four-pin wrapper, and the resistor temperature scaling |
-| `layout/` | Magic scripts drawing each leaf and the core, and the picture script |
-| `benches/` | one ngspice testbench per bench of the sign-off configuration |
+| `xschem/` | leaf schematics and symbols: bias, amplifier, pass device, and the boost and the reference with the scripts that write them |
+| `spice/` | hand-written core joining the leaves, the stand-alone top joining the reference to the core, the four-pin wrapper, and the resistor temperature scaling |
+| `layout/` | Magic scripts drawing each leaf, the core and the stand-alone top, and the picture script |
+| `benches/` | one ngspice testbench per bench of the sign-off configurations, and the top's command benches (trim search, drift, and the core's decks run on the top from its settled nets) |
 | `signoff/` | sign-off configurations of the regulator and the drawn core, the copy of the locked limits, the pending list |
-| `sizing/` | genetic algorithm, cost, candidate decks and measurements |
+| `sizing/` | genetic algorithm, cost, candidate decks and measurements, and the boost's and the reference's fixed sizes tables |
 | `model/` | output-error and noise model, its block decks and its bench (`python -m model`) |
-| `runs/` | records of sizing, crossing, characterisation, model and boost runs |
+| `runs/` | records of sizing, crossing, characterisation, model, boost and reference runs |
 | `tests/` | tests of the sizing package and the model, stored deck outputs (`cases/`) and planted faults (`faults/`) |
 | `doc/` | datasheet and its curves (`doc/curves`, with their script and decks), design review, design failures |

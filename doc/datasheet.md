@@ -300,10 +300,12 @@ the top's output noise from 10 Hz to 100 kHz is about 1.2 mVrms, four times the 
 body is silent in .noise, so the model adds each strip's thermal noise back.
 
 The figures are run E: `signoff sim` of the temperature-true configuration on the extracted top
-of commit 40f8218, nominal draw unless a count of samples is given (runs/reference). The curves
-below are run C (`doc/curves/reference.py`, figures in `doc/curves/reference.txt`).
+of commit 40f8218, whose circuit and layout efda9c6 keeps, nominal draw unless a count of samples
+is given (runs/reference). The curves are the same run, drawn by `doc/curves/reference.py`
+(figures in `doc/curves/reference.txt`); its third panel, the trimmed samples, needs a sampled run
+of the configuration, which had not finished when they were drawn.
 
-![Output against code, reference drift and trimmed samples](curves/reference.png)
+![Output against code and reference drift](curves/reference.png)
 
 ## Application notes
 
