@@ -1,14 +1,24 @@
 """Trim search on the stand-alone top, one mismatch sample at one corner.
 
-signoff runs this once per corner and sample. Four ngspice runs share one netlist, parameters
-and bench sources aside, so the sample's mismatch draw is the same in all of them. At 27 C, 1.8 V
-and 10 uA a supply ramp settles the top at the reset code, and then every code is an operating
-point; at the corner's temperature a second ramp settles it again, and the reset code and the
-code nearest 1.000 V are operating points at the corners of 1.4 to 1.8 V and 1 to 100 uA.
+signoff runs this once per corner and sample. Four ngspice runs share one netlist, bench sources
+aside, so the sample's mismatch draw is the same in all of them. At 27 C, 1.8 V and 10 uA a
+supply ramp settles the top at the reset code, and then every code is an operating point; at the
+corner's temperature a second ramp settles it again, and the reset code and the code nearest
+1.000 V are operating points at the corners of 1.4 to 1.8 V and 1 to 100 uA.
+
+The netlist of the temperature-true configuration has its res_xhigh_po bodies at the corner's
+temperature, so the runs at 27 C use a copy scaled back to 27 C with the corner's passives.
 
 A plain operating point of the reference lands on dead or false states, so in the operating
 points the gates of the two bias generators are held by bench sources at the values that the
-ramp settled to. They pass picoamps when the point is the circuit's own; more fails the run.
+ramp settled to, and every net starts from the ramp's last values (.nodeset). The held sources
+pass picoamps when the point is the circuit's own; more fails the run. The reset code's point at
+the ramp's conditions must give the ramp's output. Codes, supply and load change by alter, which
+takes effect without reloading the deck; each operating point starts again from the nodesets.
+
+Each trim pin is driven through 10 kOhm from a source that copies vout for a 1 bit and sits at
+0 V for a 0 bit, the bit read from the code source's value; no current flows in the pins, so
+this is the rail or vss through 10 kOhm.
 """
 
 import os
@@ -16,6 +26,10 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "spice"))
+
+import resistor_temperature  # noqa: E402
 
 BITS = 5
 CODES = 2 ** BITS
@@ -25,15 +39,18 @@ SEARCH_TEMP = 27
 SEARCH_LOAD_UA = 10
 
 # the ramp: supply up in 100 us, settled from SETTLE - 200 us to SETTLE. The search's ramp must
-# have stopped, because its reset-code point is held against it; the check's ramp only gives the
-# held gates their start, and its points are solved afresh.
+# have stopped, because its reset-code point is held against it; the check's ramp gives the held
+# gates and the nets their start, and its points are solved afresh.
 SETTLE = 1000
 SETTLED_MV = 1.0
 CHECK_SETTLE = 1000
 CHECK_SETTLED_MV = 3.0
 
-# operating points at the corner's temperature: supply (V), load (uA)
-CONDITIONS = [(1.8, 100), (1.4, 100), (1.4, 1), (1.8, 1)]
+# operating points at the corner's temperature: each load (uA) swept over these supplies (V)
+LOADS = [100, 1]
+SUPPLIES = [1.8, 1.4]
+# the top's res_xhigh_po bodies, dummies included, from spice/resistor_bodies.toml
+CELL = "leith_rail_top"
 
 # the generators' gates, held in the operating points: name, whether it hangs from vdd (its
 # distance below vdd is held, so that it follows the supply), and the most it may pass
@@ -64,23 +81,22 @@ class BenchError(RuntimeError):
     """A run that did not give every figure it should."""
 
 
-def bit(code, index):
-    return (code >> index) & 1
+def bit_table(index):
+    """The bit of weight 2**index for every whole code, as a B-source pwl() table of the code."""
+    return ", ".join(f"{code}, {(code >> index) & 1}" for code in range(CODES))
 
 
-def netlist(header, cells, held=None):
-    """The circuit of every run. Trim pins take a 1 bit from vout and a 0 bit from vss, each
-    through 10 kOhm; the code, supply and load are parameters. held maps each held gate to its
-    value, or is None for a ramp, where the same places take sources of no current."""
-    params = " ".join(f"c{index}={bit(RESET_CODE, index)}" for index in range(BITS))
+def netlist(header, cells, held=None, nodesets=""):
+    """The circuit of every run, at the reset code, 1.8 V and 10 uA until a sweep or an alter moves
+    them. held maps each held gate to its value, or is None for a ramp, where the same places take
+    sources of no current; nodesets are the ramp's last values, for the sweeps."""
     lines = ["* leith-rail trim search", f".include {header}", f".include {cells}",
-             f".param {params} supply=1.8 load={SEARCH_LOAD_UA}",
-             "vsup sup 0 dc {supply} pwl(0 0 100u {supply})", "rsup sup vdd 10"]
+             "vsup sup 0 dc 1.8 pwl(0 0 100u 1.8)", "rsup sup vdd 10", f"vcode code 0 dc {RESET_CODE}"]
     for index in range(BITS):
-        lines += [f"rhigh{index} vout trim{index} {{c{index} > 0.5 ? 10k : 1e12}}",
-                  f"rlow{index} trim{index} 0 {{c{index} > 0.5 ? 1e12 : 10k}}"]
+        lines += [f"bbit{index} drive{index} 0 v = v(vout) * pwl(v(code), {bit_table(index)})",
+                  f"rbit{index} drive{index} trim{index} 10k"]
     lines += ["xdut vdd 0 trim4 trim3 trim2 trim1 trim0 vout vout leith_rail_top", "cl vout 0 5p",
-              "iload 0 load_gate dc {load*1u}", "rload load_gate 0 100meg", LOAD]
+              f"iload 0 load_gate dc {SEARCH_LOAD_UA}u", "rload load_gate 0 100meg", LOAD]
     for number, (node, from_vdd, _) in enumerate(HELD):
         if held is None:
             lines.append(f"ihold{number} {node} 0 dc 0")
@@ -88,15 +104,16 @@ def netlist(header, cells, held=None):
             lines += [f"ehold{number} top{number} 0 vdd 0 1", f"vhold{number} top{number} {node} dc {held[node]:.9g}"]
         else:
             lines.append(f"vhold{number} {node} 0 dc {held[node]:.9g}")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + nodesets
 
 
-def ramp_control(temp=None, end=SETTLE):
+def ramp_control(nodes, temp=None, end=SETTLE):
+    """A supply ramp at the reset code; its last values of every net go to the file nodes."""
     early, middle = end - 200, end - 100
     lines = [".control", "option gminsteps=0"]
     if temp is not None:
         lines.append(f"option temp={temp}")
-    lines += ["save all", f"tran 0.5u {end}u 0 0.5u",
+    lines += ["save all", f"tran 0.5u {end}u 0 0.5u", f"wrnodev {nodes}",
               f"meas tran src_low min v(xdut.xref_src) from={early}u to={end}u",
               f"meas tran src_high max v(xdut.xref_src) from={early}u to={end}u",
               f"meas tran early avg v(vout) from={early}u to={middle}u",
@@ -110,20 +127,42 @@ def ramp_control(temp=None, end=SETTLE):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
+def nodesets(path):
+    """The ramp's last node values (ngspice's wrnodev writes them as .ic lines) as .nodeset lines."""
+    found = [line.replace(".ic", ".nodeset", 1) for line in Path(path).read_text().splitlines()
+             if line.startswith(".ic ")]
+    if not found:
+        raise BenchError(f"{path}: no node values")
+    return "\n".join(found) + "\n"
+
+
+def echo_point(number):
+    """The ngspice line that echoes one operating point: its number, the supply, vout, the
+    reference's src and the held sources' currents."""
+    currents = " ".join(f"$&i(vhold{held})" for held in range(len(HELD)))
+    return f'echo "point {number} $&v(sup) $&v(vout) $&v(xdut.xref_src) {currents}"'
+
+
 def points_control(points, temp=None):
-    """One operating point for each (code, supply, load); reset between them, because an operating
-    point begun from the last one's solution can stop on a wrong one."""
-    lines = [".control", "option gminsteps=0"]
+    """One operating point for each (code, supply, load), each from the ramp's nodesets. ngspice
+    solves each point afresh (its first iteration starts at the nodesets, not at the last point),
+    and an alter takes effect without reloading the deck."""
+    lines = [".control"]
+    if temp is not None:
+        lines.append(f"option temp={temp}")
     for number, (code, supply, load) in enumerate(points):
-        lines += [f"alterparam c{index} = {bit(code, index)}" for index in range(BITS)]
-        lines += [f"alterparam supply = {supply}", f"alterparam load = {load}", "reset"]
-        # a reset brings back the deck's own temperature
-        if temp is not None:
-            lines.append(f"option temp={temp}")
-        lines.append("op")
-        currents = " ".join(f"$&i(vhold{held})" for held in range(len(HELD)))
-        lines.append(f'echo "point {number} $&v(vout) $&v(xdut.xref_src) {currents}"')
+        lines += [f"alter vcode dc = {code}", f"alter vsup dc = {supply}", f"alter iload dc = {load}u", "op",
+                  echo_point(number)]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def check_points(code):
+    """The check's points in order, as (code, supply, load): the reset code at the ramp's
+    conditions, then for each of the reset code and code every load and supply."""
+    points = [(RESET_CODE, SUPPLIES[0], SEARCH_LOAD_UA)]
+    for each in (RESET_CODE, code):
+        points += [(each, supply, load) for load in LOADS for supply in SUPPLIES]
+    return points
 
 
 def run(deck, name, workdir):
@@ -172,20 +211,24 @@ def settled_ramp(text, tag, settled_mv=SETTLED_MV):
     return late, {node: held[number] for number, (node, _, _) in enumerate(HELD)}
 
 
-def point_levels(text, count):
-    """Output at each operating point, after checking that it is alive and that the held gates
-    were the circuit's own."""
+def point_levels(text, supplies):
+    """Output at each point, after checking that the supply stood where it should (supplies lists
+    each point's), that the reference is alive and that the held gates were the circuit's own.
+    The supply is read at the source, before the bench's 10 ohm."""
     levels = {}
-    for number, vout, src, *currents in rows(text, "point", 3 + len(HELD)):
+    for number, supply, vout, src, *currents in rows(text, "point", 4 + len(HELD)):
+        number = int(number)
+        if not 0 <= number < len(supplies) or abs(supply - supplies[number]) > 1e-6:
+            raise BenchError(f"point {number}: the supply stood at {supply:.4g} V")
         if not ALIVE[0] < src < ALIVE[1]:
-            raise BenchError(f"point {int(number)}: the reference's src is {src:.4g} V")
+            raise BenchError(f"point {number}: the reference's src is {src:.4g} V")
         for current, (node, _, limit) in zip(currents, HELD):
             if abs(current) > limit:
-                raise BenchError(f"point {int(number)}: the held {node} passes {current:.3g} A")
-        levels[int(number)] = vout
-    if sorted(levels) != list(range(count)):
-        raise BenchError(f"{len(levels)} of {count} points")
-    return [levels[number] for number in range(count)]
+                raise BenchError(f"point {number}: the held {node} passes {current:.3g} A")
+        levels[number] = vout
+    if sorted(levels) != list(range(len(supplies))):
+        raise BenchError(f"{len(levels)} of {len(supplies)} points")
+    return [levels[number] for number in range(len(supplies))]
 
 
 def chosen(levels, target=TARGET):
@@ -203,6 +246,45 @@ def step_ratios(levels):
     return min(steps) / mean, max(steps) / mean
 
 
+def search_cells(cells, environ, workdir):
+    """The netlist with its res_xhigh_po bodies moved from the corner's temperature to 27 C."""
+    try:
+        corner_temp = float(environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as missing:
+        raise BenchError(f"signoff did not set {missing}") from None
+    # signoff names the typical passives corner 'typ'
+    passives = {"typ": "typical"}.get(environ.get("SIGNOFF_RES", "typ"), environ.get("SIGNOFF_RES", "typ"))
+    try:
+        sheet = resistor_temperature.sheet_resistance(passives)
+        factor = (resistor_temperature.length_factor(SEARCH_TEMP, sheet)
+                  / resistor_temperature.length_factor(corner_temp, sheet))
+        text, count = resistor_temperature.scaled(expanded(cells), factor)
+        bodies = resistor_temperature.resistor_bodies()[CELL]
+    except (ValueError, KeyError) as failure:
+        raise BenchError(f"resistors at {SEARCH_TEMP} C: {failure}") from None
+    if count < bodies:
+        raise BenchError(f"{count} res_xhigh_po bodies scaled, {CELL} holds {bodies}")
+    path = Path(workdir) / f"cells_{SEARCH_TEMP}.spice"
+    path.write_text(text)
+    return path
+
+
+def expanded(path, depth=0):
+    """A netlist's text with its .include lines replaced by the files they name."""
+    if depth > 8:
+        raise BenchError(f"{path}: includes nested too deep")
+    path = Path(path)
+    out = []
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.IGNORECASE)
+        if match:
+            name = Path(match.group(1))
+            out.append(expanded(name if name.is_absolute() else path.parent / name, depth + 1))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
 def main(environ):
     try:
         header, cells = environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"]
@@ -210,12 +292,13 @@ def main(environ):
     except KeyError as missing:
         raise BenchError(f"signoff did not set {missing}") from None
 
-    # every code at 27 C
-    ramp_level, held = settled_ramp(run(netlist(header, cells) + ramp_control(SEARCH_TEMP), "search_ramp",
-                                        workdir), "search ramp")
-    points = [(code, 1.8, SEARCH_LOAD_UA) for code in range(CODES)]
-    levels = point_levels(run(netlist(header, cells, held) + points_control(points, SEARCH_TEMP), "search",
-                              workdir), CODES)
+    # every code at 27 C, on the resistors at 27 C
+    cells_27 = search_cells(cells, environ, workdir)
+    ramp_level, held = settled_ramp(run(netlist(header, cells_27) + ramp_control("search_nodes.ic", SEARCH_TEMP),
+                                        "search_ramp", workdir), "search ramp")
+    points = [(each, SUPPLIES[0], SEARCH_LOAD_UA) for each in range(CODES)]
+    levels = point_levels(run(netlist(header, cells_27, held, nodesets(workdir / "search_nodes.ic"))
+                              + points_control(points, SEARCH_TEMP), "search", workdir), [SUPPLIES[0]] * CODES)
     # the reset code's point must repeat the ramp, or the draw or the point is not the same circuit
     if abs(levels[RESET_CODE] - ramp_level) * 1e3 > SETTLED_MV:
         raise BenchError(f"reset code: point {levels[RESET_CODE]:.5f} V against ramp {ramp_level:.5f} V")
@@ -223,14 +306,20 @@ def main(environ):
     low, high = step_ratios(levels)
 
     # reset and chosen codes at the corner's temperature
-    _, held = settled_ramp(run(netlist(header, cells) + ramp_control(end=CHECK_SETTLE), "check_ramp", workdir), "check ramp",
-                           CHECK_SETTLED_MV)
-    points = [(each, supply, load) for each in (RESET_CODE, code) for supply, load in CONDITIONS]
-    checked = point_levels(run(netlist(header, cells, held) + points_control(points), "check", workdir),
-                           len(points))
-    reset, trimmed = checked[:len(CONDITIONS)], checked[len(CONDITIONS):]
+    check_level, held = settled_ramp(run(netlist(header, cells) + ramp_control("check_nodes.ic", end=CHECK_SETTLE),
+                                         "check_ramp", workdir), "check ramp", CHECK_SETTLED_MV)
+    points = check_points(code)
+    checked = point_levels(run(netlist(header, cells, held, nodesets(workdir / "check_nodes.ic"))
+                               + points_control(points), "check", workdir), [supply for _, supply, _ in points])
+    if abs(checked[0] - check_level) * 1e3 > CHECK_SETTLED_MV:
+        raise BenchError(f"check: point {checked[0]:.5f} V against ramp {check_level:.5f} V")
+    # the reset code's points, the first at the ramp's conditions, then the chosen code's
+    count = len(LOADS) * len(SUPPLIES)
+    reset, trimmed = checked[:1 + count], checked[1 + count:]
 
     (workdir / "levels.txt").write_text("".join(f"{each} {level:.6f}\n" for each, level in enumerate(levels)))
+    (workdir / "check.txt").write_text("".join(f"{each} {supply} {load} {level:.6f}\n"
+                                               for (each, supply, load), level in zip(points, checked)))
     figures = {
         "code": code,
         "search_error_mv": 1e3 * (levels[code] - TARGET),

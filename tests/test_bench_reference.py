@@ -60,23 +60,46 @@ def test_rows_reject_garbled_and_missing_lines():
         trim_search.rows("nothing here\n", "point", 3)
 
 
-def point_line(number, vout, src=0.04, current=1e-12):
+def point_line(number, sweep, vout, src=0.04, current=1e-12):
     currents = " ".join(f"{current:g}" for _ in trim_search.HELD)
-    return f"point {number} {vout} {src} {currents}\n"
+    return f"point {number} {sweep} {vout} {src} {currents}\n"
 
 
 def test_point_levels_come_back_in_order():
-    text = point_line(1, 0.96) + point_line(0, 0.95)
-    assert trim_search.point_levels(text, 2) == [0.95, 0.96]
+    text = point_line(1, 1.4, 0.96) + point_line(0, 1.8, 0.95)
+    assert trim_search.point_levels(text, [1.8, 1.4]) == [0.95, 0.96]
 
 
 def test_point_levels_fail_on_a_dead_reference_a_busy_hold_or_a_missing_point():
     with pytest.raises(trim_search.BenchError):
-        trim_search.point_levels(point_line(0, 0.95, src=0.0005), 1)
+        trim_search.point_levels(point_line(0, 0, 0.95, src=0.0005), [0])
     with pytest.raises(trim_search.BenchError):
-        trim_search.point_levels(point_line(0, 0.95, current=2e-9), 1)
+        trim_search.point_levels(point_line(0, 0, 0.95, current=2e-9), [0])
     with pytest.raises(trim_search.BenchError):
-        trim_search.point_levels(point_line(0, 0.95), 2)
+        trim_search.point_levels(point_line(0, 0, 0.95), [0, 1])
+
+
+def test_point_levels_fail_where_the_supply_stood_elsewhere():
+    with pytest.raises(trim_search.BenchError):
+        trim_search.point_levels(point_line(0, 1.4, 0.95), [1.8])
+    with pytest.raises(trim_search.BenchError):
+        trim_search.point_levels(point_line(2, 1.8, 0.95), [1.8])
+
+
+def test_bit_tables_give_each_code_its_bits():
+    for index in range(trim_search.BITS):
+        numbers = [float(word) for word in trim_search.bit_table(index).split(",")]
+        pairs = list(zip(numbers[::2], numbers[1::2]))
+        assert pairs == [(code, (code >> index) & 1) for code in range(32)]
+
+
+def test_check_points_put_the_ramps_conditions_first_and_the_chosen_code_last():
+    points = trim_search.check_points(7)
+    assert points[0] == (trim_search.RESET_CODE, 1.8, trim_search.SEARCH_LOAD_UA)
+    assert len(points) == 1 + 2 * len(trim_search.SUPPLIES) * len(trim_search.LOADS)
+    tail = points[-len(trim_search.LOADS) * len(trim_search.SUPPLIES):]
+    assert {each for each, _, _ in tail} == {7}
+    assert {(supply, load) for _, supply, load in tail} == {(1.8, 100), (1.4, 100), (1.8, 1), (1.4, 1)}
 
 
 def test_settled_ramp_fails_while_the_output_moves():
