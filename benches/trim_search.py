@@ -305,11 +305,16 @@ def main(environ):
     code = chosen(levels)
     low, high = step_ratios(levels)
 
-    # reset and chosen codes at the corner's temperature
-    check_level, held = settled_ramp(run(netlist(header, cells) + ramp_control("check_nodes.ic", end=CHECK_SETTLE),
-                                         "check_ramp", workdir), "check ramp", CHECK_SETTLED_MV)
+    # reset and chosen codes at the corner's temperature; at a corner of 27 C the search's ramp was
+    # already this ramp (the same netlist, temperature, code, supply and load)
+    if float(environ["SIGNOFF_TEMP"]) == SEARCH_TEMP:
+        check_level, check_cells, nodes = ramp_level, cells_27, "search_nodes.ic"
+    else:
+        check_cells, nodes = cells, "check_nodes.ic"
+        check_level, held = settled_ramp(run(netlist(header, cells) + ramp_control(nodes, end=CHECK_SETTLE),
+                                             "check_ramp", workdir), "check ramp", CHECK_SETTLED_MV)
     points = check_points(code)
-    checked = point_levels(run(netlist(header, cells, held, nodesets(workdir / "check_nodes.ic"))
+    checked = point_levels(run(netlist(header, check_cells, held, nodesets(workdir / nodes))
                                + points_control(points), "check", workdir), [supply for _, supply, _ in points])
     if abs(checked[0] - check_level) * 1e3 > CHECK_SETTLED_MV:
         raise BenchError(f"check: point {checked[0]:.5f} V against ramp {check_level:.5f} V")

@@ -379,6 +379,25 @@ current sink on vout, in early trial decks, also held vout at -0.5 V at t = 0 an
 false state. The top's benches therefore start from a supply ramp with the kit's nfet load mirror:
 the transient benches run from every net of that ramp by .ic, the supply-rejection bench's
 operating point from .nodeset, and the trim search's operating points hold the two generators'
-gates at their ramp values, reset before each point, and fail when a held gate passes more than
-0.1 nA (1 nA for the core's). On the extracted top at tt those points read within 0.15 mV of 1.5 ms
-transients at codes 0, 1, 15, 16 and 17, and 0.9 mV below at code 31.
+gates at their ramp values, start each from the ramp's last node values (.nodeset), and fail when
+a held gate passes more than 0.1 nA (1 nA for the core's). On the extracted top at tt those points
+read within 0.15 mV of 1.5 ms transients at codes 0, 1, 15, 16 and 17, and 0.9 mV below at code 31
+(points each begun from a reloaded deck, without nodesets).
+
+The trim search first reloaded its deck before each of its 40 points, because a changed parameter
+takes effect only then, and each reload of the kit's models cost about 1.5 s of the 1.6 s a point
+took. The points now move the code, supply and load by alter and start from the ramp's nodesets;
+on the extracted top at ss_cold, nominal draw, all 32 codes read within 30 uV of points begun from a
+fresh deck without nodesets. A DC sweep of the code was tried and dropped: with the kit's HSPICE
+compatibility mode ngspice solves each point of a DC sweep afresh, and at ss_cold every point fell
+back to gmin stepping, slower than the points it replaced.
+
+The trim search's 27 C ran on resistors at the corner's temperature
+-------------------------------------------------------------------
+
+The temperature-true configuration hands each bench the extracted top with its res_xhigh_po bodies
+scaled to the corner's temperature, and the trim search ran its 27 C search on that netlist, so at
+ss_cold and ff_hot the code was chosen with the resistors at 0 C and 70 C while the transistors
+were at 27 C. The search now writes its own copy of the netlist scaled back to 27 C with the
+corner's passives, as the drift bench does for each of its temperatures; the nominal codes at
+ss_cold and ff_hot moved from 8 and 22 to 7 and 23.

@@ -36,16 +36,17 @@ TRIM_SOURCE = "10k"
 REFERENCE_LOAD = "1p"
 TRIM_TEMPERATURE = 27.0
 
-# one transient: the supply ramp and 3 ms at the reset code, then 0.5 ms a code and at each end
+# one transient: the supply ramp and 3 ms at the reset code, then 1 ms a code and at each end
 # of the supply range, or 1.5 ms after a move of more than one code or of the supply. An output
 # is the average of the last 50 us of its hold, which must have moved less than 1 mV in its last
 # 100 us (1 mV in the first hold's last 0.5 ms). The reference settles in milliseconds at ss_cold
-# and 1.4 V, where a hold still moves 0.74 mV in its last 100 us.
+# and 1.4 V: there a hold of 0.5 ms after a code that turns the lowest bit on still moved 1.25 mV
+# in its last 100 us, and a hold of 1 ms moves at most 0.03 mV.
 RAMP = 100e-6
 FIRST_HOLD = 3e-3
 FIRST_SPAN = 0.5e-3
 FIRST_SETTLED = 1e-3
-HOLD = 0.5e-3
+HOLD = 1.0e-3
 LONG_HOLD = 1.5e-3
 SPAN = 100e-6
 SETTLED = 1e-3
@@ -58,11 +59,11 @@ NET = re.compile(r"^[a-z_][a-z0-9_]*$", re.IGNORECASE)
 SOURCE_RANGE = (0.01, 0.2)
 REFERENCE_CURRENT = 1e-6
 
-# the top: 5 uA over the load is an order above a live top's idle current and far below a
-# false operating point's
+# the top: read at the end of a 2 ms supply ramp, and judged only on whether it has settled; a
+# settled output at the wrong level, or a top that draws far more than its load, is a figure that
+# the agreement row judges, not a run that failed
 TOP_SETTLE = 2e-3
 TOP_WINDOW = 50e-6
-TOP_IDLE = 5e-6
 TOP_SETTLED = 1e-3
 
 # res_xhigh_po instances of the extracted netlists
@@ -542,10 +543,9 @@ def top(corner, netlist):
               stop=f"{TOP_SETTLE:g}", early=f"{TOP_SETTLE - 2 * TOP_WINDOW:g}",
               late=f"{TOP_SETTLE - TOP_WINDOW:g}", tstep="1u")
     late, early, lowest, highest, drawn = printed(log, "top", 5)[0]
-    idle = abs(drawn) - LOAD
-    if abs(late - early) > 0.5e-3 or highest - lowest > TOP_SETTLED or idle > TOP_IDLE:
-        raise SimulationError(f"top not settled or not alive: vout {early:g} then {late:g} V, "
-                              f"{lowest:g} to {highest:g} V, {idle * 1e6:g} uA over the load")
+    if abs(late - early) > 0.5e-3 or highest - lowest > TOP_SETTLED:
+        raise SimulationError(f"top not settled: vout {early:g} then {late:g} V, {lowest:g} to {highest:g} V, "
+                              f"{(abs(drawn) - LOAD) * 1e6:g} uA over the load")
     return late
 
 

@@ -338,18 +338,27 @@ def top_line(late=1.0004, early=1.0, lowest=0.9999, highest=1.0005, drawn=-10.8e
 
 @pytest.mark.parametrize("values", [{}, {"late": 1.00049}, {"late": 0.99951, "lowest": 0.9995},
                                     {"highest": 0.9999 + 0.99e-3}, {"drawn": -14.99e-6}])
-def test_a_settled_live_top_passes(tmp_path, monkeypatch, values):
+def test_a_settled_top_passes(tmp_path, monkeypatch, values):
     monkeypatch.setattr(bench, "run", lambda name, workdir, **settings: top_line(**values))
     corner = bench.Corner(corner_environment(tmp_path, CELLS))
     assert bench.top(corner, corner.netlist) == pytest.approx(values.get("late", 1.0004))
 
 
-@pytest.mark.parametrize("values", [{"late": 1.00051}, {"late": 0.99949, "lowest": 0.9994},
-                                    {"highest": 0.9999 + 1.01e-3}, {"drawn": -15.01e-6}, {"drawn": -300e-6}])
-def test_a_moving_or_false_top_fails(tmp_path, monkeypatch, values):
+def test_a_top_at_the_rail_is_a_figure(tmp_path, monkeypatch):
+    """A top whose output sits at the rail, drawing far more than its load, has still settled: its
+    level is the figure, and the agreement row fails on it."""
+    values = {"late": 1.79967, "early": 1.79967, "lowest": 1.79966, "highest": 1.79968, "drawn": -300e-6}
     monkeypatch.setattr(bench, "run", lambda name, workdir, **settings: top_line(**values))
     corner = bench.Corner(corner_environment(tmp_path, CELLS))
-    with pytest.raises(SimulationError, match="top not settled or not alive"):
+    assert bench.top(corner, corner.netlist) == pytest.approx(1.79967)
+
+
+@pytest.mark.parametrize("values", [{"late": 1.00051}, {"late": 0.99949, "lowest": 0.9994},
+                                    {"highest": 0.9999 + 1.01e-3}])
+def test_a_moving_top_fails(tmp_path, monkeypatch, values):
+    monkeypatch.setattr(bench, "run", lambda name, workdir, **settings: top_line(**values))
+    corner = bench.Corner(corner_environment(tmp_path, CELLS))
+    with pytest.raises(SimulationError, match="top not settled"):
         bench.top(corner, corner.netlist)
 
 
