@@ -28,8 +28,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "spice"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import resistor_temperature  # noqa: E402
+import settled  # noqa: E402
 
 BITS = 5
 CODES = 2 ** BITS
@@ -258,31 +260,15 @@ def search_cells(cells, environ, workdir):
         sheet = resistor_temperature.sheet_resistance(passives)
         factor = (resistor_temperature.length_factor(SEARCH_TEMP, sheet)
                   / resistor_temperature.length_factor(corner_temp, sheet))
-        text, count = resistor_temperature.scaled(expanded(cells), factor)
+        text, count = resistor_temperature.scaled(settled.expanded(cells), factor)
         bodies = resistor_temperature.resistor_bodies()[CELL]
-    except (ValueError, KeyError) as failure:
+    except (ValueError, KeyError, settled.BenchError) as failure:
         raise BenchError(f"resistors at {SEARCH_TEMP} C: {failure}") from None
     if count < bodies:
         raise BenchError(f"{count} res_xhigh_po bodies scaled, {CELL} holds {bodies}")
     path = Path(workdir) / f"cells_{SEARCH_TEMP}.spice"
     path.write_text(text)
     return path
-
-
-def expanded(path, depth=0):
-    """A netlist's text with its .include lines replaced by the files they name."""
-    if depth > 8:
-        raise BenchError(f"{path}: includes nested too deep")
-    path = Path(path)
-    out = []
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.match(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.IGNORECASE)
-        if match:
-            name = Path(match.group(1))
-            out.append(expanded(name if name.is_absolute() else path.parent / name, depth + 1))
-        else:
-            out.append(line)
-    return "\n".join(out)
 
 
 def main(environ):

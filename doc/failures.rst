@@ -401,3 +401,23 @@ ss_cold and ff_hot the code was chosen with the resistors at 0 C and 70 C while 
 were at 27 C. The search now writes its own copy of the netlist scaled back to 27 C with the
 corner's passives, as the drift bench does for each of its temperatures; the nominal codes at
 ss_cold and ff_hot moved from 8 and 22 to 7 and 23.
+
+One mismatch sample's reference stops off its operating point
+-------------------------------------------------------------
+
+In the clean-clone CI run of 07ac3cc, the trim search's sample 3 at tt failed its own check: the
+reset code's operating point read 0.9920 V against 0.9841 V at the end of the supply ramp, where
+each of the other thirty-two runs agreed within 0.51 mV at the search's point and 0.97 mV at the
+check's. Taken apart on that sample's
+netlist: a ramp held to 6 ms stays at 0.9839 V, flat to the microvolt from 1.5 ms on; an
+operating point with no gate held, begun from the ramp's nets, reads 0.9882 V, and a transient
+begun there stays at 0.9882 V; the ramp's generator gate pg sits 0.47 mV from the operating
+point's, and with pg, ng and pc held at the ramp's values the held sources pass 19 pA (under
+1.5 pA in every other run) and the output reads 0.9920 V. Tighter tolerances (abstol 1e-15,
+reltol 1e-4) move none of these by more than 0.03 mV. So in this sample the top has at least two
+resting states within 4.3 mV of each other, and power-up picks the lower one.
+
+Cause: not separated. The generator is the K = 4 beta multiplier whose loop gain near one also
+makes its last approach slow (ref_static_start, runs/reference). Not fixed: the search's rows
+stand open with the sample undecided, and the bench still fails a run whose point and ramp differ
+by more than 1 mV.

@@ -53,8 +53,8 @@ is met, and the boost's own rows that are missed stand in `signoff/pending` with
 figures and the bound (records in `runs/boost`, review in `doc/design_review.rst`). Of the
 planted faults, injector_on_nbias fails static_start, amp_inputs_swapped fails model_agreement,
 and pair_unit_swapped fails LVS; boost_sense_on_vref is open, because big_step_undershoot fails
-without it too. That CI run took 20 minutes on 8 cores; with the reference's trim search over 30 samples at each corner and the top's benches, a CI run now takes well over an hour. The regulator's two configurations
-share no files and run side by side.
+without it too. That CI run took 20 minutes on 8 cores; with the reference and the top (run T below) it takes
+37. The regulator's two configurations share no files and run side by side.
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
@@ -123,30 +123,41 @@ pins come from the hub's always-on registers on the rail, with the reset code 10
 ```
 
 The reference's and the top's rows run in the temperature-true configuration alone, on the
-extracted top with every res_xhigh_po body scaled to the corner's temperature. The figures below
-are run E: `signoff sim` of that configuration on the extracted top of commit 40f8218, whose
-circuit and layout efda9c6 keeps (nominal draw unless a count of samples is given; records in
-`runs/reference`). A `bash .ci/run` on a clean clone of efda9c6 was started at the end of the
-session that wrote them; its result is not quoted here.
+extracted top with every res_xhigh_po body scaled to the corner's temperature; the top's output
+row (analog configuration) runs in the core configuration. The figures below are run T: one
+`bash .ci/run` on a clean clone of commit 3cae7a5, made on 2026-12-26 with an empty HOME, whose
+circuit and layout are those of 40f8218 (records in `runs/reference`). Run T ends in SIGNOFF PASS
+for the core configuration (DRC and LVS of the drawn top, 351 devices) and SIGNOFF OPEN for the
+two regulator configurations: every row it misses stands in `signoff/pending` with its figure,
+and the trim fault (trim_bit_wrong_tap) fails trim_monotonic_nominal. Run T took 37 minutes on
+8 cores (253 CPU-minutes), over the 30 minutes aimed at; the mismatch rows of both regulator
+configurations, the top's large-signal benches and the trim search take most of it.
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
-| Reference supply current, reset code, 1.8 V | at most 40 nA | 28.3 nA | tt | met | extracted, run E |
-| Top quiescent current, no load, 1.8 V | at most 0.41 uA | 0.387 uA | tt | met (also under the 0.4 uA stretch row) | extracted, run E |
-| Top output at 10 uA, reset code (analog configuration) | 0.97 to 1.03 V | 0.9751 V | ff_hot | met | extracted, run E |
-| Reference within 1% after release from zero current | at most 200 us | 344 us | ss_cold | open (signoff/pending) | extracted, run E |
-| Top start-up within 2%, trim pins on the rail | at most 500 us | 1421 us | ss_cold | open (signoff/pending) | extracted, run E |
-| Untrimmed output at the reset code, mean and three sigma | 0.97 to 1.03 V | 0.952 to 1.047 V | tt, 23 samples | open (signoff/pending) | extracted, run E |
-| Trimmed output at the corner's temperature | 0.99 to 1.01 V | 0.997 to 1.005 V | nominal draw, all corners | | extracted, run E |
-| Trim step over the mean step, all 32 codes | 0.5 to 1.5 | 0.84 to 1.03 | nominal draw, all corners | | extracted, run E |
-| Top supply rejection at 1 kHz, 10 uA | at least 30 dB | 16.8 dB | ss_cold | open (signoff/pending) | extracted, run E |
-| Reference drift, 0 to 70 C, box | aim 50 ppm/C | 44.3 ppm/C | tt | printed | extracted, run E |
-| Top output noise, 10 Hz to 100 kHz | aim 300 uV | about 1.2 mV | tt | printed | model |
-| Model against the top, reset code, 10 uA | at most 5 mV | 1.36 mV | ss_cold | not yet read on the extracted top | model against the schematic top, trial run of the model bench |
-| Big step undershoot on the top, 5 pF | at most 200 mV | 477 mV | ss_cold | open (signoff/pending) | extracted, run E |
-| Lowest 1 trim bit through the big step | at least 0.5 V | 0.547 V | ss_cold | met | extracted, run E |
-| Supply step on the top | at most 50 mV | 199 mV | tt | open (signoff/pending) | extracted, run E |
-| Brown-out peak on the top | at most 1.10 V | 1.215 V | ff_hot | open (signoff/pending) | extracted, run E |
+| Reference supply current, reset code, 1.8 V | at most 40 nA | 28.3 nA | tt | met | extracted, run T |
+| Top quiescent current, no load, 1.8 V | at most 0.41 uA | 0.387 uA | tt | met (also under the 0.4 uA stretch row) | extracted, run T |
+| Top output at 10 uA, reset code (analog configuration) | 0.97 to 1.03 V | 1.0249 V | ss_cold | met | extracted, run T |
+| Reference within 1% after release from zero current | at most 200 us | 344 us | ss_cold | open (signoff/pending) | extracted, run T |
+| Top start-up within 2%, trim pins on the rail | at most 500 us | 1421 us | ss_cold | open (signoff/pending) | extracted, run T |
+| Untrimmed output at the reset code, mean and three sigma | 0.97 to 1.03 V | 0.953 to 1.044 V | tt, 29 of 30 samples | open (signoff/pending) | extracted, run T |
+| Trimmed output at the corner's temperature, mean and three sigma | 0.99 to 1.01 V | 0.994 to 1.004 V | tt, 29 of 30 samples | open: sample 3 undecided (signoff/pending) | extracted, run T |
+| Trimmed output at the corner's temperature | 0.99 to 1.01 V | 0.997 to 1.007 V | nominal draw, all corners | inside (the row is judged on the samples) | extracted, run T |
+| Trim step over the mean step, all 32 codes | 0.5 to 1.5 | 0.67 to 1.10 | tt, 29 of 30 samples | open: sample 3 undecided (signoff/pending) | extracted, run T |
+| Trim step over the mean step, all 32 codes, nominal draw | at least 0.5 | 0.836 | ff_hot | met | extracted, run T |
+| Top supply rejection at 1 kHz, 10 uA | at least 30 dB | 16.8 dB | ss_cold | open (signoff/pending) | extracted, run T |
+| Reference drift, 0 to 70 C, box | 50 ppm/C (stretch) | 44.3 ppm/C | tt | met (stretch, printed) | extracted, run T |
+| Top output noise, 10 Hz to 100 kHz | 300 uV (stretch) | 1136 uV | ff_hot | missed (stretch, printed) | model, run T |
+| Model against the top, reset code, 10 uA | at most 5 mV | 1.44 mV | ss_cold | met | model and extracted, run T |
+| Big step undershoot on the top, 5 pF | at most 200 mV | 477 mV | ss_cold | open (signoff/pending) | extracted, run T |
+| Lowest 1 trim bit through the big step | at least 0.5 V | 0.547 V | ss_cold | met | extracted, run T |
+| Supply step on the top | at most 50 mV | 232 mV | ss_cold | open (signoff/pending) | extracted, run T |
+| Brown-out peak on the top | at most 1.10 V | 1.143 V | ff_hot; not measured at tt and ss_cold | open (signoff/pending) | extracted, run T |
+
+Sample 3 of the thirty at tt is undecided: after the supply ramp its reference rests 4.3 to 7.9 mV
+below its operating point and stays there (doc/failures.rst). The trim search fails such a run
+rather than choose between the two, so the sampled trim rows stand open with the other 29
+samples' figures.
 
 ## Model
 

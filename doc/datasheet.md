@@ -251,7 +251,7 @@ pnp's Vbe: four lvt pairs add n Vt ln K each (PTAT), and one pair with an nfet_0
 an lvt diode takes their threshold difference back off, which sets where the sum stops moving with
 temperature. A weak-inversion beta multiplier on res_xhigh_po (K = 4) feeds every level, and a
 super source follower drives vref, because the boost's level chains pass a few nanoamps through
-it. The reference draws 28.3 nA at tt (run E below), and the top 0.387 uA with no load.
+it. The reference draws 28.3 nA at tt (run T below), and the top 0.387 uA with no load.
 
 | Pin | Direction | Range | Notes |
 |---|---|---|---|
@@ -275,35 +275,45 @@ the monotonic steps allow) and write the code nearest 1.000 V into the always-on
 | Reference supply current | reset code, 1.8 V | at most 40 nA | 28.3 | | | met |
 | Top quiescent current | no load, 1.8 V | at most 0.41 uA | 0.387 | | | met |
 | Output, untrimmed | reset code, 1.4 to 1.8 V, 1 to 100 uA, nominal draw | 0.97 to 1.03 V | 0.999 to 1.004 | 1.021 to 1.026 | 0.978 to 0.983 | |
-| Output, untrimmed, mean and three sigma | as above, 23 samples at tt | 0.97 to 1.03 V | 0.952 to 1.047 | | | open |
-| Output, trimmed at 27 C | held code, corner's temperature, 1.4 to 1.8 V, 1 to 100 uA, nominal draw | 0.99 to 1.01 V | 0.997 to 1.001 | 1.000 to 1.005 | 0.998 to 1.003 | |
-| Trim step over the mean step | all 32 codes, 27 C, nominal draw | 0.5 to 1.5 | 0.86 to 1.03 | 0.88 to 1.03 | 0.84 to 1.03 | |
-| Reference start from zero current | within 1%, steady supply | at most 200 us | 318 | 344 | 248 | open |
-| Start-up from a supply ramp | 0 to the corner's supply in 100 us, within 2% | at most 500 us | 353 | 1421 | 292 | open at ss_cold |
+| Output, untrimmed, mean and three sigma | as above, 29 of 30 samples at tt | 0.97 to 1.03 V | 0.953 to 1.044 | | | open |
+| Code found at 27 C | 1.8 V, 10 uA, nominal draw | | 15 | 7 | 23 | |
+| Output, trimmed at 27 C | held code, corner's temperature, 1.4 to 1.8 V, 1 to 100 uA, nominal draw | 0.99 to 1.01 V | 0.997 to 1.001 | 0.997 to 1.002 | 1.002 to 1.007 | |
+| Output, trimmed, mean and three sigma | as above, 29 of 30 samples at tt | 0.99 to 1.01 V | 0.994 to 1.004 | | | open: sample 3 undecided |
+| Trim step over the mean step | all 32 codes, 27 C, nominal draw | 0.5 to 1.5 | 0.87 to 1.02 | 0.88 to 1.02 | 0.84 to 1.03 | met |
+| Trim step over the mean step | as above, 29 of 30 samples at tt | 0.5 to 1.5 | 0.67 to 1.10 | | | open: sample 3 undecided |
+| Reference start from zero current | within 1%, steady supply | at most 200 us | 322 | 344 | 249 | open |
+| Start-up from a supply ramp | 0 to the corner's supply in 100 us, within 2% | at most 500 us | 355 | 1421 | 293 | open at ss_cold |
+| Start-up peak above the final level | as above | 100 mV (stretch) | | 365 | | printed |
 | Supply rejection | 1 kHz, 10 uA | at least 30 dB | 36.6 | 16.8 | 35.7 | open at ss_cold |
-| Drift, code held | 0 to 70 C, box method | aim 50 ppm/C | 44.3 | | | printed |
+| Drift, code held | 0 to 70 C, box method | 50 ppm/C (stretch) | 44.3 | | | printed |
+| Model against the top | reset code, 10 uA, DC | at most 5 mV | 0.20 | 1.44 | 0.40 | met |
 
 The reference's temperature figures all come from the temperature-true configuration, which
 scales every res_xhigh_po body to the corner's temperature, since ngspice drops the resistor's
-coefficient; the drift bench scales them again at each 10 C step. The reference settles in
-milliseconds at ss_cold and 1.4 V, so its start-up and its start from zero current miss their
-rows, and at ss_cold the top passes supply ripple that the core alone holds to 33 dB. The boost's
-rows run on the top as well, with the trim pins riding on the rail; they miss as the core's do
-(undershoot 477 mV into 5 pF at ss_cold against the core's 452), and after the deep brown-out the
-reference, dropped into its zero-current state, restarts the rail too late for the 100 us row.
-Through the big step the 1 bit stays at or above 0.547 V (ss_cold), so its switch stays on.
+coefficient; the drift bench scales them again at each 10 C step, and the trim search scales
+them back to 27 C for its search. The reference settles in milliseconds at ss_cold and 1.4 V, so
+its start-up and its start from zero current miss their rows, and at ss_cold the top passes
+supply ripple that the core alone holds to 32 dB. The boost's rows run on the top as well, with
+the trim pins riding on the rail; they miss as the core's do (undershoot 477 mV into 5 pF at
+ss_cold against the core's 464 in the same configuration), and after the deep brown-out the
+reference, dropped into its zero-current state, has not restarted the rail by the end of the run
+at tt and ss_cold. Through the big step the 1 bit stays at or above 0.547 V (ss_cold), so its
+switch stays on.
+
+One mismatch sample of the thirty at tt (sample 3) has two resting states 4.3 mV apart: after the
+supply ramp it stays 0.9839 V at the reset code, its operating point reads 0.9882 V. The trim
+search fails that run rather than choose, so the sampled trim rows stand open over the other 29
+(doc/failures.rst).
 
 The model holds the reference from a block simulation at each corner: its output at every code,
-its line sensitivity (1.2 to 1.5 mV/V) and its noise density, about 9.3 uV/sqrt(Hz) at 1 kHz, so
-the top's output noise from 10 Hz to 100 kHz is about 1.2 mVrms, four times the specification's
-300 uV stretch row. The reference's resistors are heard in that estimate: the kit's res_xhigh_po
-body is silent in .noise, so the model adds each strip's thermal noise back.
+its line sensitivity (1.15 to 1.33 mV/V) and its noise density, 8.6 to 10.3 uV/sqrt(Hz) at 1 kHz,
+so the top's output noise from 10 Hz to 100 kHz is 0.96 to 1.14 mVrms, three to four times the
+specification's 300 uV stretch row. The reference's resistors are heard in that estimate: the
+kit's res_xhigh_po body is silent in .noise, so the model adds each strip's thermal noise back.
 
-The figures are run E: `signoff sim` of the temperature-true configuration on the extracted top
-of commit 40f8218, whose circuit and layout efda9c6 keeps, nominal draw unless a count of samples
-is given (runs/reference). The curves are the same run, drawn by `doc/curves/reference.py`
-(figures in `doc/curves/reference.txt`); its third panel, the trimmed samples, needs a sampled run
-of the configuration, which had not finished when they were drawn.
+The figures are run T: one `bash .ci/run` on a clean clone of commit 3cae7a5, on the extracted
+top, nominal draw unless a count of samples is given (runs/reference). The curves are the same
+run, drawn by `doc/curves/reference.py` (figures in `doc/curves/reference.txt`).
 
 ![Output against code and reference drift](curves/reference.png)
 

@@ -30,11 +30,22 @@ which the bench at 1.4 V does not separate; at tt and ff_hot the top holds 36 dB
 
 ## Trim
 
-The trim search (`benches/trim_search.py`) finds, at the nominal draw, codes 15, 8 and 22 at tt,
-ss_cold and ff_hot, with steps of 2.93, 2.92 and 2.94 mV, and step ratios over the mean of 0.86,
-0.88 and 0.84 at their smallest (E). Over 23 samples at tt (a first run of the same circuit, whose search also held the trim units' gate pt; 7 of its 30 runs stopped on ngspice messages that the bench now leaves to its health checks) the code runs from 7 to 24, the
-smallest step ratio is 0.68 and the largest 1.09, and the trimmed output over 1.4 to 1.8 V and
-1 to 100 uA has a lowest mean of 0.9968 V and a highest of 1.0011 V, each with 0.9 mV sigma (E).
+The trim search (`benches/trim_search.py`) finds, at the nominal draw, codes 15, 7 and 23 at tt,
+ss_cold and ff_hot, with steps of 2.94, 2.93 and 2.94 mV, and step ratios over the mean of 0.87,
+0.88 and 0.84 at their smallest (C). Held at those codes, the output over 1.4 to 1.8 V and 1 to
+100 uA at the corner's temperature runs from 0.9970 to 1.0013 V at tt, 0.9972 to 1.0022 V at
+ss_cold and 1.0018 to 1.0070 V at ff_hot (C). Of the 30 mismatch samples at tt, 29 are decided:
+their codes run from 7 to 24, their smallest step ratio is 0.67 and their largest 1.10, and the
+trimmed output has a lowest mean of 0.9969 V and a highest of 1.0012 V, each with 0.9 mV sigma,
+so mean and three sigma span 0.9942 to 1.0040 V; untrimmed, at the reset code, the same samples
+span 0.9526 to 1.0441 V (sigma 14.4 and 14.6 mV) (C). Sample 3 is undecided: its operating point
+and its ramp differ by 7.9 mV (doc/failures.rst, "One mismatch sample's reference stops off its
+operating point").
+
+Figures marked C come from the clean-clone CI runs of 07ac3cc and 3cae7a5, whose trim search
+gives the same figures (3cae7a5 only skips the second ramp at tt, where it repeats the first).
+Before 07ac3cc the search at 27 C ran on resistors at the corner's temperature and chose codes 8
+and 22 at ss_cold and ff_hot (run E).
 
 ## Design history
 
