@@ -131,7 +131,9 @@ for the core configuration (DRC and LVS of the drawn top, 351 devices) and SIGNO
 two regulator configurations: every row it misses stands in `signoff/pending` with its figure,
 and the trim fault (trim_bit_wrong_tap) fails trim_monotonic_nominal. Run T took 37 minutes on
 8 cores (253 CPU-minutes), over the 30 minutes aimed at; the mismatch rows of both regulator
-configurations, the top's large-signal benches and the trim search take most of it.
+configurations, the top's large-signal benches and the trim search take most of it. A second
+clean-clone run, of b3ab71d (which changes the trim search's include reader and the documents),
+ended with the same three verdicts and the same figures for every row quoted here, in 38 minutes.
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
