@@ -154,7 +154,7 @@ ended with the same three verdicts and the same figures for every row quoted her
 | Big step undershoot on the top, 5 pF | at most 200 mV | 477 mV | ss_cold | open (signoff/pending) | extracted, run T |
 | Lowest 1 trim bit through the big step | at least 0.5 V | 0.547 V | ss_cold | met | extracted, run T |
 | Supply step on the top | at most 50 mV | 232 mV | ss_cold | open (signoff/pending) | extracted, run T |
-| Brown-out peak on the top | at most 1.10 V | 1.143 V | ff_hot; not measured at tt and ss_cold | open (signoff/pending) | extracted, run T |
+| Brown-out peak on the top | at most 1.10 V | 1.215 V | ff_hot, dip to 0.6 V; not measured at tt and ss_cold | open (signoff/pending) | extracted, run T |
 
 Sample 3 of the thirty at tt is undecided: after the supply ramp its reference rests 4.3 to 7.9 mV
 below its operating point and stays there (doc/failures.rst). The trim search fails such a run
