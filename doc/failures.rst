@@ -418,7 +418,7 @@ reltol 1e-4) move none of these by more than 0.03 mV. So in this sample the top 
 resting states within 4.3 mV of each other, and power-up picks the lower one.
 
 With only pg held and swept by a source (DC sweep, every other net free), the source's current
-crosses zero once, at pg 1.0461 V, with a slope of about 46 nS (31 pA at 1.0474 V, -52 pA at
+crosses zero once, at pg 1.0461 V, with a slope of about 24 nS (31 pA at 1.0474 V, -52 pA at
 1.0439 V): the DC analysis sees one equilibrium, and at the ramp's pg (1.0456 V) an imbalance of
 about 10 pA, which would move pg by millivolts a millisecond on any gate capacitance here. What
 holds the transient at its resting state was not found.
