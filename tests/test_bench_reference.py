@@ -4,6 +4,8 @@ from pathlib import Path
 import pytest
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
+# the made-up kit of tests/cases
+KIT = Path(__file__).resolve().parent / "cases" / "kit"
 sys.path.insert(0, str(BENCHES))
 
 import ref_drift  # noqa: E402
@@ -213,3 +215,39 @@ def test_box_drift_needs_a_level_for_each_temperature():
 def test_trims_hold_the_reset_code():
     lines = ref_drift.trims().splitlines()
     assert "rtrim4 rail trim4 10k" in lines and "rtrim3 trim3 0 10k" in lines
+
+
+# the search's netlist at 27 C
+
+def body_lines(count, length):
+    return "".join(f"X{n} a{n} b{n} vss sky130_fd_pr__res_xhigh_po_0p35 l={length} mult=1 m=1\n" for n in range(count))
+
+
+def scaled_lengths(path):
+    return [float(line.split("l=")[1].split()[0]) for line in path.read_text().splitlines() if "res_xhigh_po" in line]
+
+
+def test_the_search_netlist_is_the_corner_netlist_at_27_c(tmp_path, monkeypatch):
+    # the made-up kit of tests/cases: res_xhigh_po at 800 ohm/sq for low passives, so the combined
+    # card's factor over 25 C is 0.9962708 at 27 C and 0.9213175 at 70 C
+    monkeypatch.setenv("PDK_ROOT", str(KIT))
+    bodies = trim_search.resistor_temperature.resistor_bodies()[trim_search.CELL]
+    cells = tmp_path / "cells.spice"
+    cells.write_text(body_lines(bodies, 90))
+    environ = {"SIGNOFF_TEMP": "27", "SIGNOFF_RES": "typ"}
+    assert scaled_lengths(trim_search.search_cells(cells, environ, tmp_path)) == [90.0] * bodies
+    # the corner's netlist holds the bodies at 70 C; the search's copy takes them to 27 C
+    environ = {"SIGNOFF_TEMP": "70", "SIGNOFF_RES": "low"}
+    lengths = scaled_lengths(trim_search.search_cells(cells, environ, tmp_path))
+    assert lengths == [pytest.approx(90 * 0.9962708 / 0.9213175, rel=1e-5)] * bodies
+
+
+def test_the_search_netlist_fails_without_the_tops_bodies(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(KIT))
+    bodies = trim_search.resistor_temperature.resistor_bodies()[trim_search.CELL]
+    cells = tmp_path / "cells.spice"
+    cells.write_text(body_lines(bodies - 1, 90))
+    with pytest.raises(trim_search.BenchError):
+        trim_search.search_cells(cells, {"SIGNOFF_TEMP": "0", "SIGNOFF_RES": "high"}, tmp_path)
+    with pytest.raises(trim_search.BenchError):
+        trim_search.search_cells(cells, {"SIGNOFF_RES": "high"}, tmp_path)
