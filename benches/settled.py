@@ -71,7 +71,9 @@ def top_nets(netlist):
     return inner
 
 
-def run(deck, name, workdir, tolerated=()):
+def run(deck, name, workdir, tolerated=(), errors=ERRORS):
+    """Run one deck in workdir, and fail on an ngspice exit, or on a line of its output or notes
+    that errors matches and neither TOLERATED nor a word of tolerated excuses."""
     workdir = Path(workdir)
     (workdir / f"{name}.sp").write_text(deck)
     log = workdir / f"{name}.log"
@@ -83,7 +85,7 @@ def run(deck, name, workdir, tolerated=()):
     stderr = notes.read_text(errors="replace")
     if status != 0:
         raise BenchError(f"{name}: ngspice exited {status}, see {log}")
-    bad = [line for line in (text + "\n" + stderr).splitlines() if ERRORS.match(line) and not TOLERATED.search(line)
+    bad = [line for line in (text + "\n" + stderr).splitlines() if errors.match(line) and not TOLERATED.search(line)
            and not any(word in line for word in tolerated)]
     if bad:
         raise BenchError(f"{name}: {bad[0].strip()} (see {log})")

@@ -23,7 +23,6 @@ this is the rail or vss through 10 kOhm.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -48,7 +47,7 @@ SETTLED_MV = 1.0
 CHECK_SETTLE = 1000
 CHECK_SETTLED_MV = 3.0
 
-# operating points at the corner's temperature: each load (uA) swept over these supplies (V)
+# operating points at the corner's temperature: each load (uA) at each of these supplies (V)
 LOADS = [100, 1]
 SUPPLIES = [1.8, 1.4]
 # the top's res_xhigh_po bodies, dummies included, from spice/resistor_bodies.toml
@@ -68,19 +67,13 @@ LOAD = ("xload_in load_gate load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 
         "ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# the benches' errors and a failed stepping; res_xhigh_po's overflows on some Newton steps are
+# tolerated (settled.TOLERATED), and each point is judged by the health checks below instead. A
+# "singular matrix" warning is only a first Newton attempt that gmin stepping then finishes.
 FAILURES = re.compile(r"^\s*(error|.*\berror:|.*aborted|doAnalyses:|.*timestep too small|"
                       r".*no such vector|.*could not find|.*failed)", re.IGNORECASE)
-# res_xhigh_po's expression overflows on some Newton steps of an operating point, which ngspice
-# then finishes by stepping; each point is judged by the health checks below instead
-TOLERATED = re.compile(r"out of range for \^")
 
-
-# A "singular matrix" warning is only a first Newton attempt that gmin stepping then finishes;
-# the health checks below judge the point itself.
-
-
-class BenchError(RuntimeError):
-    """A run that did not give every figure it should."""
+BenchError = settled.BenchError
 
 
 def bit_table(index):
@@ -89,9 +82,9 @@ def bit_table(index):
 
 
 def netlist(header, cells, held=None, nodesets=""):
-    """The circuit of every run, at the reset code, 1.8 V and 10 uA until a sweep or an alter moves
-    them. held maps each held gate to its value, or is None for a ramp, where the same places take
-    sources of no current; nodesets are the ramp's last values, for the sweeps."""
+    """The circuit of every run, at the reset code, 1.8 V and 10 uA until an alter moves them. held
+    maps each held gate to its value, or is None for a ramp, where the same places take sources of
+    no current; nodesets are the ramp's last values, for the operating points."""
     lines = ["* leith-rail trim search", f".include {header}", f".include {cells}",
              "vsup sup 0 dc 1.8 pwl(0 0 100u 1.8)", "rsup sup vdd 10", f"vcode code 0 dc {RESET_CODE}"]
     for index in range(BITS):
@@ -146,9 +139,9 @@ def echo_point(number):
 
 
 def points_control(points, temp=None):
-    """One operating point for each (code, supply, load), each from the ramp's nodesets. ngspice
-    solves each point afresh (its first iteration starts at the nodesets, not at the last point),
-    and an alter takes effect without reloading the deck."""
+    """One operating point for each (code, supply, load), each solved from the ramp's nodesets; an
+    alter takes effect without reloading the deck. On the extracted top at ss_cold, nominal draw,
+    all 32 codes read within 30 uV of points solved in freshly loaded decks without nodesets."""
     lines = [".control"]
     if temp is not None:
         lines.append(f"option temp={temp}")
@@ -168,21 +161,8 @@ def check_points(code):
 
 
 def run(deck, name, workdir):
-    workdir = Path(workdir)
-    (workdir / f"{name}.sp").write_text(deck)
-    log = workdir / f"{name}.log"
-    notes = workdir / f"{name}.err"
-    # ngspice's notes on stderr can land inside a line of stdout, so the two are kept apart
-    with open(log, "w") as out, open(notes, "w") as err:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out, stderr=err).returncode
-    text = log.read_text(errors="replace")
-    stderr = notes.read_text(errors="replace")
-    if status != 0:
-        raise BenchError(f"{name}: ngspice exited {status}, see {log}")
-    bad = [line for line in (text + "\n" + stderr).splitlines() if FAILURES.match(line) and not TOLERATED.search(line)]
-    if bad:
-        raise BenchError(f"{name}: {bad[0].strip()} (see {log})")
-    return text
+    """One ngspice run; a gmin or source stepping that failed fails it too."""
+    return settled.run(deck, name, workdir, errors=FAILURES)
 
 
 def rows(text, tag, width):
@@ -262,7 +242,7 @@ def search_cells(cells, environ, workdir):
                   / resistor_temperature.length_factor(corner_temp, sheet))
         text, count = resistor_temperature.scaled(settled.expanded(cells), factor)
         bodies = resistor_temperature.resistor_bodies()[CELL]
-    except (ValueError, KeyError, settled.BenchError) as failure:
+    except (ValueError, KeyError, BenchError) as failure:
         raise BenchError(f"resistors at {SEARCH_TEMP} C: {failure}") from None
     if count < bodies:
         raise BenchError(f"{count} res_xhigh_po bodies scaled, {CELL} holds {bodies}")

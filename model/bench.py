@@ -59,9 +59,10 @@ NET = re.compile(r"^[a-z_][a-z0-9_]*$", re.IGNORECASE)
 SOURCE_RANGE = (0.01, 0.2)
 REFERENCE_CURRENT = 1e-6
 
-# the top: read at the end of a 2 ms supply ramp, and judged only on whether it has settled; a
-# settled output at the wrong level, or a top that draws far more than its load, is a figure that
-# the agreement row judges, not a run that failed
+# the top: read at the end of a 2 ms supply ramp. The run fails while the output still moves or
+# while the reference inside is dead or off its range (its src outside SOURCE_RANGE); a settled
+# output at the wrong level, or a top that draws far more than its load, is a figure that the
+# agreement row judges, not a run that failed
 TOP_SETTLE = 2e-3
 TOP_WINDOW = 50e-6
 TOP_SETTLED = 1e-3
@@ -542,10 +543,13 @@ def top(corner, netlist):
               cload=CAPACITANCE, load=f"{LOAD:g}", trims=top_trims(RESET_CODE), ramp=f"{RAMP:g}",
               stop=f"{TOP_SETTLE:g}", early=f"{TOP_SETTLE - 2 * TOP_WINDOW:g}",
               late=f"{TOP_SETTLE - TOP_WINDOW:g}", tstep="1u")
-    late, early, lowest, highest, drawn = printed(log, "top", 5)[0]
+    late, early, lowest, highest, drawn, source = printed(log, "top", 6)[0]
     if abs(late - early) > 0.5e-3 or highest - lowest > TOP_SETTLED:
         raise SimulationError(f"top not settled: vout {early:g} then {late:g} V, {lowest:g} to {highest:g} V, "
                               f"{(abs(drawn) - LOAD) * 1e6:g} uA over the load")
+    low, high = SOURCE_RANGE
+    if not low <= source <= high:
+        raise SimulationError(f"top's reference is not alive: src {source * 1e3:g} mV, vout {late:g} V")
     return late
 
 

@@ -332,8 +332,8 @@ def test_the_trim_temperature_table_runs_only_away_from_it(monkeypatch, tmp_path
 
 # the extracted top
 
-def top_line(late=1.0004, early=1.0, lowest=0.9999, highest=1.0005, drawn=-10.8e-6):
-    return f"model: top {late:.9g} {early:.9g} {lowest:.9g} {highest:.9g} {drawn:.9g}\n"
+def top_line(late=1.0004, early=1.0, lowest=0.9999, highest=1.0005, drawn=-10.8e-6, src=0.0408):
+    return f"model: top {late:.9g} {early:.9g} {lowest:.9g} {highest:.9g} {drawn:.9g} {src:.9g}\n"
 
 
 @pytest.mark.parametrize("values", [{}, {"late": 1.00049}, {"late": 0.99951, "lowest": 0.9995},
@@ -359,6 +359,14 @@ def test_a_moving_top_fails(tmp_path, monkeypatch, values):
     monkeypatch.setattr(bench, "run", lambda name, workdir, **settings: top_line(**values))
     corner = bench.Corner(corner_environment(tmp_path, CELLS))
     with pytest.raises(SimulationError, match="top not settled"):
+        bench.top(corner, corner.netlist)
+
+
+@pytest.mark.parametrize("src", [0.0005, 0.0099, 0.201, -0.8])
+def test_a_top_whose_reference_is_dead_or_off_range_fails(tmp_path, monkeypatch, src):
+    monkeypatch.setattr(bench, "run", lambda name, workdir, **settings: top_line(src=src))
+    corner = bench.Corner(corner_environment(tmp_path, CELLS))
+    with pytest.raises(SimulationError, match="reference is not alive"):
         bench.top(corner, corner.netlist)
 
 

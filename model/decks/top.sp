@@ -17,7 +17,7 @@ xload_in load_gate load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as
 xload_out vout load_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
-save v(vout) i(vsup)
+save v(vout) i(vsup) v(xtop.xref_src)
 
 * The reference has no trustworthy .op, so the output is read at the end of a supply ramp.
 tran %tstep %stop 0 %tstep
@@ -26,6 +26,8 @@ meas tran late avg v(vout) from=%late to=%stop
 meas tran lowest min v(vout) from=%early to=%stop
 meas tran highest max v(vout) from=%early to=%stop
 meas tran drawn avg i(vsup) from=%late to=%stop
-echo "model: top $&late $&early $&lowest $&highest $&drawn"
+* the reference inside the top: its generator resistor carries tens of millivolts when it runs
+meas tran src avg v(xtop.xref_src) from=%late to=%stop
+echo "model: top $&late $&early $&lowest $&highest $&drawn $&src"
 .endc
 .end
