@@ -427,3 +427,24 @@ Cause: not separated. The generator is the K = 4 beta multiplier whose loop gain
 makes its last approach slow (ref_static_start, runs/reference). Not fixed: the search's rows
 stand open with the sample undecided, and the bench still fails a run whose point and ramp differ
 by more than 1 mV.
+
+The model's code holds ended inside a ring
+------------------------------------------
+
+The model bench steps the reference alone through its 32 codes in one transient. With 0.5 ms a
+code, at ss_cold and 1.4 V every code that turns the lowest bit on still moved 1.25 mV in the last
+100 us of its hold, and the bench, rightly, gave no value (model_agreement and top_model_agreement
+at ss_cold, clean-clone CI of 07ac3cc). The waveform shows why: each code step rings at about
+4 kHz, 10 to 15 mV at first, for about three periods. Fix: 1 ms a code, after which each hold moves
+at most 0.03 mV in its last 100 us.
+
+The model's top run took a broken core for a bench fault
+--------------------------------------------------------
+
+The model bench's run of the whole top failed when the top drew more than 5 uA over its load, a
+guard meant for false operating points. With the amplifier's inputs swapped (the planted fault)
+the rail sits at the supply and draws 15 uA over the load: a settled, measurable output. The run
+failed, model_agreement had no value, and the fault could not be caught (SIGNOFF FAIL in the same
+CI run). Fix: the run fails while the output still moves or while the reference inside is dead or
+off its range (its src outside 10 to 200 mV); any other settled output is a figure, and the fault
+now fails model_agreement by 417 mV at tt.

@@ -53,8 +53,8 @@ is met, and the boost's own rows that are missed stand in `signoff/pending` with
 figures and the bound (records in `runs/boost`, review in `doc/design_review.rst`). Of the
 planted faults, injector_on_nbias fails static_start, amp_inputs_swapped fails model_agreement,
 and pair_unit_swapped fails LVS; boost_sense_on_vref is open, because big_step_undershoot fails
-without it too. That CI run took 20 minutes on 8 cores; with the reference and the top (run T below) it takes
-37. The regulator's two configurations share no files and run side by side.
+without it too. That CI run took 20 minutes on 8 cores; with the reference and the top it takes 37 (run T
+below), and 45 with the trim search's samples at every corner (run U). The regulator's two configurations share no files and run side by side.
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
@@ -134,6 +134,8 @@ and the trim fault (trim_bit_wrong_tap) fails trim_monotonic_nominal. Run T took
 configurations, the top's large-signal benches and the trim search take most of it. A second
 clean-clone run, of b3ab71d (which changes the trim search's include reader and the documents),
 ended with the same three verdicts and the same figures for every row quoted here, in 38 minutes.
+Run U (bcc5aee, below the table) ended with the same three verdicts in 45 minutes (308
+CPU-minutes); the rows marked run U come from it.
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
@@ -142,10 +144,10 @@ ended with the same three verdicts and the same figures for every row quoted her
 | Top output at 10 uA, reset code (analog configuration) | 0.97 to 1.03 V | 1.0249 V | ss_cold | met | extracted, run T |
 | Reference within 1% after release from zero current | at most 200 us | 344 us | ss_cold | open (signoff/pending) | extracted, run T |
 | Top start-up within 2%, trim pins on the rail | at most 500 us | 1421 us | ss_cold | open (signoff/pending) | extracted, run T |
-| Untrimmed output at the reset code, mean and three sigma | 0.97 to 1.03 V | 0.953 to 1.044 V | tt, 29 of 30 samples | open (signoff/pending) | extracted, run T |
-| Trimmed output at the corner's temperature, mean and three sigma | 0.99 to 1.01 V | 0.994 to 1.004 V | tt, 29 of 30 samples | open: sample 3 undecided (signoff/pending) | extracted, run T |
+| Untrimmed output at the reset code, mean and three sigma | 0.97 to 1.03 V | 0.929 to 1.066 V | ff_hot (low), ss_cold (high), decided samples of 30 at each corner | open (signoff/pending) | extracted, run U |
+| Trimmed output at the corner's temperature, mean and three sigma | 0.99 to 1.01 V | 0.990 to 1.014 V | ss_cold (low), ff_hot (high), decided samples; tt 0.994 to 1.004 | open (signoff/pending) | extracted, run U |
 | Trimmed output at the corner's temperature | 0.99 to 1.01 V | 0.997 to 1.007 V | nominal draw, all corners | inside (the row is judged on the samples) | extracted, run T |
-| Trim step over the mean step, all 32 codes | 0.5 to 1.5 | 0.67 to 1.10 | tt, 29 of 30 samples | open: sample 3 undecided (signoff/pending) | extracted, run T |
+| Trim step over the mean step, all 32 codes | 0.5 to 1.5 | 0.64 to 1.11 | decided samples, all corners | open: five runs undecided (signoff/pending) | extracted, run U |
 | Trim step over the mean step, all 32 codes, nominal draw | at least 0.5 | 0.836 | ff_hot | met | extracted, run T |
 | Top supply rejection at 1 kHz, 10 uA | at least 30 dB | 16.8 dB | ss_cold | open (signoff/pending) | extracted, run T |
 | Reference drift, 0 to 70 C, box | 50 ppm/C (stretch) | 44.3 ppm/C | tt | met (stretch, printed) | extracted, run T |
@@ -156,10 +158,13 @@ ended with the same three verdicts and the same figures for every row quoted her
 | Supply step on the top | at most 50 mV | 232 mV | ss_cold | open (signoff/pending) | extracted, run T |
 | Brown-out peak on the top | at most 1.10 V | 1.215 V | ff_hot, dip to 0.6 V; not measured at tt and ss_cold | open (signoff/pending) | extracted, run T |
 
-Sample 3 of the thirty at tt is undecided: after the supply ramp its reference rests 4.3 to 7.9 mV
-below its operating point and stays there (doc/failures.rst). The trim search fails such a run
-rather than choose between the two, so the sampled trim rows stand open with the other 29
-samples' figures.
+Run U, a clean-clone `bash .ci/run` of bcc5aee, draws the trim search's 30 samples at every
+corner (run T drew them at tt alone); its circuit is run T's. Five of its 93 trim-search runs are
+undecided and fail: in tt sample 3 the reference rests after the supply ramp 4.3 to 7.9 mV below
+its operating point and stays there (doc/failures.rst), ss_cold samples 17 and 21 show a like gap
+of 8.8 to 8.9 mV, and in ss_cold sample 4 and ff_hot sample 29 ngspice diverged. Over the decided
+samples the trimmed output misses its window at ff_hot and ss_cold: trimmed at 27 C, the samples
+drift apart by the corner's temperature (sigma 2.1 to 2.3 mV against 0.9 mV at tt).
 
 ## Model
 

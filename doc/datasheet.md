@@ -268,19 +268,23 @@ registers that drive the pins sit on the rail, so at power-up a 1 bit follows th
 reset code comes up with it.
 
 Trim procedure: at 27 C, 1.8 V and 10 uA, measure vout at each code (or search by halves, which
-the monotonic steps allow) and write the code nearest 1.000 V into the always-on registers.
+the monotonic steps allow) and write the code nearest 1.000 V into the always-on registers. After
+each write the reference rings at about 4 kHz, 10 to 15 mV at first, for about three periods
+(the extracted reference alone with 1 pF on vref, ss_cold, 1.4 V: the model bench's code steps,
+run by `signoff sim` of the temperature-true configuration during this work), so read
+vout 1 ms after the write; after 0.5 ms it can still move by more than a millivolt.
 
 | Row | Conditions | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | Reference supply current | reset code, 1.8 V | at most 40 nA | 28.3 | | | met |
 | Top quiescent current | no load, 1.8 V | at most 0.41 uA | 0.387 | | | met |
 | Output, untrimmed | reset code, 1.4 to 1.8 V, 1 to 100 uA, nominal draw | 0.97 to 1.03 V | 0.999 to 1.004 | 1.021 to 1.026 | 0.978 to 0.983 | |
-| Output, untrimmed, mean and three sigma | as above, 29 of 30 samples at tt | 0.97 to 1.03 V | 0.953 to 1.044 | | | open |
+| Output, untrimmed, mean and three sigma | as above, decided samples of 30 (run U) | 0.97 to 1.03 V | 0.953 to 1.044 | 0.975 to 1.066 | 0.929 to 1.023 | open |
 | Code found at 27 C | 1.8 V, 10 uA, nominal draw | | 15 | 7 | 23 | |
 | Output, trimmed at 27 C | held code, corner's temperature, 1.4 to 1.8 V, 1 to 100 uA, nominal draw | 0.99 to 1.01 V | 0.997 to 1.001 | 0.997 to 1.002 | 1.002 to 1.007 | |
-| Output, trimmed, mean and three sigma | as above, 29 of 30 samples at tt | 0.99 to 1.01 V | 0.994 to 1.004 | | | open: sample 3 undecided |
+| Output, trimmed, mean and three sigma | as above, decided samples of 30 (run U) | 0.99 to 1.01 V | 0.994 to 1.004 | 0.990 to 1.008 | 0.996 to 1.014 | open |
 | Trim step over the mean step | all 32 codes, 27 C, nominal draw | 0.5 to 1.5 | 0.87 to 1.02 | 0.88 to 1.02 | 0.84 to 1.03 | met |
-| Trim step over the mean step | as above, 29 of 30 samples at tt | 0.5 to 1.5 | 0.67 to 1.10 | | | open: sample 3 undecided |
+| Trim step over the mean step | as above, decided samples of 30 (run U) | 0.5 to 1.5 | 0.67 to 1.10 | 0.68 to 1.11 | 0.64 to 1.09 | open: five runs undecided |
 | Reference start from zero current | within 1%, steady supply | at most 200 us | 322 | 344 | 249 | open |
 | Start-up from a supply ramp | 0 to the corner's supply in 100 us, within 2% | at most 500 us | 355 | 1421 | 293 | open at ss_cold |
 | Start-up peak above the final level | as above | 100 mV (stretch) | | 365 | | printed |
@@ -302,8 +306,10 @@ switch stays on.
 
 One mismatch sample of the thirty at tt (sample 3) has two resting states 4.3 mV apart: after the
 supply ramp it stays 0.9839 V at the reset code, its operating point reads 0.9882 V. The trim
-search fails that run rather than choose, so the sampled trim rows stand open over the other 29
-(doc/failures.rst).
+search fails such a run rather than choose; with the samples drawn at every corner (run U, a
+clean-clone CI run of bcc5aee) five of 93 runs are undecided, and the sampled rows stand open over
+the decided ones. Trimmed at 27 C, the samples drift apart at 0 C and 70 C (sigma 2.1 to 2.3 mV
+against 0.9 mV at tt), so the trimmed window misses at ss_cold (0.9899 V) and ff_hot (1.0143 V).
 
 The model holds the reference from a block simulation at each corner: its output at every code,
 its line sensitivity (1.15 to 1.33 mV/V) and its noise density, 8.6 to 10.3 uV/sqrt(Hz) at 1 kHz,

@@ -42,6 +42,13 @@ span 0.9526 to 1.0441 V (sigma 14.4 and 14.6 mV) (C). Sample 3 is undecided: its
 and its ramp differ by 7.9 mV (doc/failures.rst, "One mismatch sample's reference stops off its
 operating point").
 
+The clean-clone CI run of bcc5aee (U) draws the 30 samples at every corner. Decided: 29, 27 and 29
+at tt, ss_cold and ff_hot; undecided: tt sample 3, ss_cold samples 17 and 21 (point and ramp 8.9
+and 8.8 mV apart), ss_cold sample 4 and ff_hot sample 29 (ngspice diverged). Trimmed, mean and
+three sigma: 0.9942 to 1.0040 V at tt, 0.9899 to 1.0075 V at ss_cold, 0.9957 to 1.0143 V at ff_hot
+(sigma 0.9, 2.1 and 2.3 mV); untrimmed 0.9526 to 1.0441, 0.9746 to 1.0659 and 0.9294 to 1.0233 V;
+step ratios 0.64 to 1.11 (U).
+
 Figures marked C come from the clean-clone CI runs of 07ac3cc and 3cae7a5, whose trim search
 gives the same figures (3cae7a5 only skips the second ramp at tt, where it repeats the first).
 Before 07ac3cc the search at 27 C ran on resistors at the corner's temperature and chose codes 8
