@@ -20,7 +20,7 @@ LAYOUT_DIR = build/layout
 # leaves first: the core reads their cells
 LAYOUT_CELLS ?= leith_rail_bias leith_rail_amp leith_rail_pass leith_rail_boost leith_rail_ref leith_rail_core leith_rail_top
 
-.PHONY: netlist clean venv test signoff check table size layout picture plots model_temperature model_mismatch tc_netlists
+.PHONY: netlist clean venv test signoff check table size layout picture plots model_temperature model_mismatch tc_netlists slopes
 
 # xschem exits 1 without a netlist when HOME has no .xschem, as in CI
 netlist:
@@ -111,6 +111,12 @@ model_temperature: netlist layout $(PYTHON)
 
 model_mismatch: netlist layout $(PYTHON)
 	$(PYTHON) -m model.records mismatch
+
+# the stand-alone top's start from supply ramps of 0.1 to 100 ms to 1.4, 1.6 and 1.8 V at each
+# corner and at tt 0 C, outside CI (about 20 minutes on four cores); its record is
+# runs/reference/slopes.txt
+slopes: tc_netlists $(PYTHON)
+	$(PYTHON) benches/supply_slopes.py --workers 4 > runs/reference/slopes.txt
 
 # the datasheet's curves on the extracted core (doc/curves/*.png and curves.txt); the noise
 # density is plotted from a model bench run at tt

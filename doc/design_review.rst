@@ -716,6 +716,11 @@ extracted top; the runs are named in the Results table of the README):
        the start-up pulls pg through a 2 by 0.5 um nfet. The reference still settles in about
        300 us, and the kick still lifts the rail.
      - rows ref_static_start (T, open), top_startup_peak (printed)
+   * - V7
+     - A 100 ms supply ramp to 1.4 V leaves the rail at 0.38 to 0.46 V: XMY pulls down XMP's source.
+     - serious
+     - A comparator of generator copies holds the start-up on to half the running current.
+     - rows top_slow_ramp_low, top_slow_ramp_high
 
 The plan's review of the reference (above) gives five cases that the reference's rows answer:
 

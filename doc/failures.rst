@@ -448,3 +448,52 @@ failed, model_agreement had no value, and the fault could not be caught (SIGNOFF
 CI run). Fix: the run fails while the output still moves or while the reference inside is dead or
 off its range (its src outside 10 to 200 mV); any other settled output is a figure, and the fault
 now fails model_agreement by 417 mV at tt.
+
+The reference's start-up let go at low supply
+---------------------------------------------
+
+On a supply that rose from 0 to 1.4 V in 100 ms, the stand-alone top's rail stayed at 0.38 V at
+tt and 0.46 V at ss_cold from 0.5 to 2.5 ms after the ramp's end (bench top_slow_ramp, `signoff
+sim` of the temperature-true configuration on the extracted top before the fix; ff_hot started). The start-up lifted st from
+the cascode gate pc through XMP, gated by ng, while its own XMY pulled pc down. At 1.4 V pc settled
+near 0.68 V, st stayed at 0.19 V, below the threshold of the pulls on pg and pc, and the K = 4
+generator crept out on picoamps. At 1.8 V pc had the headroom, which is why the 100 us ramps to
+the full supply started. No bench ramped the top's supply slowly.
+
+First try: XMP's source on a diode of its own (an hvt pfet), which XMY does not touch. The
+extracted top then started at every corner, but on the schematic at ss_cold with ramps of 30 and
+100 ms the diode and XMP together needed about 2.2 V of threshold at 0 C and passed picoamps, and
+the rail stayed at 0.46 V. No pull gated on ng works over both ends: a source near vdd keeps it
+on in the running state at 1.8 V, and one a threshold lower leaves it too weak at ss_cold, 1.4 V.
+
+Fix: the start-up compares two copies of the generator's own units, a K-side quarter unit
+(XMN1, its source on src) and a diode-side one (XMN2). Their currents are equal while the
+generator is dead and 1 to 4 at its running point, whatever the current, so the comparator's output pe stays low and XMR
+lifts st until the generator carries half its running current, at any supply and slope. Two
+further tries set the pulls. With XMV at 2 by 0.5 um and pe held low from the start, the
+generator's resistor swung to 2 V in the release from zero current (more than the supply, so the
+kit's res_xhigh_po expression had left its range), and with the pulls mirrored from a diode on st
+at 1 to 40 the rail peaked at 1.7 V after a 100 us ramp, because the reference took 200 us to
+come up. XMV is now 0.42 by 4 um, and src stays under 0.35 V.
+XMN1 adds a quarter unit to the resistor's current, so XRG's strips are 123 um in place of 125.
+A capacitor (XC3) holds pe low through a fast ramp, which would otherwise couple it to 0.83 of
+the supply, and XML holds it low when everything is dead. After the fix the top starts within
+0.5 ms of a 100 ms ramp at every corner; `make slopes` records ramps of 0.1 to 100 ms to 1.4, 1.6
+and 1.8 V at the three corners and at tt 0 C (runs/reference/slopes.txt).
+
+The comparator's mirror was first made of the generator's own pfet units (1.26 by 10.08 um).
+Fed 0.16 nA, their 0.3 pF gate pd lagged a supply step of 10 us, and through its couplings held
+the generator 4% off for longer than the line-step bench's 1.8 V plateau, so at tt that bench gave
+no value (it settles within 0.5 mV). The mirror is now three 0.42 by 2 um pfets, and the tt line
+step reads 207 mV against 199 mV before the new start-up (the row is open in both).
+
+The drawn top's supply rejection at 1 kHz and tt fell from 36.6 to 31.8 dB (the row asks for
+30 dB; 34.2 dB at ff_hot against 35.7). It moved with every layout of the new start-up, between
+31.8 and 33.5 dB, as its supply-following nets took tracks beside the generator's (the layout
+script orders tracks by net name, so pd and pe are named to sort between pc and pg, away from the
+pnp's emitter). It is a balance of small couplings: in the extracted netlist, lowering the 9.7 fF
+from pt to src, or the 15.6 fF from k0 to g4, lowered the rejection further (33.1 and 32.0 dB
+from 33.5), and the old pull-up XMP in place of XMR read 35.5 dB. The rail's start-up peak
+(stretch row top_startup_peak) moved in the same way, between 90 and 419 mV: in the kick the
+generator's src jumps to about 250 mV and vref spikes before the buffer's loop takes hold. Neither
+was taken further.

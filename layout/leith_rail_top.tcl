@@ -55,17 +55,21 @@ proc centre {rectangle axis} {
 set ref_pins [read_pins $out_dir/leith_rail_ref.mag]
 set core_pins [read_pins $out_dir/leith_rail_core.mag]
 
-# the reference's vss rail level with the core's
-lassign [dict get $ref_pins vss] - - ref_vss_y1 ref_width ref_vss_y2
-lassign [dict get $core_pins vss] - - core_vss_y1 - core_vss_y2
-set ref_x [grid [expr {-$gap - $ref_width}]]
-set ref_y [grid [expr {$core_vss_y1 - $ref_vss_y1}]]
-
 file delete -force $out_dir/$top.mag
 units microns
 snap internal
 drc off
 addpath $out_dir
+
+# The reference's width comes from its cell, because Magic may keep a rail's label shorter than
+# the rail. Its vss rail sits level with the core's.
+load leith_rail_ref
+select top cell
+set ref_width [lindex [box values] 2]
+lassign [dict get $ref_pins vss] - - ref_vss_y1 - ref_vss_y2
+lassign [dict get $core_pins vss] - - core_vss_y1 - core_vss_y2
+set ref_x [grid [expr {-$gap - $ref_width}]]
+set ref_y [grid [expr {$core_vss_y1 - $ref_vss_y1}]]
 load $top
 
 box values 0 0 0 0

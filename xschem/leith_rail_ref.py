@@ -23,11 +23,12 @@ GROUPS = [
      "weak-inversion beta multiplier, K = 4 in equal\nunits: about 3 nA a branch at tt, PTAT. XMG6 and\n"
      "XMG5 hold both mirrors' outer drains off the supply;\nXMG5's gate is the pnp's emitter, which sits near\n"
      "0.6 V whatever the supply"),
-    ("cascode gate and start-up", ["XMB1", "XMB2", "XMP", "XMA", "XMV", "XMY", "XMZ"], 1,
+    ("cascode gate and start-up", ["XMB1", "XMB2", "XMN1", "XMN2", "XMM1", "XMM2", "XML", "XC3", "XMR", "XMA", "XMV", "XMY", "XMZ"], 1,
      "an hvt diode puts pc about 0.9 V under vdd, so\nevery pfet unit keeps 0.1 V or more across it.\n"
-     "While ng is low, XMP lifts st from pc, XMV and XMY\npull pg and pc down, and XMZ ties pt to pg. Once ng\n"
-     "carries current, XMA holds st down, and XMP's gate\nstands within 0.55 V of its source, so it passes\n"
-     "only picoamps"),
+     "XMN1 (a K-side quarter unit on src) and XMN2 (a\ndiode-side one) carry equal currents while the\n"
+     "generator is dead and 1 to 4 when it runs; XMM2\nreturns half of XMN2's, so pe stays low and XMR\n"
+     "lifts st until the generator carries half its\nrunning current. st pulls pg and pc down and ties\n"
+     "pt to pg. XML holds pe low when all is dead and\nXC3 through a fast supply ramp"),
     ("emitter", ["XMQ", "XMKQ", "XQ1", "XRT"], 2,
      "the pnp's Vbe is the CTAT term and barely moves\nwith process. Its base sits on XRT, which carries\n"
      "the trim current, so the whole stack rides on it"),

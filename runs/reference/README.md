@@ -18,12 +18,33 @@ the design review's own runs (doc/design_review.rst, V1 to V6), on the first sch
 |---|---|---|---|---|---|
 | 1 | six levels (four lvt pairs, two nfet_01v8 against lvt), start-up lifted through pfets gated by the top level, vref straight from the buffer, no capacitor | did not start at tt or ss_cold within 900 us (R) | did not start at tt or ss_cold (R) | 14.7 dB at ss_cold (R) | reference alone 1.048 V, mean plus three sigma of 10 samples at ss_cold (R) |
 | 2 | five levels, inputs drained into vref, start-up keyed on ng through a 0.42 by 1 um pull on pg, no tie of pt | started 70 us after the ramp at tt, vref within 1 mV only after about 900 us (E, reference alone, bench ref_dc at 800 us) | | | 1.028, 1.003 and 0.976 V at ss_cold, tt and ff_hot (S, nominal) |
-| 3 (drawn) | the table as committed: a 2 by 0.5 um pull on pg, pc pulled down, pt tied to pg during the kick, 22 um capacitor on the base | 318, 344 and 248 us at tt, ss_cold and ff_hot (E) | 320 to 353 us at tt, 1421 us at ss_cold, 289 to 292 us at ff_hot (E) | 36.6, 16.8 and 35.7 dB at tt, ss_cold and ff_hot (E) | tt over 23 samples (E): highest output mean 1.0015 V, sigma 15.1 mV; lowest mean 0.9971 V, sigma 14.9 mV |
+| 3 (drawn; its start-up since replaced) | the table as then committed: a 2 by 0.5 um pull on pg, pc pulled down, pt tied to pg during the kick, 22 um capacitor on the base | 318, 344 and 248 us at tt, ss_cold and ff_hot (E) | 320 to 353 us at tt, 1421 us at ss_cold, 289 to 292 us at ff_hot (E) | 36.6, 16.8 and 35.7 dB at tt, ss_cold and ff_hot (E) | tt over 23 samples (E): highest output mean 1.0015 V, sigma 15.1 mV; lowest mean 0.9971 V, sigma 14.9 mV |
 
-The reference settles in milliseconds at ss_cold and at 1.4 V of supply: its generator is a
-beta multiplier with K = 4, whose loop gain near one makes its last approach slow, and the
+Attempt 3's start-up let go at low supply (below), and its rows are those of the start-up that
+replaced it. The reference still takes 250 to 350 us to settle from zero current: its generator is
+a beta multiplier with K = 4, whose loop gain near one makes its last approach slow, and the
 emitter and the levels are charged at under 1 nA through gates of tens of square microns. A larger
 K or smaller inputs would shorten it at the cost of area or of mismatch; neither was tried.
+
+## Start-up on a slowly rising supply
+
+Bench top_slow_ramp ramps the top's supply from 0 to 1.4 V in 100 ms at every corner and reads the
+rail from 0.5 ms after the ramp's end. Figures marked F come from `signoff sim` of the
+temperature-true configuration on the extracted top of each attempt, during this change; those
+marked S from the schematic top in ngspice's hsa mode.
+
+| Attempt | Start-up | top_slow_ramp, lowest rail | top_startup | ref_static_start |
+|---|---|---|---|---|
+| 3 (drawn before) | XMP, gated by ng, lifts st from pc, which XMY pulls down | 0.384, 0.459 and 0.981 V at tt, ss_cold and ff_hot (F) | 320 to 353 us at tt, 1421 us at ss_cold, 289 to 292 us at ff_hot (E) | 318, 344 and 248 us (E) |
+| 4 | XMP's source on an hvt diode of its own | 1.0024, 1.0237 and 0.9813 V (F); on the schematic at ss_cold, 0.457 V after ramps of 30 and 100 ms (S) | 346 us at tt, 472 us at ss_cold (F) | |
+| 5 | a comparator of a K-side and a diode-side copy drives XMR from vdd onto st, XMV 2 by 0.5 um, 10 um capacitor on the comparator's output (pe) | 1.0007, 1.0223 and 0.9792 V (F) | 357, 390 and 290 us (F) | 342, 658 and 256 us (F): pe rests at 0.70 V at ss_cold with the generator dead |
+| 6 | two tries: as 5 with XML on pe and a 0.42 by 8 um XMR; and st's pulls mirrored from a diode on st | release from zero current drove src to 2 V (S); mirrored, the rail peaked at 1.39 to 1.76 V after a 100 us ramp (S) | | |
+| 7 (drawn) | the first try of 6 with XMV 0.42 by 4 um, a 6 um capacitor, XRG strips of 123 um, the comparator's mirror three 0.42 by 2 um pfets on nets pd and pe | 1.0022, 1.0236 and 0.9807 V (F) | 336, 362 and 269 us (F) | 332 and 351 us at tt and ss_cold (F) |
+
+`make slopes` runs the drawn top's start from ramps of 0.1 to 100 ms to 1.4, 1.6 and 1.8 V at
+the three corners and at tt 0 C, outside CI (`benches/supply_slopes.py`, record in
+`slopes.txt`). A run in which a res_xhigh_po node leaves every state the circuit can reach is
+listed there and not judged.
 
 At ss_cold the supply rejection is the core's own 33 dB at 1 kHz less the reference's coupling,
 which the bench at 1.4 V does not separate; at tt and ff_hot the top holds 36 dB.
