@@ -485,10 +485,11 @@ The comparator's mirror was first made of the generator's own pfet units (1.26 b
 Fed 0.16 nA, their 0.3 pF gate pd lagged a supply step of 10 us, and through its couplings held
 the generator 4% off for longer than the line-step bench's 1.8 V plateau, so at tt that bench gave
 no value (it settles within 0.5 mV). The mirror is now three 0.42 by 2 um pfets, and the tt line
-step reads 207 mV against 199 mV before the new start-up (the row is open in both).
+step reads 207 mV against 199 mV before the new start-up (the row is open in both; `signoff sim`
+of the temperature-true configuration at 7cd971f and at the commit before it).
 
 The drawn top's supply rejection at 1 kHz and tt fell from 36.6 to 31.8 dB (the row asks for
-30 dB; 34.2 dB at ff_hot against 35.7). It moved with every layout of the new start-up, between
+30 dB; 34.2 dB at ff_hot against 35.7; `signoff sim` at 7cd971f against run T). It moved with every layout of the new start-up, between
 31.8 and 33.5 dB, as its supply-following nets took tracks beside the generator's (the layout
 script orders tracks by net name, so pd and pe are named to sort between pc and pg, away from the
 pnp's emitter). It is a balance of small couplings: in the extracted netlist, lowering the 9.7 fF

@@ -106,7 +106,9 @@ The crossings beyond these corners, with the resistor temperature coefficient re
 nothing from outside but its supply and a 5-bit trim code. The reference stacks five
 subthreshold source-coupled levels on a vertical pnp's Vbe and is biased by its own beta
 multiplier; 31 equal pfet units steered onto the pnp's base trim it by about 2.9 mV a code, and a
-super source follower drives vref against the boost's nanoamps. It draws 28 nA at tt. The trim
+super source follower drives vref against the boost's nanoamps. It draws 28 nA at tt. Its
+start-up compares copies of the generator's K-side and diode-side units and pulls until the
+generator carries half its running current, so the rail comes up from a slow supply too. The trim
 pins come from the hub's always-on registers on the rail, with the reset code 10000. Datasheet:
 "Stand-alone top with the on-chip reference".
 
@@ -124,7 +126,11 @@ pins come from the hub's always-on registers on the rail, with the reset code 10
 
 The reference's and the top's rows run in the temperature-true configuration alone, on the
 extracted top with every res_xhigh_po body scaled to the corner's temperature; the top's output
-row (analog configuration) runs in the core configuration. The figures below are run T: one
+row (analog configuration) runs in the core configuration. The rows marked run V come from one
+`bash .ci/run` on a clean clone of commit 7cd971f, made on 2026-12-26 with an empty HOME, which
+replaced the reference's start-up (doc/failures.rst, "The reference's start-up let go at low
+supply"); the rows marked run T and run U are of the reference before that change and were not
+read again from run V. Run T is one
 `bash .ci/run` on a clean clone of commit 3cae7a5, made on 2026-12-26 with an empty HOME, whose
 circuit and layout are those of 40f8218 (records in `runs/reference`). Run T ends in SIGNOFF PASS
 for the core configuration (DRC and LVS of the drawn top, 351 devices) and SIGNOFF OPEN for the
@@ -139,17 +145,18 @@ CPU-minutes); the rows marked run U come from it.
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
-| Reference supply current, reset code, 1.8 V | at most 40 nA | 28.3 nA | tt | met | extracted, run T |
-| Top quiescent current, no load, 1.8 V | at most 0.41 uA | 0.387 uA | tt | met (also under the 0.4 uA stretch row) | extracted, run T |
-| Top output at 10 uA, reset code (analog configuration) | 0.97 to 1.03 V | 1.0249 V | ss_cold | met | extracted, run T |
-| Reference within 1% after release from zero current | at most 200 us | 344 us | ss_cold | open (signoff/pending) | extracted, run T |
-| Top start-up within 2%, trim pins on the rail | at most 500 us | 1421 us | ss_cold | open (signoff/pending) | extracted, run T |
+| Reference supply current, reset code, 1.8 V | at most 40 nA | 28.5 nA | tt | met | extracted, run V |
+| Top quiescent current, no load, 1.8 V | at most 0.41 uA | 0.387 uA | tt | met (also under the 0.4 uA stretch row) | extracted, run V |
+| Top output at 10 uA, reset code (analog configuration) | 0.97 to 1.03 V | 0.9744 V | ff_hot (1.0249 V at ss_cold) | met | extracted, run V |
+| Reference within 1% after release from zero current | at most 200 us | 351 us | ss_cold | open (signoff/pending) | extracted, run V |
+| Top start-up within 2%, trim pins on the rail | at most 500 us | 362 us | ss_cold | met | extracted, run V |
+| Top output from 0.5 ms after a 0 to 1.4 V supply ramp of 100 ms, 1 uA into 50 pF | 0.97 to 1.03 V | 0.9807 to 1.0236 V | ff_hot (low), ss_cold (high) | met | extracted, run V |
 | Untrimmed output at the reset code, mean and three sigma | 0.97 to 1.03 V | 0.929 to 1.066 V | ff_hot (low), ss_cold (high), decided samples of 30 at each corner | open (signoff/pending) | extracted, run U |
 | Trimmed output at the corner's temperature, mean and three sigma | 0.99 to 1.01 V | 0.990 to 1.014 V | ss_cold (low), ff_hot (high), decided samples; tt 0.994 to 1.004 | open (signoff/pending) | extracted, run U |
 | Trimmed output at the corner's temperature | 0.99 to 1.01 V | 0.997 to 1.007 V | nominal draw, all corners | inside (the row is judged on the samples) | extracted, run T |
 | Trim step over the mean step, all 32 codes | 0.5 to 1.5 | 0.64 to 1.11 | decided samples, all corners | open: five runs undecided (signoff/pending) | extracted, run U |
 | Trim step over the mean step, all 32 codes, nominal draw | at least 0.5 | 0.836 | ff_hot | met | extracted, run T |
-| Top supply rejection at 1 kHz, 10 uA | at least 30 dB | 16.8 dB | ss_cold | open (signoff/pending) | extracted, run T |
+| Top supply rejection at 1 kHz, 10 uA | at least 30 dB | 16.2 dB | ss_cold | open at 1.4 V: fails at tt and ss_cold at 1.4 V (11.3 dB at tt); 31.8 and 34.2 dB are tt and ff_hot at 1.8 V (signoff/pending) | extracted, `signoff sim` at 7cd971f |
 | Reference drift, 0 to 70 C, box | 50 ppm/C (stretch) | 44.3 ppm/C | tt | met (stretch, printed) | extracted, run T |
 | Top output noise, 10 Hz to 100 kHz | 300 uV (stretch) | 1136 uV | ff_hot | missed (stretch, printed) | model, run T |
 | Model against the top, reset code, 10 uA | at most 5 mV | 1.44 mV | ss_cold | met | model and extracted, run T |
@@ -185,7 +192,7 @@ over temperature and over 300 mismatch samples, are in `runs/model_records`.
 |---|---|---|---|
 | vdd | supply | 1.4 to 1.8 V | harvester storage node |
 | vss | ground | 0 V | substrate and ground |
-| vref | input | 1.000 V | gate input, no DC current |
+| vref | input | 1.000 V | the amplifier's gate and the boost's level chains (see Boost), so the pin carries a DC current of nanoamps that changes with the supply; drive it from no more than the 100 kOhm of the sign-off benches |
 | vout | output | 1.00 V | 1 to 100 uA, 5 to 50 pF, no external capacitor |
 
 The drawn cell is `leith_rail_core`, with vfb as a fifth pin on metal3 beside vout, so that the

@@ -39,7 +39,7 @@ it shrinks the big load step's excursions but does not yet hold the events it wa
 |---|---|---|---|---|
 | vdd | supply | metal3 bus along the top edge | 1.4 to 1.8 V | harvester storage node |
 | vss | ground | metal2 along the bottom edge | 0 V | ground and substrate |
-| vref | input | metal3, bottom edge | 1.000 V | a gate, no DC current |
+| vref | input | metal3, bottom edge | 1.000 V | the amplifier's gate and the boost's level chains (see Boost), so the pin carries a DC current of nanoamps that changes with the supply; drive it from no more than the 100 kOhm of the sign-off benches |
 | vout | output | metal3, bottom edge | 1.00 V | pass device drain |
 | vfb | input | metal3, bottom edge, beside vout | 1.00 V | feedback, a gate; join to vout |
 
@@ -87,14 +87,14 @@ unless given.
 | Output spread, one sigma | tt, 10 uA, 1.8 V, 30 samples | | 3.77 | | mV | extracted, R |
 | Output spread, one sigma | tt, 10 uA, 1.8 V, 300 samples | | 4.02 | | mV | model, R |
 | Output voltage over temperature | 10 uA, 0 to 70 C at each process corner, no mismatch | 0.99839 | | 0.99952 | V | model, R |
-| Line regulation | 1.4 to 1.8 V | +0.284 | +0.321 | +0.482 | mV | extracted, C |
+| Line regulation | 1.4 to 1.8 V | +0.284 | +0.321 | +0.482 | mV | extracted, C: the circuit before the tail boost, not measured since |
 | Load regulation | 1 to 100 uA, 1.4 and 1.8 V | -4.10 | -2.87 | -2.75 | mV | extracted, C |
-| Quiescent current | no load, 1.8 V | 0.283 | 0.356 | 0.482 | uA | extracted, S (typ) and C (min and max, before the tail boost) |
-| Quiescent current | no load, 1.4 V | 0.243 | 0.315 | 0.433 | uA | extracted, C |
+| Quiescent current | no load, 1.8 V | | 0.356 | | uA | extracted, S; min and max were measured only before the tail boost and are withdrawn |
+| Quiescent current | no load, 1.4 V | 0.243 | 0.315 | 0.433 | uA | extracted, C: the circuit before the tail boost, not measured since |
 | Phase margin | 1 to 100 uA, 5 to 50 pF | 64.1 | 73.5 | | deg | extracted, S |
 | Phase margin | as above, each of 30 mismatch samples | 49.6 | | | deg | extracted, S |
 | Phase margin, tail held at three times its rest | 1 and 100 uA, 5 and 50 pF | 32.9 | 35.0 | | deg | extracted, S |
-| Crossover frequency | ff_hot, 1 uA, 50 pF (lowest margin) | | 62.7 | | kHz | extracted, C |
+| Crossover frequency | ff_hot, 1 uA, 50 pF (lowest margin) | | 62.7 | | kHz | extracted, C: the circuit before the tail boost, not measured since |
 | Supply rejection | 1 kHz | 32.8 | 36.1 | 40.0 | dB | extracted, S |
 | Supply rejection | 10 Hz | 58.5 | 62.8 | 62.8 | dB | extracted, C |
 | Supply rejection | 100 kHz, 5 and 50 pF | 3.8 | 4.8 | 5.1 | dB | extracted, C |
@@ -251,7 +251,14 @@ pnp's Vbe: four lvt pairs add n Vt ln K each (PTAT), and one pair with an nfet_0
 an lvt diode takes their threshold difference back off, which sets where the sum stops moving with
 temperature. A weak-inversion beta multiplier on res_xhigh_po (K = 4) feeds every level, and a
 super source follower drives vref, because the boost's level chains pass a few nanoamps through
-it. The reference draws 28.3 nA at tt (run T below), and the top 0.387 uA with no load.
+it. The reference draws 28.5 nA at tt (run V below), and the top 0.387 uA with no load.
+
+The reference starts itself at any supply slope. Its start-up compares a quarter of one of the
+generator's K-side units, its source on the resistor, with a quarter of a diode-side unit. The
+two carry equal currents while the generator is dead and stand 1 to 4 once it runs, whatever the
+current, so the start-up keeps pulling the generator's gates down until it carries half its
+running current, and then lets go. A supply that rises from 0 to 1.4 V in 100 ms, as a harvester
+charges its storage node, finds the rail inside 0.97 to 1.03 V when it arrives, at every corner.
 
 | Pin | Direction | Range | Notes |
 |---|---|---|---|
@@ -276,7 +283,7 @@ vout 1 ms after the write; after 0.5 ms it can still move by more than a millivo
 
 | Row | Conditions | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Reference supply current | reset code, 1.8 V | at most 40 nA | 28.3 | | | met |
+| Reference supply current | reset code, 1.8 V | at most 40 nA | 28.5 | | | met |
 | Top quiescent current | no load, 1.8 V | at most 0.41 uA | 0.387 | | | met |
 | Output, untrimmed | reset code, 1.4 to 1.8 V, 1 to 100 uA, nominal draw | 0.97 to 1.03 V | 0.999 to 1.004 | 1.021 to 1.026 | 0.978 to 0.983 | |
 | Output, untrimmed, mean and three sigma | as above, decided samples of 30 (run U) | 0.97 to 1.03 V | 0.953 to 1.044 | 0.975 to 1.066 | 0.929 to 1.023 | open |
@@ -285,19 +292,21 @@ vout 1 ms after the write; after 0.5 ms it can still move by more than a millivo
 | Output, trimmed, mean and three sigma | as above, decided samples of 30 (run U) | 0.99 to 1.01 V | 0.994 to 1.004 | 0.990 to 1.008 | 0.996 to 1.014 | open |
 | Trim step over the mean step | all 32 codes, 27 C, nominal draw | 0.5 to 1.5 | 0.87 to 1.02 | 0.88 to 1.02 | 0.84 to 1.03 | met |
 | Trim step over the mean step | as above, decided samples of 30 (run U) | 0.5 to 1.5 | 0.67 to 1.10 | 0.68 to 1.11 | 0.64 to 1.09 | open: five runs undecided |
-| Reference start from zero current | within 1%, steady supply | at most 200 us | 322 | 344 | 249 | open |
-| Start-up from a supply ramp | 0 to the corner's supply in 100 us, within 2% | at most 500 us | 355 | 1421 | 293 | open at ss_cold |
-| Start-up peak above the final level | as above | 100 mV (stretch) | | 365 | | printed |
-| Supply rejection | 1 kHz, 10 uA | at least 30 dB | 36.6 | 16.8 | 35.7 | open at ss_cold |
+| Reference start from zero current | within 1%, steady supply | at most 200 us | 332 | 351 | 256 | open |
+| Start-up from a supply ramp | 0 to the corner's supply in 100 us, within 2% | at most 500 us | 336 | 362 | 269 | met |
+| Output after a slow supply ramp | 0 to 1.4 V in 100 ms, 1 uA into 50 pF, from 0.5 ms after the ramp | 0.97 to 1.03 V | 1.002 | 1.024 | 0.981 | met |
+| Start-up peak above the final level | 100 us ramp, as above | 100 mV (stretch) | 179 | 164 | 177 | printed |
+| Supply rejection | 1 kHz, 10 uA | at least 30 dB | 31.8 | 16.2 | 34.2 | open at 1.4 V: fails at tt and ss_cold at 1.4 V (11.3 dB at tt); 31.8 and 34.2 dB are tt and ff_hot at 1.8 V |
 | Drift, code held | 0 to 70 C, box method | 50 ppm/C (stretch) | 44.3 | | | printed |
 | Model against the top | reset code, 10 uA, DC | at most 5 mV | 0.20 | 1.44 | 0.40 | met |
 
 The reference's temperature figures all come from the temperature-true configuration, which
 scales every res_xhigh_po body to the corner's temperature, since ngspice drops the resistor's
 coefficient; the drift bench scales them again at each 10 C step, and the trim search scales
-them back to 27 C for its search. The reference settles in milliseconds at ss_cold and 1.4 V, so
-its start-up and its start from zero current miss their rows, and at ss_cold the top passes
-supply ripple that the core alone holds to 32 dB. The boost's rows run on the top as well, with
+them back to 27 C for its search. From a supply ramp the top is up within 0.5 ms at every
+corner, but from zero current at a steady supply the reference takes 256 to 351 us to settle, so
+that row misses. At 1.4 V the top passes supply ripple that the core alone holds to 32 dB at
+ss_cold. The boost's rows run on the top as well, with
 the trim pins riding on the rail; they miss as the core's do (undershoot 477 mV into 5 pF at
 ss_cold against the core's 464 in the same configuration), and after the deep brown-out the
 reference, dropped into its zero-current state, has not restarted the rail by the end of the run
@@ -317,9 +326,15 @@ so the top's output noise from 10 Hz to 100 kHz is 0.96 to 1.14 mVrms, three to 
 specification's 300 uV stretch row. The reference's resistors are heard in that estimate: the
 kit's res_xhigh_po body is silent in .noise, so the model adds each strip's thermal noise back.
 
-The figures are run T: one `bash .ci/run` on a clean clone of commit 3cae7a5, on the extracted
-top, nominal draw unless a count of samples is given (runs/reference). The curves are the same
-run, drawn by `doc/curves/reference.py` (figures in `doc/curves/reference.txt`).
+The rows of the reference's supply current, the top's quiescent current, the two starts, the
+slow ramp and the start-up peak are run V: one `bash .ci/run` on a clean clone of commit
+7cd971f, made on 2026-12-26 with an empty HOME, on the extracted top with the start-up described
+above. The supply rejection is `signoff sim` of the temperature-true configuration at the same
+commit (at tt and 1.4 V with `--at vdd=1.4`). The other figures of this section, and the curves below, are run T (a
+clean-clone run of 3cae7a5) and run U (bcc5aee), made before the start-up was replaced and the
+generator's resistor shortened by 1.6%; they were not read again from run V. Figures are of the
+nominal draw unless a count of samples is given (runs/reference). The curves are drawn by
+`doc/curves/reference.py` (figures in `doc/curves/reference.txt`).
 
 ![Output against code and reference drift](curves/reference.png)
 
@@ -333,17 +348,18 @@ run C (highest at ff_hot).
 
 **No external capacitor.** The loop is stable with 5 to 50 pF on the rail, which the rail's wiring
 and the gates and decoupling of its loads make up. Keep the total under 50 pF; the lowest margin
-is at 1 uA with 50 pF (66.4 degrees at ff_hot). A larger capacitor lowers the output pole further
+is at 1 uA with 50 pF (64.1 degrees at ff_hot, run S). A larger capacitor lowers the output pole further
 and was not simulated.
 
 **vfb sensing.** vfb is the amplifier's feedback input and draws no DC current. Join it to vout
 at the point where the rail should be held, for example at the timer, so that the IR drop of the
 rail wire is inside the loop. The wire from vout to that point and back to vfb must stay short
-compared with the loop's crossover (63 kHz at the worst point), which any on-chip route is. The
+compared with the loop's crossover, which any on-chip route is. The
 loop was measured by double injection at the vout to vfb joint.
 
-**Reference.** vref is a gate. The sign-off benches drive it through 100 kOhm from an ideal 1.0 V
-source. The output follows vref one to one, with the figures above as its error, so the rail's
+**Reference.** vref is the amplifier's gate and the boost's level chains (see Boost), so the pin
+carries a DC current of nanoamps that changes with the supply. Drive it from no more than the
+100 kOhm through which the sign-off benches drive it from an ideal 1.0 V source. The output follows vref one to one, with the figures above as its error, so the rail's
 accuracy and drift over temperature are those of the reference plus the table's.
 
 **Supply rejection.** The rejection falls from 60 dB at 10 Hz to about 5 dB at 100 kHz. Ripple on

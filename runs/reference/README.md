@@ -41,13 +41,18 @@ marked S from the schematic top in ngspice's hsa mode.
 | 6 | two tries: as 5 with XML on pe and a 0.42 by 8 um XMR; and st's pulls mirrored from a diode on st | release from zero current drove src to 2 V (S); mirrored, the rail peaked at 1.39 to 1.76 V after a 100 us ramp (S) | | |
 | 7 (drawn) | the first try of 6 with XMV 0.42 by 4 um, a 6 um capacitor, XRG strips of 123 um, the comparator's mirror three 0.42 by 2 um pfets on nets pd and pe | 1.0022, 1.0236 and 0.9807 V (F) | 336, 362 and 269 us (F) | 332 and 351 us at tt and ss_cold (F) |
 
-`make slopes` runs the drawn top's start from ramps of 0.1 to 100 ms to 1.4, 1.6 and 1.8 V at
-the three corners and at tt 0 C, outside CI (`benches/supply_slopes.py`, record in
-`slopes.txt`). A run in which a res_xhigh_po node leaves every state the circuit can reach is
-listed there and not judged.
+`make slopes` runs the top's start from ramps of 0.1 to 100 ms to 1.4, 1.6 and 1.8 V at the
+three corners and at tt 0 C, outside CI (`benches/supply_slopes.py`). Its record, `slopes.txt`,
+was written on attempt 7 with the comparator's mirror still of full units (1.26 by 10.08 um), the
+layout before the drawn one; it has not been run again on the drawn cell. Of its 84 runs, 76 hold
+the rail inside 0.97 to 1.03 V from 0.5 ms after the ramp; 7, at ss_cold after ramps of 3 ms or
+less to 1.6 and 1.8 V, are still settling at up to 1.032 V then; and one (ss_cold, 3 ms to 1.4 V)
+is not judged, because a res_xhigh_po node left every state the circuit can reach.
 
-At ss_cold the supply rejection is the core's own 33 dB at 1 kHz less the reference's coupling,
-which the bench at 1.4 V does not separate; at tt and ff_hot the top holds 36 dB.
+The top's supply rejection at 1 kHz is open at 1.4 V: it fails at tt and ss_cold at 1.4 V (11.3
+and 16.2 dB against the core's own 33 dB at ss_cold; the reference's coupling was not separated),
+and 31.8 and 34.2 dB are tt and ff_hot at 1.8 V (F, with the drawn start-up; 36.6 and 35.7 dB
+before it, E).
 
 ## Trim
 
