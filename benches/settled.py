@@ -19,6 +19,10 @@ PINS = {"vdd", "vss", "vout", "vfb"}
 
 # a ramp settles when its output moves less than this between the last two 100 us
 SETTLED_MV = 0.5
+# a run restarted from a ramp's last node voltages (.ic) at the ramp's final supply, in us: a ramp
+# can end in a state that a restart leaves within microseconds (the reference 5 mV low at
+# ss_cold), and an operating point agrees with the restart
+RESTART_US = 300
 # a generator current outside this band means a dead or false state (the reference's src, V)
 ALIVE = (0.01, 0.2)
 

@@ -5,10 +5,11 @@
 Each copy of the core's deck (benches/NAME.sp) gets leith_rail_top in place of leith_rail and
 its bench reference: the trim pins ride on the rail at the reset code, a 1 bit from vout and a 0
 bit from vss through 10 kOhm. A ramp run settles every copy at the supply and load that the deck
-starts from; the deck then runs from those nets (by .ic for a transient, by .nodeset for the
-supply-rejection deck's operating point), and its figures are printed as it prints them. The
-transient decks gain two figures per copy: the lowest level of the 1 bit and the highest of a 0
-bit, so that a dip that would flip a trim bit shows.
+starts from, and a run restarted from its nets settles it again; the deck then runs from those
+nets (by .ic for a transient, by .nodeset for the supply-rejection deck's operating point), and
+its figures are printed as it prints them. The transient decks gain two figures per copy: the
+lowest level of the 1 bit and the highest of a 0 bit, so that a dip that would flip a trim bit
+shows.
 """
 
 import os
@@ -69,15 +70,16 @@ def top_deck(text, header, netlist):
     return "\n".join(lines) + "\n", copies
 
 
-def ramp_netlist(deck):
-    """The circuit part of a top deck with each supply ramped to its first value and each load
-    held at its first value."""
+def ramp_netlist(deck, ramp=True):
+    """The circuit part of a top deck with each supply ramped to its first value, or held there
+    for a restart, and each load held at its first value."""
     circuit = deck[:deck.index(".control")]
     lines = []
     for line in circuit.splitlines():
         source, load = SOURCE.match(line), LOAD.match(line)
         if source:
-            line = f"{source.group(1)} pwl(0 0 100u {first_value(source.group(2))})"
+            value = first_value(source.group(2))
+            line = f"{source.group(1)} pwl(0 0 100u {value})" if ramp else f"{source.group(1)} dc {value}"
         elif load:
             line = f"{load.group(1)} dc {first_value(load.group(2))}"
         lines.append(line)
@@ -115,8 +117,14 @@ def main(argv, environ):
     nets = settled.top_nets(netlist)
     probes = [f"x{copy}.{net}" for copy in copies for net in nets]
     outputs = [f"vout_{copy}" for copy in copies]
+    names = [f"x{copy}" for copy in copies]
     log = settled.run(ramp_netlist(deck) + settled.ramp_control(probes, outputs), "ramp", workdir)
-    values = settled.settled_values(log, probes, outputs, [f"x{copy}" for copy in copies])
+    values = settled.settled_values(log, probes, outputs, names)
+    # a ramp can end in a state that a transient restarted from its node voltages leaves within
+    # microseconds, as the deck's own run would; the restart settles it first
+    log = settled.run(ramp_netlist(deck, ramp=False) + settled.card("ic", values)
+                      + settled.ramp_control(probes, outputs, end=settled.RESTART_US), "restart", workdir)
+    values = settled.settled_values(log, probes, outputs, names)
 
     # the deck's own measures may miss where a search expects it, so only analysis errors count
     circuit, control = deck[:deck.index(".control")], deck[deck.index(".control"):]

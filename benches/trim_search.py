@@ -11,7 +11,10 @@ temperature, so the runs at 27 C use a copy scaled back to 27 C with the corner'
 
 A plain operating point of the reference lands on dead or false states, so in the operating
 points the gates of the two bias generators are held by bench sources at the values that the
-ramp settled to, and every net starts from the ramp's last values (.nodeset). The held sources
+ramp settled to, and every net starts from the ramp's last values (.nodeset). A ramp can end in
+a state that neither an operating point nor a transient restarted from its node voltages
+reproduces (vref 5 to 9 mV low in some mismatch samples), so each ramp is followed by such a
+restart, which settles within 100 us, and the holds and nodesets are the restart's. The held sources
 pass picoamps when the point is the circuit's own; more fails the run. The reset code's point at
 the ramp's conditions must give the ramp's output. Codes, supply and load change by alter, which
 takes effect without reloading the deck; each operating point starts again from the nodesets.
@@ -39,13 +42,16 @@ TARGET = 1.0
 SEARCH_TEMP = 27
 SEARCH_LOAD_UA = 10
 
-# the ramp: supply up in 100 us, settled from SETTLE - 200 us to SETTLE. The search's ramp must
-# have stopped, because its reset-code point is held against it; the check's ramp gives the held
+# the ramp: supply up in 100 us, settled from SETTLE - 200 us to SETTLE. The search's settled run
+# must have stopped, because its reset-code point is held against it; the check's gives the held
 # gates and the nets their start, and its points are solved afresh.
 SETTLE = 1000
 SETTLED_MV = 1.0
 CHECK_SETTLE = 1000
 CHECK_SETTLED_MV = 3.0
+# the restart from the ramp's last node voltages at the ramp's final supply (us), settled over
+# its last 200 us like the ramp
+RESTART = 300
 
 # operating points at the corner's temperature: each load (uA) at each of these supplies (V)
 LOADS = [100, 1]
@@ -81,12 +87,14 @@ def bit_table(index):
     return ", ".join(f"{code}, {(code >> index) & 1}" for code in range(CODES))
 
 
-def netlist(header, cells, held=None, nodesets=""):
+def netlist(header, cells, held=None, nodesets="", ramp=True):
     """The circuit of every run, at the reset code, 1.8 V and 10 uA until an alter moves them. held
-    maps each held gate to its value, or is None for a ramp, where the same places take sources of
-    no current; nodesets are the ramp's last values, for the operating points."""
+    maps each held gate to its value, or is None for a ramp or a restart, where the same places
+    take sources of no current; nodesets are the last values of a run, as .nodeset lines for the
+    operating points or as .ic lines for a restart, which holds the supply from the start."""
+    supply = "vsup sup 0 dc 1.8 pwl(0 0 100u 1.8)" if ramp else "vsup sup 0 dc 1.8"
     lines = ["* leith-rail trim search", f".include {header}", f".include {cells}",
-             "vsup sup 0 dc 1.8 pwl(0 0 100u 1.8)", "rsup sup vdd 10", f"vcode code 0 dc {RESET_CODE}"]
+             supply, "rsup sup vdd 10", f"vcode code 0 dc {RESET_CODE}"]
     for index in range(BITS):
         lines += [f"bbit{index} drive{index} 0 v = v(vout) * pwl(v(code), {bit_table(index)})",
                   f"rbit{index} drive{index} trim{index} 10k"]
@@ -122,9 +130,10 @@ def ramp_control(nodes, temp=None, end=SETTLE):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def nodesets(path):
-    """The ramp's last node values (ngspice's wrnodev writes them as .ic lines) as .nodeset lines."""
-    found = [line.replace(".ic", ".nodeset", 1) for line in Path(path).read_text().splitlines()
+def nodesets(path, kind="nodeset"):
+    """A run's last node values (ngspice's wrnodev writes them as .ic lines) as .nodeset lines, or
+    as .ic lines for kind "ic"."""
+    found = [line.replace(".ic", f".{kind}", 1) for line in Path(path).read_text().splitlines()
              if line.startswith(".ic ")]
     if not found:
         raise BenchError(f"{path}: no node values")
@@ -160,9 +169,15 @@ def check_points(code):
     return points
 
 
+# ngspice falls back from dynamic to true gmin stepping and then to source stepping, and a point
+# that none of them solves ends in "DC solution failed" and an aborted analysis; a fallback that
+# failed before a later one finished leaves the point to the health checks like any other
+FALLBACKS = ("Dynamic gmin stepping failed", "True gmin stepping failed")
+
+
 def run(deck, name, workdir):
-    """One ngspice run; a gmin or source stepping that failed fails it too."""
-    return settled.run(deck, name, workdir, errors=FAILURES)
+    """One ngspice run; a point that no stepping solved fails it."""
+    return settled.run(deck, name, workdir, tolerated=FALLBACKS, errors=FAILURES)
 
 
 def rows(text, tag, width):
@@ -191,6 +206,16 @@ def settled_ramp(text, tag, settled_mv=SETTLED_MV):
     if sorted(held) != list(range(len(HELD))):
         raise BenchError(f"{tag}: {len(held)} of {len(HELD)} held gates read")
     return late, {node: held[number] for number, (node, _, _) in enumerate(HELD)}
+
+
+def settle(header, cells, nodes, tag, workdir, temp=None, end=SETTLE, settled_mv=SETTLED_MV):
+    """Ramp the supply, then restart from the ramp's last node voltages; the restart's output and
+    held gates, after both runs settled alive. Both write their last values to the file nodes."""
+    settled_ramp(run(netlist(header, cells) + ramp_control(nodes, temp, end), f"{tag}_ramp", workdir),
+                 f"{tag} ramp", settled_mv)
+    restart = netlist(header, cells, nodesets=nodesets(Path(workdir) / nodes, "ic"), ramp=False)
+    return settled_ramp(run(restart + ramp_control(nodes, temp, RESTART), f"{tag}_restart", workdir),
+                        f"{tag} restart", settled_mv)
 
 
 def point_levels(text, supplies):
@@ -260,30 +285,30 @@ def main(environ):
 
     # every code at 27 C, on the resistors at 27 C
     cells_27 = search_cells(cells, environ, workdir)
-    ramp_level, held = settled_ramp(run(netlist(header, cells_27) + ramp_control("search_nodes.ic", SEARCH_TEMP),
-                                        "search_ramp", workdir), "search ramp")
+    ramp_level, held = settle(header, cells_27, "search_nodes.ic", "search", workdir, SEARCH_TEMP)
     points = [(each, SUPPLIES[0], SEARCH_LOAD_UA) for each in range(CODES)]
     levels = point_levels(run(netlist(header, cells_27, held, nodesets(workdir / "search_nodes.ic"))
                               + points_control(points, SEARCH_TEMP), "search", workdir), [SUPPLIES[0]] * CODES)
-    # the reset code's point must repeat the ramp, or the draw or the point is not the same circuit
+    # the reset code's point must repeat the settled run, or the draw or the point is not the same
+    # circuit
     if abs(levels[RESET_CODE] - ramp_level) * 1e3 > SETTLED_MV:
-        raise BenchError(f"reset code: point {levels[RESET_CODE]:.5f} V against ramp {ramp_level:.5f} V")
+        raise BenchError(f"reset code: point {levels[RESET_CODE]:.5f} V against restart {ramp_level:.5f} V")
     code = chosen(levels)
     low, high = step_ratios(levels)
 
-    # reset and chosen codes at the corner's temperature; at a corner of 27 C the search's ramp was
-    # already this ramp (the same netlist, temperature, code, supply and load)
+    # reset and chosen codes at the corner's temperature; at a corner of 27 C the search's settled
+    # run was already this one (the same netlist, temperature, code, supply and load)
     if float(environ["SIGNOFF_TEMP"]) == SEARCH_TEMP:
         check_level, check_cells, nodes = ramp_level, cells_27, "search_nodes.ic"
     else:
         check_cells, nodes = cells, "check_nodes.ic"
-        check_level, held = settled_ramp(run(netlist(header, cells) + ramp_control(nodes, end=CHECK_SETTLE),
-                                             "check_ramp", workdir), "check ramp", CHECK_SETTLED_MV)
+        check_level, held = settle(header, cells, nodes, "check", workdir, end=CHECK_SETTLE,
+                                   settled_mv=CHECK_SETTLED_MV)
     points = check_points(code)
     checked = point_levels(run(netlist(header, check_cells, held, nodesets(workdir / nodes))
                                + points_control(points), "check", workdir), [supply for _, supply, _ in points])
     if abs(checked[0] - check_level) * 1e3 > CHECK_SETTLED_MV:
-        raise BenchError(f"check: point {checked[0]:.5f} V against ramp {check_level:.5f} V")
+        raise BenchError(f"check: point {checked[0]:.5f} V against restart {check_level:.5f} V")
     # the reset code's points, the first at the ramp's conditions, then the chosen code's
     count = len(LOADS) * len(SUPPLIES)
     reset, trimmed = checked[:1 + count], checked[1 + count:]

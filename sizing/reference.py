@@ -80,19 +80,18 @@ def _rows():
                  (f"XMW{bit}", f"d{bit}", f"trim[{bit}]", "base", "vss", "nfet_01v8", 1, 0.5, 1),
                  (f"XMX{bit}", "vss", f"trim[{bit}]", f"d{bit}", f"d{bit}", "pfet_01v8_lvt", 1, 0.5, 1)]
     rows += [
-        # start-up: XMN1 copies a quarter of a K-side unit (source on src) and XMN2 a quarter of a
-        # diode-side unit, whose currents are equal while the generator is dead and 1 to 4 at its
-        # running point. XMM2 returns half of XMN2's, so pe stays low and XMR lifts st until the
-        # generator carries half its running current, at any current and any supply slope. XML
-        # holds pe low in the dead state and XC3 through a fast ramp. st pulls pg down through
-        # the narrow XMV, which keeps src under 0.4 V, pulls pc down and ties pt to pg; XMA
-        # empties st.
-        # pd and pe follow the supply like pc and pg, and so are named to take tracks between
-        # theirs, clear of e and src
-        ("XMN1", "pe", "ng", "src", "vss", "nfet_01v8", 0.5, 8, 1),
-        ("XMN2", "pd", "ng", "vss", "vss", "nfet_01v8", 0.5, 8, 1),
-        ("XMM1", "pd", "pd", "vdd", "vdd", "pfet_01v8", 0.42, 2, 2),
-        ("XMM2", "pe", "pd", "vdd", "vdd", "pfet_01v8", 0.42, 2, 1),
+        # start-up: XMN1 copies a K-side unit (source on src) and XMN2 a diode-side unit, whose
+        # currents are equal while the generator is dead and 1 to 4 at its running point. XMM2
+        # returns half of XMN2's, so pe stays low and XMR lifts st until the generator carries
+        # half its running current, at any current and any supply slope. Whole 2 by 8 um units
+        # on both sides keep each of the two states ten sigma of mismatch from the switching
+        # point (quarter units on 0.42 um pfets gave two). XML holds pe low in the dead state
+        # and XC3 through a fast ramp. st pulls pg down through the narrow XMV, which keeps src
+        # under 0.4 V, pulls pc down and ties pt to pg; XMA empties st.
+        ("XMN1", "pe", "ng", "src", "vss", "nfet_01v8", *MIRROR_N, 1),
+        ("XMN2", "pd", "ng", "vss", "vss", "nfet_01v8", *MIRROR_N, 1),
+        ("XMM1", "pd", "pd", "vdd", "vdd", "pfet_01v8", 2, 8, 2),
+        ("XMM2", "pe", "pd", "vdd", "vdd", "pfet_01v8", 2, 8, 1),
         ("XML", "pe", "vss", "vss", "vss", "nfet_01v8", 1, 1, 1),
         ("XMR", "st", "pe", "vdd", "vdd", "pfet_01v8", 0.42, 8, 1),
         ("XMA", "st", "ng", "vss", "vss", "nfet_01v8", *MIRROR_N, 4),
@@ -109,8 +108,8 @@ REF_MOS = _rows()
 REF_MIM = [("XC1", "x", "vss", 32), ("XC2", "base", "vss", 22), ("XC3", "pe", "vss", 6)]
 
 # res_xhigh_po strips in series: name, first net, last net, strip length (um), strips. XRG also
-# carries the start-up's quarter unit XMN1, so its strips are 16/16.25 of 125 um
-REF_RES = [("XRG", "src", "vss", 123, 20), ("XRT", "base", "vss", 100, 17)]
+# carries the start-up's K-side unit XMN1, so its strips are 16/17 of 125 um
+REF_RES = [("XRG", "src", "vss", 117.6, 20), ("XRT", "base", "vss", 100, 17)]
 RES_W = 0.35
 
 # vertical pnp, collector on the substrate: name, collector, base, emitter

@@ -25,7 +25,7 @@ GROUPS = [
      "0.6 V whatever the supply"),
     ("cascode gate and start-up", ["XMB1", "XMB2", "XMN1", "XMN2", "XMM1", "XMM2", "XML", "XC3", "XMR", "XMA", "XMV", "XMY", "XMZ"], 1,
      "an hvt diode puts pc about 0.9 V under vdd, so\nevery pfet unit keeps 0.1 V or more across it.\n"
-     "XMN1 (a K-side quarter unit on src) and XMN2 (a\ndiode-side one) carry equal currents while the\n"
+     "XMN1 (a K-side unit on src) and XMN2 (a diode-\nside one) carry equal currents while the\n"
      "generator is dead and 1 to 4 when it runs; XMM2\nreturns half of XMN2's, so pe stays low and XMR\n"
      "lifts st until the generator carries half its\nrunning current. st pulls pg and pc down and ties\n"
      "pt to pg. XML holds pe low when all is dead and\nXC3 through a fast supply ramp"),
