@@ -424,9 +424,27 @@ about 10 pA, which would move pg by millivolts a millisecond on any gate capacit
 holds the transient at its resting state was not found.
 
 Cause: not separated. The generator is the K = 4 beta multiplier whose loop gain near one also
-makes its last approach slow (ref_static_start, runs/reference). Not fixed: the search's rows
-stand open with the sample undecided, and the bench still fails a run whose point and ramp differ
-by more than 1 mV.
+makes its last approach slow (ref_static_start, runs/reference).
+
+It came back with the whole-unit comparator (below) in 5 of 30 samples at ss_cold, the point
+8.8 to 9.4 mV above the ramp (`signoff sim` of the trim search at ss_cold, on this tree). On sample 8's netlist: the same ramp without the bench's
+option gminsteps=0, which changes only the first operating point (every node within 1e-17 V of
+the other run's), ends 5.0 mV higher, at the operating point's level; a transient begun from all
+245 node voltages of the low resting state (.ic) leaves it within 20 us and settles at that same
+level, and stays there through a 20 mV supply dip; method=gear, reltol 1e-5 and abstol 1e-15
+leave the low state where it is. So the low state is one that no operating point and no restart
+from its node voltages reproduces; no node moves faster than 0.2 V/s in it and none rings. The
+top's big step at ss_cold showed the same in run V: its deck, started by .ic from the ramp, gained
+1.4 mV in its first 14 us and voided the step's figures (top_boost_release gave no value).
+
+Fix: every ramp of the trim search and of the top's event benches is followed by a run of 300 us
+restarted from the ramp's node voltages at the ramp's final supply, and that run's level, gates
+and nets are what the bench holds, reads against and starts from. On sample 8 the ramp ends at
+1.01729 V, the restart at 1.02198 V and the reset code's point at 1.02190 V, and the other four
+samples decide too (plain runs of the bench in copies of their folders). In the same run a point
+whose dynamic gmin stepping failed and whose true gmin stepping then finished was counted a
+failed run (2 of 30); only a point that no stepping solves, which ngspice ends with an aborted
+analysis, fails now, and both samples decide.
 
 The model's code holds ended inside a ring
 ------------------------------------------
@@ -475,7 +493,8 @@ generator's resistor swung to 2 V in the release from zero current (more than th
 kit's res_xhigh_po expression had left its range), and with the pulls mirrored from a diode on st
 at 1 to 40 the rail peaked at 1.7 V after a 100 us ramp, because the reference took 200 us to
 come up. XMV is now 0.42 by 4 um, and src stays under 0.35 V.
-XMN1 adds a quarter unit to the resistor's current, so XRG's strips are 123 um in place of 125.
+XMN1 adds a quarter unit to the resistor's current, so XRG's strips are 123 um in place of 125
+(both since made whole units, below).
 A capacitor (XC3) holds pe low through a fast ramp, which would otherwise couple it to 0.83 of
 the supply, and XML holds it low when everything is dead. After the fix the top starts within
 0.5 ms of a 100 ms ramp at every corner; `make slopes` records ramps of 0.1 to 100 ms to 1.4, 1.6
@@ -498,3 +517,24 @@ from 33.5), and the old pull-up XMP in place of XMR read 35.5 dB. The rail's sta
 (stretch row top_startup_peak) moved in the same way, between 90 and 419 mV: in the kick the
 generator's src jumps to about 250 mV and vref spikes before the buffer's loop takes hold. Neither
 was taken further.
+
+The start-up's comparator stood two sigma from its switching point
+------------------------------------------------------------------
+
+The comparator that releases the reference's start-up was made of quarter units: XMN1 and XMN2
+0.5 by 8 um, and its mirror of 0.42 by 2 um pfets. In run V, tt sample 8 of the trim search
+(extracted top, the search's supply ramp to 1.8 V at 27 C) came up with XMM2 passing 47 pA
+against XMN1's 43 pA where the design asks for 2 to 1: pe rose at 17 mV/ms instead of a volt a
+millisecond, XMR still passed 1.3 nA 3 ms after the ramp, st stood at 20 mV, and the output
+read 1.0195 V at the ramp's end against 1.028 V at the operating point, so the run was
+undecided. A plain ngspice draw of 100 copies of the comparator alone (schematic devices, each
+corner's mismatch, generator gates driven at their running and dead currents) put the ratio of
+XMM2's current to XMN1's 2.5 to 2.9 sigma of its log from one at the running point and 1.1 to 1.8
+sigma at the dead point (worst of 100 copies 1.05 running, 1.39 dead at ff_hot), so some draws
+would neither hold the start-up on nor let it go.
+
+Fix: XMN1 and XMN2 are whole units (2 by 8 um) and the mirror is three 2 by 8 um pfets: 11.5 to
+12.8 sigma running and 10.0 to 10.3 sigma dead in the same draw, and pe reaches vdd within about
+100 us of the generator running (schematic, nominal, every corner). XMN1 now carries a whole
+K-side unit on src, so XRG's strips are 16/17 of 125 um, 117.6 um. The reference draws 28.8 nA at
+tt (28.5 before) and the top 0.387 uA (run W, below).

@@ -126,11 +126,14 @@ pins come from the hub's always-on registers on the rail, with the reset code 10
 
 The reference's and the top's rows run in the temperature-true configuration alone, on the
 extracted top with every res_xhigh_po body scaled to the corner's temperature; the top's output
-row (analog configuration) runs in the core configuration. The rows marked run V come from one
-`bash .ci/run` on a clean clone of commit 7cd971f, made on 2026-12-26 with an empty HOME, which
-replaced the reference's start-up (doc/failures.rst, "The reference's start-up let go at low
-supply"); the rows marked run T and run U are of the reference before that change and were not
-read again from run V. Run T is one
+row (analog configuration) runs in the core configuration. The rows marked run W come from
+`signoff sim` of each bench on the tree of commit 8013137, made on 2026-12-27, which made the
+start-up's comparator of whole units and restarts the top's benches from their ramps
+(doc/failures.rst, "The start-up's comparator stood two sigma from its switching point"); run V,
+a clean-clone `bash .ci/run` of 7cd971f, first drew the comparator, of quarter units, and the
+project's CI of that commit ran for 5308 s and failed on the top's big step at ss_cold and the
+trim fault, both mended in 8013137. The rows marked run T and run U are of the reference before
+either change and were not read again. Run T is one
 `bash .ci/run` on a clean clone of commit 3cae7a5, made on 2026-12-26 with an empty HOME, whose
 circuit and layout are those of 40f8218 (records in `runs/reference`). Run T ends in SIGNOFF PASS
 for the core configuration (DRC and LVS of the drawn top, 351 devices) and SIGNOFF OPEN for the
@@ -145,25 +148,25 @@ CPU-minutes); the rows marked run U come from it.
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
-| Reference supply current, reset code, 1.8 V | at most 40 nA | 28.5 nA | tt | met | extracted, run V |
-| Top quiescent current, no load, 1.8 V | at most 0.41 uA | 0.387 uA | tt | met (also under the 0.4 uA stretch row) | extracted, run V |
-| Top output at 10 uA, reset code (analog configuration) | 0.97 to 1.03 V | 0.9744 V | ff_hot (1.0249 V at ss_cold) | met | extracted, run V |
-| Reference within 1% after release from zero current | at most 200 us | 351 us | ss_cold | open (signoff/pending) | extracted, run V |
-| Top start-up within 2%, trim pins on the rail | at most 500 us | 362 us | ss_cold | met | extracted, run V |
-| Top output from 0.5 ms after a 0 to 1.4 V supply ramp of 100 ms, 1 uA into 50 pF | 0.97 to 1.03 V | 0.9807 to 1.0236 V | ff_hot (low), ss_cold (high) | met | extracted, run V |
-| Untrimmed output at the reset code, mean and three sigma | 0.97 to 1.03 V | 0.929 to 1.066 V | ff_hot (low), ss_cold (high), decided samples of 30 at each corner | open (signoff/pending) | extracted, run U |
-| Trimmed output at the corner's temperature, mean and three sigma | 0.99 to 1.01 V | 0.990 to 1.014 V | ss_cold (low), ff_hot (high), decided samples; tt 0.994 to 1.004 | open (signoff/pending) | extracted, run U |
+| Reference supply current, reset code, 1.8 V | at most 40 nA | 28.8 nA | tt | met | extracted, run W |
+| Top quiescent current, no load, 1.8 V | at most 0.41 uA | 0.387 uA | tt | met (also under the 0.4 uA stretch row) | extracted, run W |
+| Top output at 10 uA, reset code (analog configuration) | 0.97 to 1.03 V | 0.9739 V | ff_hot (1.0243 V at ss_cold) | met | extracted, run W |
+| Reference within 1% after release from zero current | at most 200 us | 359 us | ss_cold | open (signoff/pending) | extracted, run W |
+| Top start-up within 2%, trim pins on the rail | at most 500 us | 367 us | ss_cold | met | extracted, run W |
+| Top output from 0.5 ms after a 0 to 1.4 V supply ramp of 100 ms, 1 uA into 50 pF | 0.97 to 1.03 V | 0.9805 to 1.0230 V | ff_hot (low), ss_cold (high) | met | extracted, run W |
+| Untrimmed output at the reset code, mean and three sigma | 0.97 to 1.03 V | 0.929 to 1.066 V | ff_hot (low), ss_cold (high), decided samples of 30 at each corner; tt 0.955 to 1.043 V over 29 in run W | open (signoff/pending) | extracted, run U (tt run W) |
+| Trimmed output at the corner's temperature, mean and three sigma | 0.99 to 1.01 V | 0.990 to 1.014 V | ss_cold (low), ff_hot (high), decided samples; tt 0.994 to 1.004 in run W | open (signoff/pending) | extracted, run U (tt run W) |
 | Trimmed output at the corner's temperature | 0.99 to 1.01 V | 0.997 to 1.007 V | nominal draw, all corners | inside (the row is judged on the samples) | extracted, run T |
-| Trim step over the mean step, all 32 codes | 0.5 to 1.5 | 0.64 to 1.11 | decided samples, all corners | open: five runs undecided (signoff/pending) | extracted, run U |
+| Trim step over the mean step, all 32 codes | 0.5 to 1.5 | 0.59 to 1.15 | tt, 29 decided samples (0.64 to 1.11 at ss_cold and ff_hot in run U) | open: runs undecided (signoff/pending) | extracted, run W (tt), run U |
 | Trim step over the mean step, all 32 codes, nominal draw | at least 0.5 | 0.836 | ff_hot | met | extracted, run T |
-| Top supply rejection at 1 kHz, 10 uA | at least 30 dB | 16.2 dB | ss_cold | open at 1.4 V: fails at tt and ss_cold at 1.4 V (11.3 dB at tt); 31.8 and 34.2 dB are tt and ff_hot at 1.8 V (signoff/pending) | extracted, `signoff sim` at 7cd971f |
+| Top supply rejection at 1 kHz, 10 uA | at least 30 dB | 15.9 dB | ss_cold | open at 1.4 V: fails at tt and ss_cold at 1.4 V (11.2 dB at tt); 32.0 and 34.5 dB are tt and ff_hot at 1.8 V (signoff/pending) | extracted, run W |
 | Reference drift, 0 to 70 C, box | 50 ppm/C (stretch) | 44.3 ppm/C | tt | met (stretch, printed) | extracted, run T |
 | Top output noise, 10 Hz to 100 kHz | 300 uV (stretch) | 1136 uV | ff_hot | missed (stretch, printed) | model, run T |
 | Model against the top, reset code, 10 uA | at most 5 mV | 1.44 mV | ss_cold | met | model and extracted, run T |
-| Big step undershoot on the top, 5 pF | at most 200 mV | 477 mV | ss_cold | open (signoff/pending) | extracted, run T |
-| Lowest 1 trim bit through the big step | at least 0.5 V | 0.547 V | ss_cold | met | extracted, run T |
-| Supply step on the top | at most 50 mV | 232 mV | ss_cold | open (signoff/pending) | extracted, run T |
-| Brown-out peak on the top | at most 1.10 V | 1.215 V | ff_hot, dip to 0.6 V; not measured at tt and ss_cold | open (signoff/pending) | extracted, run T |
+| Big step undershoot on the top, 5 pF | at most 200 mV | 477 mV | ss_cold | open (signoff/pending) | extracted, run W |
+| Lowest 1 trim bit through the big step | at least 0.5 V | 0.547 V | ss_cold | met | extracted, run W |
+| Supply step on the top | at most 50 mV | 241 mV | ss_cold | open (signoff/pending) | extracted, run W |
+| Brown-out peak on the top | at most 1.10 V | 1.256 V | tt, dip to 0.6 V (1.167 to 1.238 V at ss_cold and ff_hot) | open (signoff/pending) | extracted, run W |
 
 Run U, a clean-clone `bash .ci/run` of bcc5aee, draws the trim search's 30 samples at every
 corner (run T drew them at tt alone); its circuit is run T's. Five of its 93 trim-search runs are
@@ -171,7 +174,11 @@ undecided and fail: in tt sample 3 the reference rests after the supply ramp 4.3
 its operating point and stays there (doc/failures.rst), ss_cold samples 17 and 21 show a like gap
 of 8.8 to 8.9 mV, and in ss_cold sample 4 and ff_hot sample 29 ngspice diverged. Over the decided
 samples the trimmed output misses its window at ff_hot and ss_cold: trimmed at 27 C, the samples
-drift apart by the corner's temperature (sigma 2.1 to 2.3 mV against 0.9 mV at tt).
+drift apart by the corner's temperature (sigma 2.1 to 2.3 mV against 0.9 mV at tt). Since
+8013137 the search settles its supply ramp again by a run restarted from the ramp's node
+voltages, which the operating points agree with; in run W at tt one of 30 samples (11) is still
+undecided, one code's operating point having landed on the dead state. The search at ss_cold and
+ff_hot was not run to its end in run W.
 
 ## Model
 

@@ -251,13 +251,15 @@ pnp's Vbe: four lvt pairs add n Vt ln K each (PTAT), and one pair with an nfet_0
 an lvt diode takes their threshold difference back off, which sets where the sum stops moving with
 temperature. A weak-inversion beta multiplier on res_xhigh_po (K = 4) feeds every level, and a
 super source follower drives vref, because the boost's level chains pass a few nanoamps through
-it. The reference draws 28.5 nA at tt (run V below), and the top 0.387 uA with no load.
+it. The reference draws 28.8 nA at tt (run W below), and the top 0.387 uA with no load.
 
-The reference starts itself at any supply slope. Its start-up compares a quarter of one of the
-generator's K-side units, its source on the resistor, with a quarter of a diode-side unit. The
-two carry equal currents while the generator is dead and stand 1 to 4 once it runs, whatever the
+The reference starts itself at any supply slope. Its start-up compares a copy of one of the
+generator's K-side units, its source on the resistor, with a copy of a diode-side unit. The two
+carry equal currents while the generator is dead and stand 1 to 4 once it runs, whatever the
 current, so the start-up keeps pulling the generator's gates down until it carries half its
-running current, and then lets go. A supply that rises from 0 to 1.4 V in 100 ms, as a harvester
+running current, and then lets go. Whole units keep both states ten or more sigma of mismatch
+from the switching point (100 copies of the comparator drawn at each corner, plain ngspice on the
+schematic's devices). A supply that rises from 0 to 1.4 V in 100 ms, as a harvester
 charges its storage node, finds the rail inside 0.97 to 1.03 V when it arrives, at every corner.
 
 | Pin | Direction | Range | Notes |
@@ -270,7 +272,7 @@ charges its storage node, finds the rail inside 0.97 to 1.03 V when it arrives, 
 
 The trim pins draw no current; each gates one nfet and one lvt pfet that steer 2^b equal pfet
 units of about 0.42 nA onto, or away from, the pnp's base resistor. One unit moves vout by about
-2.93 mV, so the 32 codes span about 91 mV, 47 mV below the reset code and 44 mV above it. The
+2.9 mV (run W), so the 32 codes span about 90 mV, 46 mV below the reset code and 44 mV above it. The
 registers that drive the pins sit on the rail, so at power-up a 1 bit follows the rail and the
 reset code comes up with it.
 
@@ -283,20 +285,20 @@ vout 1 ms after the write; after 0.5 ms it can still move by more than a millivo
 
 | Row | Conditions | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Reference supply current | reset code, 1.8 V | at most 40 nA | 28.5 | | | met |
+| Reference supply current | reset code, 1.8 V | at most 40 nA | 28.8 | | | met |
 | Top quiescent current | no load, 1.8 V | at most 0.41 uA | 0.387 | | | met |
-| Output, untrimmed | reset code, 1.4 to 1.8 V, 1 to 100 uA, nominal draw | 0.97 to 1.03 V | 0.999 to 1.004 | 1.021 to 1.026 | 0.978 to 0.983 | |
-| Output, untrimmed, mean and three sigma | as above, decided samples of 30 (run U) | 0.97 to 1.03 V | 0.953 to 1.044 | 0.975 to 1.066 | 0.929 to 1.023 | open |
+| Output, untrimmed | reset code, 1.4 to 1.8 V, 1 to 100 uA, nominal draw | 0.97 to 1.03 V | 0.999 to 1.003 | 1.020 to 1.025 | 0.977 to 0.982 | |
+| Output, untrimmed, mean and three sigma | as above, decided samples of 30 (tt run W, ss_cold and ff_hot run U) | 0.97 to 1.03 V | 0.955 to 1.043 | 0.975 to 1.066 | 0.929 to 1.023 | open |
 | Code found at 27 C | 1.8 V, 10 uA, nominal draw | | 15 | 7 | 23 | |
-| Output, trimmed at 27 C | held code, corner's temperature, 1.4 to 1.8 V, 1 to 100 uA, nominal draw | 0.99 to 1.01 V | 0.997 to 1.001 | 0.997 to 1.002 | 1.002 to 1.007 | |
-| Output, trimmed, mean and three sigma | as above, decided samples of 30 (run U) | 0.99 to 1.01 V | 0.994 to 1.004 | 0.990 to 1.008 | 0.996 to 1.014 | open |
-| Trim step over the mean step | all 32 codes, 27 C, nominal draw | 0.5 to 1.5 | 0.87 to 1.02 | 0.88 to 1.02 | 0.84 to 1.03 | met |
-| Trim step over the mean step | as above, decided samples of 30 (run U) | 0.5 to 1.5 | 0.67 to 1.10 | 0.68 to 1.11 | 0.64 to 1.09 | open: five runs undecided |
-| Reference start from zero current | within 1%, steady supply | at most 200 us | 332 | 351 | 256 | open |
-| Start-up from a supply ramp | 0 to the corner's supply in 100 us, within 2% | at most 500 us | 336 | 362 | 269 | met |
-| Output after a slow supply ramp | 0 to 1.4 V in 100 ms, 1 uA into 50 pF, from 0.5 ms after the ramp | 0.97 to 1.03 V | 1.002 | 1.024 | 0.981 | met |
-| Start-up peak above the final level | 100 us ramp, as above | 100 mV (stretch) | 179 | 164 | 177 | printed |
-| Supply rejection | 1 kHz, 10 uA | at least 30 dB | 31.8 | 16.2 | 34.2 | open at 1.4 V: fails at tt and ss_cold at 1.4 V (11.3 dB at tt); 31.8 and 34.2 dB are tt and ff_hot at 1.8 V |
+| Output, trimmed at 27 C | held code, corner's temperature, 1.4 to 1.8 V, 1 to 100 uA, nominal draw | 0.99 to 1.01 V | 0.996 to 1.001 | 0.997 to 1.002 | 1.000 to 1.006 | |
+| Output, trimmed, mean and three sigma | as above, decided samples of 30 (tt run W, ss_cold and ff_hot run U) | 0.99 to 1.01 V | 0.994 to 1.004 | 0.990 to 1.008 | 0.996 to 1.014 | open |
+| Trim step over the mean step | all 32 codes, 27 C, nominal draw | 0.5 to 1.5 | 0.86 to 1.03 | 0.88 to 1.03 | 0.84 to 1.03 | met |
+| Trim step over the mean step | as above, decided samples of 30 (tt run W, ss_cold and ff_hot run U) | 0.5 to 1.5 | 0.59 to 1.15 | 0.68 to 1.11 | 0.64 to 1.09 | open: runs undecided |
+| Reference start from zero current | within 1%, steady supply | at most 200 us | 332 | 359 | 254 | open |
+| Start-up from a supply ramp | 0 to the corner's supply in 100 us, within 2% | at most 500 us | 331 | 367 | 269 | met |
+| Output after a slow supply ramp | 0 to 1.4 V in 100 ms, 1 uA into 50 pF, from 0.5 ms after the ramp | 0.97 to 1.03 V | 1.002 | 1.023 | 0.980 | met |
+| Start-up peak above the final level | 100 us ramp, as above | 100 mV (stretch) | 161 | 156 | 135 | printed |
+| Supply rejection | 1 kHz, 10 uA | at least 30 dB | 32.0 | 15.9 | 34.5 | open at 1.4 V: fails at tt and ss_cold at 1.4 V (11.2 dB at tt); 32.0 and 34.5 dB are tt and ff_hot at 1.8 V |
 | Drift, code held | 0 to 70 C, box method | 50 ppm/C (stretch) | 44.3 | | | printed |
 | Model against the top | reset code, 10 uA, DC | at most 5 mV | 0.20 | 1.44 | 0.40 | met |
 
@@ -304,21 +306,26 @@ The reference's temperature figures all come from the temperature-true configura
 scales every res_xhigh_po body to the corner's temperature, since ngspice drops the resistor's
 coefficient; the drift bench scales them again at each 10 C step, and the trim search scales
 them back to 27 C for its search. From a supply ramp the top is up within 0.5 ms at every
-corner, but from zero current at a steady supply the reference takes 256 to 351 us to settle, so
+corner, but from zero current at a steady supply the reference takes 254 to 359 us to settle, so
 that row misses. At 1.4 V the top passes supply ripple that the core alone holds to 32 dB at
 ss_cold. The boost's rows run on the top as well, with
 the trim pins riding on the rail; they miss as the core's do (undershoot 477 mV into 5 pF at
-ss_cold against the core's 464 in the same configuration), and after the deep brown-out the
-reference, dropped into its zero-current state, has not restarted the rail by the end of the run
-at tt and ss_cold. Through the big step the 1 bit stays at or above 0.547 V (ss_cold), so its
-switch stays on.
+ss_cold against the core's 464 in the same configuration, run W), and after the dip to 0.6 V
+the reference restarts behind the core, so the rail peaks at 1.17 to 1.26 V and is back within 2%
+of its end level only 127 to 160 us after the return edge (run W). Through the big step the 1 bit
+stays at or above 0.547 V (ss_cold, run W), so its switch stays on.
 
-One mismatch sample of the thirty at tt (sample 3) has two resting states 4.3 mV apart: after the
-supply ramp it stays 0.9839 V at the reset code, its operating point reads 0.9882 V. The trim
-search fails such a run rather than choose; with the samples drawn at every corner (run U, a
-clean-clone CI run of bcc5aee) five of 93 runs are undecided, and the sampled rows stand open over
-the decided ones. Trimmed at 27 C, the samples drift apart at 0 C and 70 C (sigma 2.1 to 2.3 mV
-against 0.9 mV at tt), so the trimmed window misses at ss_cold (0.9899 V) and ff_hot (1.0143 V).
+In some mismatch samples the top's supply ramp ends in a resting state that neither an operating
+point nor a transient restarted from its node voltages reproduces, 5 to 9 mV below the level
+that both of those give (doc/failures.rst, "One mismatch sample's reference stops off its
+operating point"). The trim search and the top's event benches therefore settle each ramp again
+by such a restart and read from it. The search still fails a run that it cannot decide: in run W
+at tt, 29 of the 30 samples decide (sample 11 has one code's operating point on the dead state),
+and the sampled rows stand open. Over those 29 the untrimmed output, mean and three sigma, spans
+0.955 to 1.043 V, the trimmed output 0.9943 to 1.0035 V, and the step ratios 0.59 to 1.15; at
+ss_cold and ff_hot the sampled figures are run U's, before the start-up was replaced. Trimmed at
+27 C, the samples drift apart at 0 C and 70 C (sigma 2.1 to 2.3 mV against 0.9 mV at tt, run U),
+so the trimmed window misses at ss_cold (0.9899 V) and ff_hot (1.0143 V).
 
 The model holds the reference from a block simulation at each corner: its output at every code,
 its line sensitivity (1.15 to 1.33 mV/V) and its noise density, 8.6 to 10.3 uV/sqrt(Hz) at 1 kHz,
@@ -327,14 +334,14 @@ specification's 300 uV stretch row. The reference's resistors are heard in that 
 kit's res_xhigh_po body is silent in .noise, so the model adds each strip's thermal noise back.
 
 The rows of the reference's supply current, the top's quiescent current, the two starts, the
-slow ramp and the start-up peak are run V: one `bash .ci/run` on a clean clone of commit
-7cd971f, made on 2026-12-26 with an empty HOME, on the extracted top with the start-up described
-above. The supply rejection is `signoff sim` of the temperature-true configuration at the same
-commit (at tt and 1.4 V with `--at vdd=1.4`). The other figures of this section, and the curves below, are run T (a
-clean-clone run of 3cae7a5) and run U (bcc5aee), made before the start-up was replaced and the
-generator's resistor shortened by 1.6%; they were not read again from run V. Figures are of the
-nominal draw unless a count of samples is given (runs/reference). The curves are drawn by
-`doc/curves/reference.py` (figures in `doc/curves/reference.txt`).
+slow ramp, the start-up peak, the supply rejection and the brown-out, and the tt column of the
+sampled rows and the nominal trim rows, are run W: `signoff sim` of each bench of the
+temperature-true configuration on the tree of commit 8013137, made on 2026-12-27, on the
+extracted top with the start-up described above (at tt and 1.4 V with `--at vdd=1.4`). The other
+figures of this section, and the curves below, are run T (a clean-clone run of 3cae7a5) and run
+U (bcc5aee), made before the start-up was replaced and the generator's resistor shortened by 6%; they were not read again.
+Figures are of the nominal draw unless a count of samples is given (runs/reference). The curves
+are drawn by `doc/curves/reference.py` (figures in `doc/curves/reference.txt`).
 
 ![Output against code and reference drift](curves/reference.png)
 

@@ -31,7 +31,9 @@ K or smaller inputs would shorten it at the cost of area or of mismatch; neither
 Bench top_slow_ramp ramps the top's supply from 0 to 1.4 V in 100 ms at every corner and reads the
 rail from 0.5 ms after the ramp's end. Figures marked F come from `signoff sim` of the
 temperature-true configuration on the extracted top of each attempt, during this change; those
-marked S from the schematic top in ngspice's hsa mode.
+marked S from the schematic top in ngspice's hsa mode; those marked W from `signoff sim` of the
+temperature-true configuration on the extracted top of attempt 8, at the commit that draws it
+(run W).
 
 | Attempt | Start-up | top_slow_ramp, lowest rail | top_startup | ref_static_start |
 |---|---|---|---|---|
@@ -39,20 +41,21 @@ marked S from the schematic top in ngspice's hsa mode.
 | 4 | XMP's source on an hvt diode of its own | 1.0024, 1.0237 and 0.9813 V (F); on the schematic at ss_cold, 0.457 V after ramps of 30 and 100 ms (S) | 346 us at tt, 472 us at ss_cold (F) | |
 | 5 | a comparator of a K-side and a diode-side copy drives XMR from vdd onto st, XMV 2 by 0.5 um, 10 um capacitor on the comparator's output (pe) | 1.0007, 1.0223 and 0.9792 V (F) | 357, 390 and 290 us (F) | 342, 658 and 256 us (F): pe rests at 0.70 V at ss_cold with the generator dead |
 | 6 | two tries: as 5 with XML on pe and a 0.42 by 8 um XMR; and st's pulls mirrored from a diode on st | release from zero current drove src to 2 V (S); mirrored, the rail peaked at 1.39 to 1.76 V after a 100 us ramp (S) | | |
-| 7 (drawn) | the first try of 6 with XMV 0.42 by 4 um, a 6 um capacitor, XRG strips of 123 um, the comparator's mirror three 0.42 by 2 um pfets on nets pd and pe | 1.0022, 1.0236 and 0.9807 V (F) | 336, 362 and 269 us (F) | 332 and 351 us at tt and ss_cold (F) |
+| 7 | the first try of 6 with XMV 0.42 by 4 um, a 6 um capacitor, XRG strips of 123 um, the comparator's mirror three 0.42 by 2 um pfets on nets pd and pe | 1.0022, 1.0236 and 0.9807 V (F) | 336, 362 and 269 us (F) | 332 and 351 us at tt and ss_cold (F) |
+| 8 (drawn) | as 7 with the comparator of whole units: XMN1 and XMN2 2 by 8 um nfets, its mirror three 2 by 8 um pfets, XRG strips of 117.6 um | 1.0018, 1.0230 and 0.9805 V (W) | 331, 367 and 269 us (W) | 332, 359 and 254 us (W) |
 
 `make slopes` runs the top's start from ramps of 0.1 to 100 ms to 1.4, 1.6 and 1.8 V at the
 three corners and at tt 0 C, outside CI (`benches/supply_slopes.py`). Its record, `slopes.txt`,
-was written on attempt 7 with the comparator's mirror still of full units (1.26 by 10.08 um), the
-layout before the drawn one; it has not been run again on the drawn cell. Of its 84 runs, 76 hold
+was written on attempt 7 with the comparator's mirror still of full units (1.26 by 10.08 um),
+two layouts before the drawn one; it has not been run again on the drawn cell (attempt 8). Of its 84 runs, 76 hold
 the rail inside 0.97 to 1.03 V from 0.5 ms after the ramp; 7, at ss_cold after ramps of 3 ms or
 less to 1.6 and 1.8 V, are still settling at up to 1.032 V then; and one (ss_cold, 3 ms to 1.4 V)
 is not judged, because a res_xhigh_po node left every state the circuit can reach.
 
-The top's supply rejection at 1 kHz is open at 1.4 V: it fails at tt and ss_cold at 1.4 V (11.3
-and 16.2 dB against the core's own 33 dB at ss_cold; the reference's coupling was not separated),
-and 31.8 and 34.2 dB are tt and ff_hot at 1.8 V (F, with the drawn start-up; 36.6 and 35.7 dB
-before it, E).
+The top's supply rejection at 1 kHz is open at 1.4 V: it fails at tt and ss_cold at 1.4 V (11.2
+and 15.9 dB against the core's own 33 dB at ss_cold; the reference's coupling was not separated),
+and 32.0 and 34.5 dB are tt and ff_hot at 1.8 V (W, attempt 8; 31.8 and 34.2 dB with attempt 7,
+F; 36.6 and 35.7 dB with attempt 3, E).
 
 ## Trim
 
@@ -74,6 +77,17 @@ and 8.8 mV apart), ss_cold sample 4 and ff_hot sample 29 (ngspice diverged). Tri
 three sigma: 0.9942 to 1.0040 V at tt, 0.9899 to 1.0075 V at ss_cold, 0.9957 to 1.0143 V at ff_hot
 (sigma 0.9, 2.1 and 2.3 mV); untrimmed 0.9526 to 1.0441, 0.9746 to 1.0659 and 0.9294 to 1.0233 V;
 step ratios 0.64 to 1.11 (U).
+
+Run W (`signoff sim` of the trim search on the tree of 8013137, attempt 8, whose search settles
+each supply ramp again by a run restarted from its node voltages) finds at the nominal draw codes
+15, 7 and 23 with steps of 2.906, 2.897 and 2.911 mV and smallest step ratios of 0.865, 0.880 and
+0.836. At tt 29 of its 30 samples decide (sample 11: code 27's operating point landed on the dead
+state, src 4.9 mV): codes 6 to 26, step ratios 0.59 to 1.15, trimmed output 0.9943 to 1.0035 V and
+untrimmed 0.955 to 1.043 V, mean and three sigma (sigma 0.8 and 14.0 mV). Its samples at ss_cold
+and ff_hot were stopped before the end to leave the machine to CI. Of the first 30 at ss_cold
+without the restart, 5 stood 8.8 to 9.4 mV off their operating points, 2 had a dynamic gmin
+stepping that true gmin stepping then finished, and 1 had an operating point with src at -0.81 V;
+plain runs of the bench with the restart decide all eight (doc/failures.rst).
 
 Figures marked C come from the clean-clone CI runs of 07ac3cc and 3cae7a5, whose trim search
 gives the same figures (3cae7a5 only skips the second ramp at tt, where it repeats the first).
