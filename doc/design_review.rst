@@ -721,6 +721,12 @@ extracted top; the runs are named in the Results table of the README):
      - serious
      - A comparator of generator copies holds the start-up on to half the running current.
      - rows top_slow_ramp_low, top_slow_ramp_high
+   * - V8
+     - At ss_cold, 1.8 V the top rejected 29.8 dB: supply-following tracks' substrate capacitance
+       steered the nanoamp generator.
+     - serious
+     - One vdd n-well under the source and trim rows and their channels: 38.2 dB (run Y).
+     - rows top_psrr_1v8, top_psrr
 
 The plan's review of the reference (above) gives five cases that the reference's rows answer:
 

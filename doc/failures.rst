@@ -538,3 +538,49 @@ Fix: XMN1 and XMN2 are whole units (2 by 8 um) and the mirror is three 2 by 8 um
 100 us of the generator running (schematic, nominal, every corner). XMN1 now carries a whole
 K-side unit on src, so XRG's strips are 16/17 of 125 um, 117.6 um. The reference draws 28.8 nA at
 tt (28.5 before) and the top 0.387 uA (run W, below).
+
+The stand-alone top passed supply ripple at slow and cold, 1.8 V
+-----------------------------------------------------------------
+
+With the start-up of whole units (8013137) the extracted top's supply rejection at 1 kHz, 10 uA,
+read 29.8 dB at ss_cold and 1.8 V (limit 30 dB). It went unseen because top_psrr runs each corner
+at its own supply, 1.4 V at ss_cold, where the row was already listed; the row top_psrr_1v8 now
+runs slow and cold at 1.8 V. In the top vref carried supply ripple at -39.5 dB there (the plain
+AC run below).
+
+Cause: the reference runs on nanoamps, so at 1 kHz a femtofarad from a net that follows the
+supply into a quiet net or the substrate draws about 6 pA per volt of ripple, and its nets'
+transfers to the rail are about 1e8 V/A. A plain ngspice AC run of the extracted top at that
+corner, from the operating point of the bench's restart, with a unit current put into each net
+in turn, weighed every extracted capacitor by its current and the difference of its two ends'
+transfers: the 76 fF from the generator's mirror gate pg to the substrate alone came to 1.2 times
+the whole rail ripple, and the substrate capacitance of the cascode nodes c1 to c5 and the
+couplings between tracks nearly cancelled it. The rail's figure was the small remainder of such
+terms, which is why every layout of the start-up moved it (the entry above).
+
+Three attempts, each judged at ss_cold, 1.8 V, 1 kHz on the extracted top:
+
+1. The spines grouped, the supply-following nets' outside the quiet ones with a vss and a vdd
+   line between the groups: 29.80 dB (the plain AC run above). The couplings that count lie
+   between tracks in the channels, not between spines.
+2. As 1, with one n-well on vdd over the source and trim rows and the channels between them:
+   37.9 dB (`signoff sim`).
+3. The n-well alone: 38.2 dB (`signoff sim`, run Y).
+
+Fix: attempt 3. The source and trim rows hold only pfets on vdd, and every net in the channels
+between them follows the supply, so one n-well over them puts those tracks' area capacitance on
+vdd, which they follow (pg's to the substrate falls from 76 to 17 fF). The cell's area is
+unchanged. In run Y the top rejects 43.9, 38.2 and 53.7 dB at tt, ss_cold and ff_hot at 1.8 V
+and 12.0, 18.5 and 27.0 dB at 1.4 V; before the n-well it read 32.0, 29.8 and 34.5 dB and 11.2,
+15.9 and 23.9 dB (run W, and `signoff sim` of 779983c during this change at ss_cold, 1.8 V and
+ff_hot, 1.4 V). At ss_cold and 1.8 V the rail's ripple is lower at every frequency from 10 Hz to 3 kHz
+(-56.6 against -46.5 dB at 100 Hz; the bench's own AC deck of run Y and of 779983c, run again
+to write the whole curve). vref's own ripple is lower below 400 Hz but higher from 500 Hz
+to 5 kHz (-33.7 against -39.2 dB at 1 kHz), where it now partly cancels the core's own, so the
+top's figure at 1 kHz still rests on the reference's couplings, now with 8 dB to spare at 1.8 V
+at the lowest of the three corners. The other rows of the top and the reference read as in run W
+or better, but for the brown-out peak at ss_cold (1.183 against 1.167 V) and after the dip to
+1.0 V at tt (1.201 against at most 1.188 V); that row is open, and its worst figure, 1.255 V at
+tt, is as before. After the brown-out to 0.6 V the rail still falls with vref once
+its overshoot is over, to 0.50 V at tt 38 us after the return edge (0.47 V before the n-well, a
+`signoff sim` of 779983c during this change), and it is still rising when the bench ends.

@@ -126,8 +126,11 @@ pins come from the hub's always-on registers on the rail, with the reset code 10
 
 The reference's and the top's rows run in the temperature-true configuration alone, on the
 extracted top with every res_xhigh_po body scaled to the corner's temperature; the top's output
-row (analog configuration) runs in the core configuration. The rows marked run W come from
-`signoff sim` of each bench on the tree of commit 8013137, made on 2026-12-27, which made the
+row (analog configuration) runs in the core configuration. The rows marked run Y come from
+`signoff sim` of each bench, nominal draw, on the extracted top of the commit that draws one n-well
+under the reference's source and trim rows (doc/failures.rst, "The stand-alone top passed supply
+ripple at slow and cold, 1.8 V"), made on 2026-12-27. The rows marked run W come from
+`signoff sim` of each bench on the tree of commit 8013137, made on 2026-12-27, before that n-well, which made the
 start-up's comparator of whole units and restarts the top's benches from their ramps
 (doc/failures.rst, "The start-up's comparator stood two sigma from its switching point"); run V,
 a clean-clone `bash .ci/run` of 7cd971f, first drew the comparator, of quarter units, and the
@@ -148,25 +151,26 @@ CPU-minutes); the rows marked run U come from it.
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
-| Reference supply current, reset code, 1.8 V | at most 40 nA | 28.8 nA | tt | met | extracted, run W |
-| Top quiescent current, no load, 1.8 V | at most 0.41 uA | 0.387 uA | tt | met (also under the 0.4 uA stretch row) | extracted, run W |
-| Top output at 10 uA, reset code (analog configuration) | 0.97 to 1.03 V | 0.9739 V | ff_hot (1.0243 V at ss_cold) | met | extracted, run W |
-| Reference within 1% after release from zero current | at most 200 us | 359 us | ss_cold | open (signoff/pending) | extracted, run W |
-| Top start-up within 2%, trim pins on the rail | at most 500 us | 367 us | ss_cold | met | extracted, run W |
-| Top output from 0.5 ms after a 0 to 1.4 V supply ramp of 100 ms, 1 uA into 50 pF | 0.97 to 1.03 V | 0.9805 to 1.0230 V | ff_hot (low), ss_cold (high) | met | extracted, run W |
+| Reference supply current, reset code, 1.8 V | at most 40 nA | 28.8 nA | tt | met | extracted, run Y |
+| Top quiescent current, no load, 1.8 V | at most 0.41 uA | 0.387 uA | tt | met (also under the 0.4 uA stretch row) | extracted, run Y |
+| Top output at 10 uA, reset code (analog configuration) | 0.97 to 1.03 V | 0.9739 V | ff_hot (1.0243 V at ss_cold) | met | extracted, run Y |
+| Reference within 1% after release from zero current | at most 200 us | 359 us | ss_cold | open (signoff/pending) | extracted, run Y |
+| Top start-up within 2%, trim pins on the rail | at most 500 us | 367 us | ss_cold | met | extracted, run Y |
+| Top output from 0.5 ms after a 0 to 1.4 V supply ramp of 100 ms, 1 uA into 50 pF | 0.97 to 1.03 V | 0.9805 to 1.0230 V | ff_hot (low), ss_cold (high) | met | extracted, run Y |
 | Untrimmed output at the reset code, mean and three sigma | 0.97 to 1.03 V | 0.929 to 1.066 V | ff_hot (low), ss_cold (high), decided samples of 30 at each corner; tt 0.955 to 1.043 V over 29 in run W | open (signoff/pending) | extracted, run U (tt run W) |
 | Trimmed output at the corner's temperature, mean and three sigma | 0.99 to 1.01 V | 0.990 to 1.014 V | ss_cold (low), ff_hot (high), decided samples; tt 0.994 to 1.004 in run W | open (signoff/pending) | extracted, run U (tt run W) |
 | Trimmed output at the corner's temperature | 0.99 to 1.01 V | 0.997 to 1.007 V | nominal draw, all corners | inside (the row is judged on the samples) | extracted, run T |
 | Trim step over the mean step, all 32 codes | 0.5 to 1.5 | 0.59 to 1.15 | tt, 29 decided samples (0.64 to 1.11 at ss_cold and ff_hot in run U) | open: runs undecided (signoff/pending) | extracted, run W (tt), run U |
 | Trim step over the mean step, all 32 codes, nominal draw | at least 0.5 | 0.836 | ff_hot | met | extracted, run T |
-| Top supply rejection at 1 kHz, 10 uA | at least 30 dB | 15.9 dB | ss_cold | open at 1.4 V: fails at tt and ss_cold at 1.4 V (11.2 dB at tt); 32.0 and 34.5 dB are tt and ff_hot at 1.8 V (signoff/pending) | extracted, run W |
+| Top supply rejection at 1 kHz, 10 uA, the corner's supply | at least 30 dB | 18.5 dB | ss_cold (1.4 V) | open below 1.6 V: fails at 1.4 V at every corner (12.0 dB at tt) and at 1.5 V at tt and ss_cold (27.0 and 11.0 dB; ff_hot holds there) (signoff/pending) | extracted, run Y |
+| Top supply rejection at 1 kHz, 10 uA, 1.8 V | at least 30 dB | 38.2 dB | ss_cold (43.9 and 53.7 dB at tt and ff_hot) | met | extracted, run Y |
 | Reference drift, 0 to 70 C, box | 50 ppm/C (stretch) | 44.3 ppm/C | tt | met (stretch, printed) | extracted, run T |
 | Top output noise, 10 Hz to 100 kHz | 300 uV (stretch) | 1136 uV | ff_hot | missed (stretch, printed) | model, run T |
 | Model against the top, reset code, 10 uA | at most 5 mV | 1.44 mV | ss_cold | met | model and extracted, run T |
-| Big step undershoot on the top, 5 pF | at most 200 mV | 477 mV | ss_cold | open (signoff/pending) | extracted, run W |
-| Lowest 1 trim bit through the big step | at least 0.5 V | 0.547 V | ss_cold | met | extracted, run W |
-| Supply step on the top | at most 50 mV | 241 mV | ss_cold | open (signoff/pending) | extracted, run W |
-| Brown-out peak on the top | at most 1.10 V | 1.256 V | tt, dip to 0.6 V (1.167 to 1.238 V at ss_cold and ff_hot) | open (signoff/pending) | extracted, run W |
+| Big step undershoot on the top, 5 pF | at most 200 mV | 477 mV | ss_cold | open (signoff/pending) | extracted, run Y |
+| Lowest 1 trim bit through the big step | at least 0.5 V | 0.547 V | ss_cold | met | extracted, run Y |
+| Supply step on the top | at most 50 mV | 237 mV | ss_cold | open (signoff/pending) | extracted, run Y |
+| Brown-out peak on the top | at most 1.10 V | 1.255 V | tt, dip to 0.6 V (1.179 to 1.214 V at ss_cold and ff_hot) | open (signoff/pending) | extracted, run Y |
 
 Run U, a clean-clone `bash .ci/run` of bcc5aee, draws the trim search's 30 samples at every
 corner (run T drew them at tt alone); its circuit is run T's. Five of its 93 trim-search runs are

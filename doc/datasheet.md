@@ -251,7 +251,7 @@ pnp's Vbe: four lvt pairs add n Vt ln K each (PTAT), and one pair with an nfet_0
 an lvt diode takes their threshold difference back off, which sets where the sum stops moving with
 temperature. A weak-inversion beta multiplier on res_xhigh_po (K = 4) feeds every level, and a
 super source follower drives vref, because the boost's level chains pass a few nanoamps through
-it. The reference draws 28.8 nA at tt (run W below), and the top 0.387 uA with no load.
+it. The reference draws 28.8 nA at tt (run Y below), and the top 0.387 uA with no load.
 
 The reference starts itself at any supply slope. Its start-up compares a copy of one of the
 generator's K-side units, its source on the resistor, with a copy of a diode-side unit. The two
@@ -272,7 +272,7 @@ charges its storage node, finds the rail inside 0.97 to 1.03 V when it arrives, 
 
 The trim pins draw no current; each gates one nfet and one lvt pfet that steer 2^b equal pfet
 units of about 0.42 nA onto, or away from, the pnp's base resistor. One unit moves vout by about
-2.9 mV (run W), so the 32 codes span about 90 mV, 46 mV below the reset code and 44 mV above it. The
+2.9 mV (run Y), so the 32 codes span about 90 mV, 46 mV below the reset code and 44 mV above it. The
 registers that drive the pins sit on the rail, so at power-up a 1 bit follows the rail and the
 reset code comes up with it.
 
@@ -295,10 +295,11 @@ vout 1 ms after the write; after 0.5 ms it can still move by more than a millivo
 | Trim step over the mean step | all 32 codes, 27 C, nominal draw | 0.5 to 1.5 | 0.86 to 1.03 | 0.88 to 1.03 | 0.84 to 1.03 | met |
 | Trim step over the mean step | as above, decided samples of 30 (tt run W, ss_cold and ff_hot run U) | 0.5 to 1.5 | 0.59 to 1.15 | 0.68 to 1.11 | 0.64 to 1.09 | open: runs undecided |
 | Reference start from zero current | within 1%, steady supply | at most 200 us | 332 | 359 | 254 | open |
-| Start-up from a supply ramp | 0 to the corner's supply in 100 us, within 2% | at most 500 us | 331 | 367 | 269 | met |
+| Start-up from a supply ramp | 0 to the corner's supply in 100 us, within 2% | at most 500 us | 330 | 367 | 267 | met |
 | Output after a slow supply ramp | 0 to 1.4 V in 100 ms, 1 uA into 50 pF, from 0.5 ms after the ramp | 0.97 to 1.03 V | 1.002 | 1.023 | 0.980 | met |
-| Start-up peak above the final level | 100 us ramp, as above | 100 mV (stretch) | 161 | 156 | 135 | printed |
-| Supply rejection | 1 kHz, 10 uA | at least 30 dB | 32.0 | 15.9 | 34.5 | open at 1.4 V: fails at tt and ss_cold at 1.4 V (11.2 dB at tt); 32.0 and 34.5 dB are tt and ff_hot at 1.8 V |
+| Start-up peak above the final level | 100 us ramp, as above | 100 mV (stretch) | 145 | 156 | 116 | printed |
+| Supply rejection | 1 kHz, 10 uA, the corner's supply | at least 30 dB | 43.9 | 18.5 | 53.7 | open below 1.6 V: fails at 1.4 V at every corner (12.0 and 27.0 dB at tt and ff_hot) and at 1.5 V at tt and ss_cold (27.0 and 11.0 dB; ff_hot holds there) |
+| Supply rejection | 1 kHz, 10 uA, 1.8 V | at least 30 dB | 43.9 | 38.2 | 53.7 | met |
 | Drift, code held | 0 to 70 C, box method | 50 ppm/C (stretch) | 44.3 | | | printed |
 | Model against the top | reset code, 10 uA, DC | at most 5 mV | 0.20 | 1.44 | 0.40 | met |
 
@@ -307,13 +308,19 @@ scales every res_xhigh_po body to the corner's temperature, since ngspice drops 
 coefficient; the drift bench scales them again at each 10 C step, and the trim search scales
 them back to 27 C for its search. From a supply ramp the top is up within 0.5 ms at every
 corner, but from zero current at a steady supply the reference takes 254 to 359 us to settle, so
-that row misses. At 1.4 V the top passes supply ripple that the core alone holds to 32 dB at
-ss_cold. The boost's rows run on the top as well, with
+that row misses. Below 1.6 V the top passes supply ripple at 1 kHz: it fails at 1.4 V at every corner
+and at 1.5 V at tt and ss_cold (ff_hot holds there), where the core alone holds 32 dB at ss_cold
+and 1.4 V; from 1.6 to 1.8 V it holds 30 dB at each of the three corners, 31.8 dB at ss_cold and
+1.6 V the lowest, and at 1.8 V also at ss 70 C, ff 0 C and tt 0 and 70 C (runs/reference). The reference runs on nanoamps, so at 1 kHz femtofarads from
+its supply-following nets to the substrate move the rail: one n-well on vdd under its source and
+trim rows and the channels between them holds their tracks' capacitance to vdd (doc/failures.rst).
+The boost's rows run on the top as well, with
 the trim pins riding on the rail; they miss as the core's do (undershoot 477 mV into 5 pF at
-ss_cold against the core's 464 in the same configuration, run W), and after the dip to 0.6 V
-the reference restarts behind the core, so the rail peaks at 1.17 to 1.26 V and is back within 2%
-of its end level only 127 to 160 us after the return edge (run W). Through the big step the 1 bit
-stays at or above 0.547 V (ss_cold, run W), so its switch stays on.
+ss_cold, run Y, against the core's 464 in the same configuration, run W), and after the dip to
+0.6 V the reference restarts behind the core: the rail peaks at 1.18 to 1.26 V on the return edge,
+then falls with vref to 0.50 to 0.53 V 30 to 40 us later, and at tt and ss_cold it is still rising
+past 1.03 V when the bench ends 160 us after the edge (run Y). Through the big step the 1 bit
+stays at or above 0.547 V (ss_cold, run Y), so its switch stays on.
 
 In some mismatch samples the top's supply ramp ends in a resting state that neither an operating
 point nor a transient restarted from its node voltages reproduces, 5 to 9 mV below the level
@@ -334,10 +341,12 @@ specification's 300 uV stretch row. The reference's resistors are heard in that 
 kit's res_xhigh_po body is silent in .noise, so the model adds each strip's thermal noise back.
 
 The rows of the reference's supply current, the top's quiescent current, the two starts, the
-slow ramp, the start-up peak, the supply rejection and the brown-out, and the tt column of the
-sampled rows and the nominal trim rows, are run W: `signoff sim` of each bench of the
-temperature-true configuration on the tree of commit 8013137, made on 2026-12-27, on the
-extracted top with the start-up described above (at tt and 1.4 V with `--at vdd=1.4`). The other
+slow ramp, the start-up peak, the supply rejection, the nominal trim rows, the big step and the
+brown-out are run Y: `signoff sim` of each bench of the temperature-true configuration, nominal
+draw, on the extracted top of the commit that draws one n-well under the reference's source and
+trim rows (doc/failures.rst, "The stand-alone top passed supply ripple at slow and cold, 1.8 V"),
+made on 2026-12-27 (the supply rejection at 1.4 to 1.7 V with `--at vdd=...`). The tt column of
+the sampled rows is run W, `signoff sim` on the tree of commit 8013137, before that n-well. The other
 figures of this section, and the curves below, are run T (a clean-clone run of 3cae7a5) and run
 U (bcc5aee), made before the start-up was replaced and the generator's resistor shortened by 6%; they were not read again.
 Figures are of the nominal draw unless a count of samples is given (runs/reference). The curves

@@ -44,6 +44,10 @@ temperature-true configuration on the extracted top of attempt 8, at the commit 
 | 7 | the first try of 6 with XMV 0.42 by 4 um, a 6 um capacitor, XRG strips of 123 um, the comparator's mirror three 0.42 by 2 um pfets on nets pd and pe | 1.0022, 1.0236 and 0.9807 V (F) | 336, 362 and 269 us (F) | 332 and 351 us at tt and ss_cold (F) |
 | 8 (drawn) | as 7 with the comparator of whole units: XMN1 and XMN2 2 by 8 um nfets, its mirror three 2 by 8 um pfets, XRG strips of 117.6 um | 1.0018, 1.0230 and 0.9805 V (W) | 331, 367 and 269 us (W) | 332, 359 and 254 us (W) |
 
+On the drawn cell with the n-well under the source and trim rows (run Y, below) attempt 8's rows
+read 1.0018, 1.0230 and 0.9805 V after the slow ramp, 330, 367 and 267 us for the top's start-up
+and 332, 359 and 254 us for the reference's start from zero current.
+
 `make slopes` runs the top's start from ramps of 0.1 to 100 ms to 1.4, 1.6 and 1.8 V at the
 three corners and at tt 0 C, outside CI (`benches/supply_slopes.py`). Its record, `slopes.txt`,
 was written on attempt 7 with the comparator's mirror still of full units (1.26 by 10.08 um),
@@ -52,10 +56,28 @@ the rail inside 0.97 to 1.03 V from 0.5 ms after the ramp; 7, at ss_cold after r
 less to 1.6 and 1.8 V, are still settling at up to 1.032 V then; and one (ss_cold, 3 ms to 1.4 V)
 is not judged, because a res_xhigh_po node left every state the circuit can reach.
 
-The top's supply rejection at 1 kHz is open at 1.4 V: it fails at tt and ss_cold at 1.4 V (11.2
-and 15.9 dB against the core's own 33 dB at ss_cold; the reference's coupling was not separated),
-and 32.0 and 34.5 dB are tt and ff_hot at 1.8 V (W, attempt 8; 31.8 and 34.2 dB with attempt 7,
-F; 36.6 and 35.7 dB with attempt 3, E).
+## Supply rejection
+
+The top's supply rejection at 1 kHz, 10 uA, 5 and 50 pF (the lower of the two), in dB, from
+`signoff sim` of bench top_psrr in the temperature-true configuration on the extracted top of the
+commit that draws one n-well under the reference's source and trim rows, at each supply with
+`--at vdd=...` (run Y, 2026-12-27):
+
+| Supply | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1.4 V | 12.0 | 18.5 | 27.0 |
+| 1.5 V | 27.0 | 11.0 | 51.5 |
+| 1.6 V | 42.6 | 31.8 | 53.6 |
+| 1.7 V | 43.5 | 37.8 | 53.7 |
+| 1.8 V | 43.9 | 38.2 | 53.7 |
+
+The row (limit 30 dB) is open below 1.6 V and holds from 1.6 to 1.8 V at each of the three corners; what limits
+it below 1.6 V was not separated. Four more corners were run the same way from a configuration
+kept outside the repository that adds them, on the same extraction with its res_xhigh_po bodies
+scaled to each temperature by `spice/resistor_temperature.py`: ss at 70 C with high resistors and
+capacitors, ff at 0 C with low ones, and tt at 0 C and at 70 C read 42.8, 45.9, 41.8 and 46.9 dB
+at 1.8 V, and 11.3, 14.3, 11.8 and 16.0 dB at 1.4 V (run Y). The n-well and the attempts before it are in doc/failures.rst
+("The stand-alone top passed supply ripple at slow and cold, 1.8 V").
 
 ## Trim
 
