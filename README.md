@@ -54,7 +54,7 @@ figures and the bound (records in `runs/boost`, review in `doc/design_review.rst
 planted faults, injector_on_nbias fails static_start, amp_inputs_swapped fails model_agreement,
 and pair_unit_swapped fails LVS; boost_sense_on_vref is open, because big_step_undershoot fails
 without it too. That CI run took 20 minutes on 8 cores; with the reference and the top it takes 37 (run T
-below), and 45 with the trim search's samples at every corner (run U). The regulator's two configurations share no files and run side by side.
+below), and 45 with the trim search's samples at every corner (run U); run Z took 55. The regulator's two configurations share no files and run side by side.
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
@@ -129,13 +129,15 @@ extracted top with every res_xhigh_po body scaled to the corner's temperature; t
 row (analog configuration) runs in the core configuration. The rows marked run Y come from
 `signoff sim` of each bench, nominal draw, on the extracted top of the commit that draws one n-well
 under the reference's source and trim rows (doc/failures.rst, "The stand-alone top passed supply
-ripple at slow and cold, 1.8 V"), made on 2026-12-27. The rows marked run W come from
+ripple at slow and cold, 1.8 V"), made on 2026-12-27; those marked run Z from the clean-clone
+`bash .ci/run` of that commit, d1cb5e3, with an empty HOME on the same day (SIGNOFF PASS for the
+core configuration, SIGNOFF OPEN for the two regulator configurations, 55 minutes on 8 cores). The rows marked run W come from
 `signoff sim` of each bench on the tree of commit 8013137, made on 2026-12-27, before that n-well, which made the
 start-up's comparator of whole units and restarts the top's benches from their ramps
 (doc/failures.rst, "The start-up's comparator stood two sigma from its switching point"); run V,
 a clean-clone `bash .ci/run` of 7cd971f, first drew the comparator, of quarter units, and the
 project's CI of that commit ran for 5308 s and failed on the top's big step at ss_cold and the
-trim fault, both mended in 8013137. The rows marked run T and run U are of the reference before
+trim fault, both mended in 8013137. The rows marked run T are of the reference before
 either change and were not read again. Run T is one
 `bash .ci/run` on a clean clone of commit 3cae7a5, made on 2026-12-26 with an empty HOME, whose
 circuit and layout are those of 40f8218 (records in `runs/reference`). Run T ends in SIGNOFF PASS
@@ -147,7 +149,7 @@ configurations, the top's large-signal benches and the trim search take most of 
 clean-clone run, of b3ab71d (which changes the trim search's include reader and the documents),
 ended with the same three verdicts and the same figures for every row quoted here, in 38 minutes.
 Run U (bcc5aee, below the table) ended with the same three verdicts in 45 minutes (308
-CPU-minutes); the rows marked run U come from it.
+CPU-minutes).
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
@@ -157,14 +159,14 @@ CPU-minutes); the rows marked run U come from it.
 | Reference within 1% after release from zero current | at most 200 us | 359 us | ss_cold | open (signoff/pending) | extracted, run Y |
 | Top start-up within 2%, trim pins on the rail | at most 500 us | 367 us | ss_cold | met | extracted, run Y |
 | Top output from 0.5 ms after a 0 to 1.4 V supply ramp of 100 ms, 1 uA into 50 pF | 0.97 to 1.03 V | 0.9805 to 1.0230 V | ff_hot (low), ss_cold (high) | met | extracted, run Y |
-| Untrimmed output at the reset code, mean and three sigma | 0.97 to 1.03 V | 0.929 to 1.066 V | ff_hot (low), ss_cold (high), decided samples of 30 at each corner; tt 0.955 to 1.043 V over 29 in run W | open (signoff/pending) | extracted, run U (tt run W) |
-| Trimmed output at the corner's temperature, mean and three sigma | 0.99 to 1.01 V | 0.990 to 1.014 V | ss_cold (low), ff_hot (high), decided samples; tt 0.994 to 1.004 in run W | open (signoff/pending) | extracted, run U (tt run W) |
+| Untrimmed output at the reset code, mean and three sigma | 0.97 to 1.03 V | 0.933 to 1.064 V | ff_hot (low), ss_cold (high), decided samples of 30 at each corner; tt 0.955 to 1.043 V | open (signoff/pending) | extracted, run Z |
+| Trimmed output at the corner's temperature, mean and three sigma | 0.99 to 1.01 V | 0.988 to 1.014 V | ss_cold (low), ff_hot (high), decided samples; tt 0.994 to 1.003 V | open (signoff/pending) | extracted, run Z |
 | Trimmed output at the corner's temperature | 0.99 to 1.01 V | 0.997 to 1.007 V | nominal draw, all corners | inside (the row is judged on the samples) | extracted, run T |
-| Trim step over the mean step, all 32 codes | 0.5 to 1.5 | 0.59 to 1.15 | tt, 29 decided samples (0.64 to 1.11 at ss_cold and ff_hot in run U) | open: runs undecided (signoff/pending) | extracted, run W (tt), run U |
+| Trim step over the mean step, all 32 codes | 0.5 to 1.5 | 0.56 to 1.16 | ff_hot (low), ss_cold (high), 88 decided samples of 90 | open: runs undecided (signoff/pending) | extracted, run Z |
 | Trim step over the mean step, all 32 codes, nominal draw | at least 0.5 | 0.836 | ff_hot | met | extracted, run T |
 | Top supply rejection at 1 kHz, 10 uA, the corner's supply | at least 30 dB | 18.5 dB | ss_cold (1.4 V) | open below 1.6 V: fails at 1.4 V at every corner (12.0 dB at tt) and at 1.5 V at tt and ss_cold (27.0 and 11.0 dB; ff_hot holds there) (signoff/pending) | extracted, run Y |
 | Top supply rejection at 1 kHz, 10 uA, 1.8 V | at least 30 dB | 38.2 dB | ss_cold (43.9 and 53.7 dB at tt and ff_hot) | met | extracted, run Y |
-| Reference drift, 0 to 70 C, box | 50 ppm/C (stretch) | 44.3 ppm/C | tt | met (stretch, printed) | extracted, run T |
+| Reference drift, 0 to 70 C, box | 50 ppm/C (stretch) | 44.3 ppm/C in run T | tt | not measured now (stretch, printed): the bench's transient at 20 C stops with a timestep too small in `signoff sim` of 779983c and in the clean-clone CI of d1cb5e3; the cause was not looked for | extracted, run T |
 | Top output noise, 10 Hz to 100 kHz | 300 uV (stretch) | 1136 uV | ff_hot | missed (stretch, printed) | model, run T |
 | Model against the top, reset code, 10 uA | at most 5 mV | 1.44 mV | ss_cold | met | model and extracted, run T |
 | Big step undershoot on the top, 5 pF | at most 200 mV | 477 mV | ss_cold | open (signoff/pending) | extracted, run Y |
@@ -172,17 +174,14 @@ CPU-minutes); the rows marked run U come from it.
 | Supply step on the top | at most 50 mV | 237 mV | ss_cold | open (signoff/pending) | extracted, run Y |
 | Brown-out peak on the top | at most 1.10 V | 1.255 V | tt, dip to 0.6 V (1.179 to 1.214 V at ss_cold and ff_hot) | open (signoff/pending) | extracted, run Y |
 
-Run U, a clean-clone `bash .ci/run` of bcc5aee, draws the trim search's 30 samples at every
-corner (run T drew them at tt alone); its circuit is run T's. Five of its 93 trim-search runs are
-undecided and fail: in tt sample 3 the reference rests after the supply ramp 4.3 to 7.9 mV below
-its operating point and stays there (doc/failures.rst), ss_cold samples 17 and 21 show a like gap
-of 8.8 to 8.9 mV, and in ss_cold sample 4 and ff_hot sample 29 ngspice diverged. Over the decided
-samples the trimmed output misses its window at ff_hot and ss_cold: trimmed at 27 C, the samples
-drift apart by the corner's temperature (sigma 2.1 to 2.3 mV against 0.9 mV at tt). Since
-8013137 the search settles its supply ramp again by a run restarted from the ramp's node
-voltages, which the operating points agree with; in run W at tt one of 30 samples (11) is still
-undecided, one code's operating point having landed on the dead state. The search at ss_cold and
-ff_hot was not run to its end in run W.
+The trim search draws 30 samples at every corner. Since 8013137 it settles its supply ramp again
+by a run restarted from the ramp's node voltages, which the operating points agree with
+(doc/failures.rst). In run Z 88 of its 90 runs decide; in tt sample 11 and ss_cold sample 2 one
+code's operating point lands on the dead state, and the bench fails those runs. Over the decided
+samples the trimmed output misses its window at ss_cold and ff_hot: trimmed at 27 C, the samples
+drift apart by the corner's temperature (sigma 2.4 to 2.6 mV against 0.8 mV at tt). Run U, a
+clean-clone `bash .ci/run` of bcc5aee, before the start-up was replaced, had five of its 93
+trim-search runs undecided.
 
 ## Model
 

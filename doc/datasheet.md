@@ -288,19 +288,19 @@ vout 1 ms after the write; after 0.5 ms it can still move by more than a millivo
 | Reference supply current | reset code, 1.8 V | at most 40 nA | 28.8 | | | met |
 | Top quiescent current | no load, 1.8 V | at most 0.41 uA | 0.387 | | | met |
 | Output, untrimmed | reset code, 1.4 to 1.8 V, 1 to 100 uA, nominal draw | 0.97 to 1.03 V | 0.999 to 1.003 | 1.020 to 1.025 | 0.977 to 0.982 | |
-| Output, untrimmed, mean and three sigma | as above, decided samples of 30 (tt run W, ss_cold and ff_hot run U) | 0.97 to 1.03 V | 0.955 to 1.043 | 0.975 to 1.066 | 0.929 to 1.023 | open |
+| Output, untrimmed, mean and three sigma | as above, decided samples of 30 (run Z) | 0.97 to 1.03 V | 0.955 to 1.043 | 0.976 to 1.064 | 0.933 to 1.022 | open |
 | Code found at 27 C | 1.8 V, 10 uA, nominal draw | | 15 | 7 | 23 | |
 | Output, trimmed at 27 C | held code, corner's temperature, 1.4 to 1.8 V, 1 to 100 uA, nominal draw | 0.99 to 1.01 V | 0.996 to 1.001 | 0.997 to 1.002 | 1.000 to 1.006 | |
-| Output, trimmed, mean and three sigma | as above, decided samples of 30 (tt run W, ss_cold and ff_hot run U) | 0.99 to 1.01 V | 0.994 to 1.004 | 0.990 to 1.008 | 0.996 to 1.014 | open |
+| Output, trimmed, mean and three sigma | as above, decided samples of 30 (run Z) | 0.99 to 1.01 V | 0.994 to 1.003 | 0.988 to 1.009 | 0.995 to 1.014 | open |
 | Trim step over the mean step | all 32 codes, 27 C, nominal draw | 0.5 to 1.5 | 0.86 to 1.03 | 0.88 to 1.03 | 0.84 to 1.03 | met |
-| Trim step over the mean step | as above, decided samples of 30 (tt run W, ss_cold and ff_hot run U) | 0.5 to 1.5 | 0.59 to 1.15 | 0.68 to 1.11 | 0.64 to 1.09 | open: runs undecided |
+| Trim step over the mean step | as above, decided samples of 30 (run Z) | 0.5 to 1.5 | 0.59 to 1.15 | 0.60 to 1.16 | 0.56 to 1.14 | open: runs undecided |
 | Reference start from zero current | within 1%, steady supply | at most 200 us | 332 | 359 | 254 | open |
 | Start-up from a supply ramp | 0 to the corner's supply in 100 us, within 2% | at most 500 us | 330 | 367 | 267 | met |
 | Output after a slow supply ramp | 0 to 1.4 V in 100 ms, 1 uA into 50 pF, from 0.5 ms after the ramp | 0.97 to 1.03 V | 1.002 | 1.023 | 0.980 | met |
 | Start-up peak above the final level | 100 us ramp, as above | 100 mV (stretch) | 145 | 156 | 116 | printed |
 | Supply rejection | 1 kHz, 10 uA, the corner's supply | at least 30 dB | 43.9 | 18.5 | 53.7 | open below 1.6 V: fails at 1.4 V at every corner (12.0 and 27.0 dB at tt and ff_hot) and at 1.5 V at tt and ss_cold (27.0 and 11.0 dB; ff_hot holds there) |
 | Supply rejection | 1 kHz, 10 uA, 1.8 V | at least 30 dB | 43.9 | 38.2 | 53.7 | met |
-| Drift, code held | 0 to 70 C, box method | 50 ppm/C (stretch) | 44.3 | | | printed |
+| Drift, code held | 0 to 70 C, box method | 50 ppm/C (stretch) | 44.3 (run T) | | | not measured now: the bench stops at 20 C with a timestep too small (`signoff sim` of 779983c, CI of d1cb5e3) |
 | Model against the top | reset code, 10 uA, DC | at most 5 mV | 0.20 | 1.44 | 0.40 | met |
 
 The reference's temperature figures all come from the temperature-true configuration, which
@@ -326,13 +326,14 @@ In some mismatch samples the top's supply ramp ends in a resting state that neit
 point nor a transient restarted from its node voltages reproduces, 5 to 9 mV below the level
 that both of those give (doc/failures.rst, "One mismatch sample's reference stops off its
 operating point"). The trim search and the top's event benches therefore settle each ramp again
-by such a restart and read from it. The search still fails a run that it cannot decide: in run W
-at tt, 29 of the 30 samples decide (sample 11 has one code's operating point on the dead state),
-and the sampled rows stand open. Over those 29 the untrimmed output, mean and three sigma, spans
-0.955 to 1.043 V, the trimmed output 0.9943 to 1.0035 V, and the step ratios 0.59 to 1.15; at
-ss_cold and ff_hot the sampled figures are run U's, before the start-up was replaced. Trimmed at
-27 C, the samples drift apart at 0 C and 70 C (sigma 2.1 to 2.3 mV against 0.9 mV at tt, run U),
-so the trimmed window misses at ss_cold (0.9899 V) and ff_hot (1.0143 V).
+by such a restart and read from it. The search still fails a run that it cannot decide: in run Z,
+the clean-clone CI of d1cb5e3, 88 of the 90 samples decide (tt sample 11 and ss_cold sample 2 each
+have one code's operating point on the dead state), and the sampled rows stand open. Over the
+decided samples the untrimmed output, mean and three sigma, spans 0.955 to 1.043 V at tt, 0.976 to
+1.064 V at ss_cold and 0.933 to 1.022 V at ff_hot, the trimmed output 0.9943 to 1.0034 V, 0.9884
+to 1.0090 V and 0.9947 to 1.0143 V, and the step ratios 0.56 to 1.16. Trimmed at 27 C, the samples
+drift apart at 0 C and 70 C (sigma 2.6 and 2.4 mV against 0.8 mV at tt), so the trimmed window
+misses at ss_cold (0.9884 V) and ff_hot (1.0143 V).
 
 The model holds the reference from a block simulation at each corner: its output at every code,
 its line sensitivity (1.15 to 1.33 mV/V) and its noise density, 8.6 to 10.3 uV/sqrt(Hz) at 1 kHz,
@@ -345,8 +346,8 @@ slow ramp, the start-up peak, the supply rejection, the nominal trim rows, the b
 brown-out are run Y: `signoff sim` of each bench of the temperature-true configuration, nominal
 draw, on the extracted top of the commit that draws one n-well under the reference's source and
 trim rows (doc/failures.rst, "The stand-alone top passed supply ripple at slow and cold, 1.8 V"),
-made on 2026-12-27 (the supply rejection at 1.4 to 1.7 V with `--at vdd=...`). The tt column of
-the sampled rows is run W, `signoff sim` on the tree of commit 8013137, before that n-well. The other
+made on 2026-12-27 (the supply rejection at 1.4 to 1.7 V with `--at vdd=...`). The sampled rows
+are run Z, the clean-clone `bash .ci/run` of that commit, d1cb5e3, with an empty HOME. The other
 figures of this section, and the curves below, are run T (a clean-clone run of 3cae7a5) and run
 U (bcc5aee), made before the start-up was replaced and the generator's resistor shortened by 6%; they were not read again.
 Figures are of the nominal draw unless a count of samples is given (runs/reference). The curves

@@ -111,6 +111,14 @@ without the restart, 5 stood 8.8 to 9.4 mV off their operating points, 2 had a d
 stepping that true gmin stepping then finished, and 1 had an operating point with src at -0.81 V;
 plain runs of the bench with the restart decide all eight (doc/failures.rst).
 
+Run Z, the clean-clone `bash .ci/run` of d1cb5e3 (the n-well under the source and trim rows, with
+an empty HOME, 2026-12-27), draws the 30 samples at every corner: 88 of 90 decide. tt sample 11
+and ss_cold sample 2 are undecided, one code's operating point on the dead state (src 4.9 and
+5.6 mV). Over the decided samples, mean and three sigma: trimmed 0.9943 to 1.0034 V at tt, 0.9884
+to 1.0090 V at ss_cold and 0.9947 to 1.0143 V at ff_hot (sigma 0.8, 2.6 and 2.4 mV); untrimmed
+0.9550 to 1.0430, 0.9763 to 1.0642 and 0.9329 to 1.0221 V (sigma 13.8 to 14.0 mV); step ratios
+0.59 to 1.15, 0.60 to 1.16 and 0.56 to 1.14. The nominal draw gives run W's codes and steps (run Y).
+
 Figures marked C come from the clean-clone CI runs of 07ac3cc and 3cae7a5, whose trim search
 gives the same figures (3cae7a5 only skips the second ramp at tt, where it repeats the first).
 Before 07ac3cc the search at 27 C ran on resistors at the corner's temperature and chose codes 8
