@@ -722,11 +722,12 @@ extracted top; the runs are named in the Results table of the README):
      - A comparator of generator copies holds the start-up on to half the running current.
      - rows top_slow_ramp_low, top_slow_ramp_high
    * - V8
-     - At ss_cold, 1.8 V the top rejected 29.8 dB: supply-following tracks' substrate capacitance
-       steered the nanoamp generator.
+     - At ss_cold, 1.8 V the top rejects 29.8 dB: supply-following tracks' substrate capacitance
+       steers the nanoamp generator.
      - serious
-     - One vdd n-well under the source and trim rows and their channels: 38.2 dB (run Y).
-     - rows top_psrr_1v8, top_psrr
+     - None stands: a vdd n-well reached 38.2 dB but slowed the brown-out recovery at 1.4 V by
+       12.5% (run AA).
+     - rows top_psrr_1v8, top_psrr (open)
 
 The plan's review of the reference (above) gives five cases that the reference's rows answer:
 

@@ -565,22 +565,28 @@ Three attempts, each judged at ss_cold, 1.8 V, 1 kHz on the extracted top:
    between tracks in the channels, not between spines.
 2. As 1, with one n-well on vdd over the source and trim rows and the channels between them:
    37.9 dB (`signoff sim`).
-3. The n-well alone: 38.2 dB (`signoff sim`, run Y).
+3. The n-well alone: 38.2 dB (`signoff sim`, run Y), drawn in d1cb5e3. pg's capacitance to the
+   substrate fell from 76 to 17 fF and the area was unchanged.
 
-Fix: attempt 3. The source and trim rows hold only pfets on vdd, and every net in the channels
-between them follows the supply, so one n-well over them puts those tracks' area capacitance on
-vdd, which they follow (pg's to the substrate falls from 76 to 17 fF). The cell's area is
-unchanged. In run Y the top rejects 43.9, 38.2 and 53.7 dB at tt, ss_cold and ff_hot at 1.8 V
-and 12.0, 18.5 and 27.0 dB at 1.4 V; before the n-well it read 32.0, 29.8 and 34.5 dB and 11.2,
-15.9 and 23.9 dB (run W, and `signoff sim` of 779983c during this change at ss_cold, 1.8 V and
-ff_hot, 1.4 V). At ss_cold and 1.8 V the rail's ripple is lower at every frequency from 10 Hz to 3 kHz
-(-56.6 against -46.5 dB at 100 Hz; the bench's own AC deck of run Y and of 779983c, run again
-to write the whole curve). vref's own ripple is lower below 400 Hz but higher from 500 Hz
-to 5 kHz (-33.7 against -39.2 dB at 1 kHz), where it now partly cancels the core's own, so the
-top's figure at 1 kHz still rests on the reference's couplings, now with 8 dB to spare at 1.8 V
-at the lowest of the three corners. The other rows of the top and the reference read as in run W
-or better, but for the brown-out peak at ss_cold (1.183 against 1.167 V) and after the dip to
-1.0 V at tt (1.201 against at most 1.188 V); that row is open, and its worst figure, 1.255 V at
-tt, is as before. After the brown-out to 0.6 V the rail still falls with vref once
-its overshoot is over, to 0.50 V at tt 38 us after the return edge (0.47 V before the n-well, a
-`signoff sim` of 779983c during this change), and it is still rising when the bench ends.
+Attempts 2 and 3 both hold the n-well, and neither stands: the n-well slows the top's
+recovery after a brown-out to 0.6 V at 1.4 V, a listed miss, by more than a tenth, and a
+change that does so is left out. Bench
+top_brownout_1v4 (row top_brownout_recovery_1v4) shows it: the supply rises to 1.4 V in 100 us,
+dips to 0.6 V for 200 us at 3 ms, returns in 10 us, and the run goes on for 1.78 ms. The figure
+is the time from the end of the return edge after which the rail stays within 2% of its level
+before the dip. `signoff sim` of that bench on the layout of d1cb5e3 and on the same tree with
+the n-well taken out (run AA) reads, without and with the n-well, 767 and 863 us at ss_cold
+(+12.5%), 372 and 428 us at tt (+15%) and 221 and 257 us at ff_hot (+16%). At ss_cold the rail
+falls to 0.18 V 60 us after the return edge either way, but stays under 0.35 V until 368 us after
+it without the n-well and until 432 us with it, while vref creeps up as the generator restarts.
+That the n-well slows the restart by holding the supply-following tracks to vdd through the
+return edge, where the substrate had let them lag behind the supply, is likely, but it was not
+separated. Attempt 2's layout was not kept, and its brown-out at 1.4 V was not run; it holds the
+same n-well. The benches had missed this: top_brownout runs at 1.8 V at every corner, where the
+n-well helped slightly, and ends 160 us after the return edge, before the rail settles.
+
+Result: the reference's layout is that of 779983c again, without the n-well. The row
+top_psrr_1v8 stands unmet at 29.8 dB after three recorded attempts. In run AA the top rejects at
+ss_cold 15.9, 10.2, 25.9, 29.5 and 29.8 dB at 1.4, 1.5, 1.6, 1.7 and 1.8 V, so it fails there at
+every supply, and at tt and ff_hot it fails at 1.4 V (11.2 and 23.9 dB) and at tt also at 1.5 V
+(23.4 dB) (runs/reference, "Supply rejection").

@@ -718,7 +718,6 @@ foreach entry $stack {
                 set low [expr {min($low, [edge $info bottom])}]
                 set high [expr {max($high, [edge $info top])}]
             }
-            set row_bottom($name) $y
             set row_y($name) [grid [expr {$y - $low}]]
             set y [expr {$row_y($name) + $high}]
             set row_top($name) $y
@@ -762,22 +761,6 @@ foreach name $rows {
         unit $kind [expr {$region_left + $row_offset($name) + $x}] $row_y($name) $row_side($name)
     }
 }
-
-# The source and trim rows hold only pfets on vdd, and every net in the channels between them
-# follows the supply. One n-well over those rows and channels puts the tracks' and stubs' area
-# capacitance on vdd, which they follow, in place of the substrate.
-set well_rows {source1 source2 source3 source4 trim1 trim2 trim3 trim4}
-foreach name $well_rows {
-    foreach entry $row_centres($name) {
-        set row [dict get $mos [lindex [split [lindex $entry 0] :] end]]
-        if {[dict get $row model] ne "pfet_01v8" || [dict get $row body] ne "vdd"} {
-            error "row $name holds [lindex $entry 0], not a pfet on vdd, under the shared well"
-        }
-    }
-}
-set well_left [expr {$region_left + [tcl::mathfunc::min {*}[lmap name $well_rows {set row_offset($name)}]]}]
-set well_right [expr {$region_left + [tcl::mathfunc::max {*}[lmap name $well_rows {expr {$row_offset($name) + $row_width($name)}}]]}]
-rect nwell $well_left $row_bottom(source1) $well_right $row_top(trim4)
 
 # metal1 from each terminal to its track, or to its rail
 foreach name $rows {

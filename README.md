@@ -54,7 +54,7 @@ figures and the bound (records in `runs/boost`, review in `doc/design_review.rst
 planted faults, injector_on_nbias fails static_start, amp_inputs_swapped fails model_agreement,
 and pair_unit_swapped fails LVS; boost_sense_on_vref is open, because big_step_undershoot fails
 without it too. That CI run took 20 minutes on 8 cores; with the reference and the top it takes 37 (run T
-below), and 45 with the trim search's samples at every corner (run U); run Z took 55. The regulator's two configurations share no files and run side by side.
+below), and 45 with the trim search's samples at every corner (run U); run Z took 55, and the temperature-true configuration alone took 45 in run AA. The regulator's two configurations share no files and run side by side.
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
@@ -126,18 +126,18 @@ pins come from the hub's always-on registers on the rail, with the reset code 10
 
 The reference's and the top's rows run in the temperature-true configuration alone, on the
 extracted top with every res_xhigh_po body scaled to the corner's temperature; the top's output
-row (analog configuration) runs in the core configuration. The rows marked run Y come from
-`signoff sim` of each bench, nominal draw, on the extracted top of the commit that draws one n-well
-under the reference's source and trim rows (doc/failures.rst, "The stand-alone top passed supply
-ripple at slow and cold, 1.8 V"), made on 2026-12-27; those marked run Z from the clean-clone
-`bash .ci/run` of that commit, d1cb5e3, with an empty HOME on the same day (SIGNOFF PASS for the
-core configuration, SIGNOFF OPEN for the two regulator configurations, 55 minutes on 8 cores). The rows marked run W come from
-`signoff sim` of each bench on the tree of commit 8013137, made on 2026-12-27, before that n-well, which made the
-start-up's comparator of whole units and restarts the top's benches from their ramps
-(doc/failures.rst, "The start-up's comparator stood two sigma from its switching point"); run V,
-a clean-clone `bash .ci/run` of 7cd971f, first drew the comparator, of quarter units, and the
-project's CI of that commit ran for 5308 s and failed on the top's big step at ss_cold and the
-trim fault, both mended in 8013137. The rows marked run T are of the reference before
+row (analog configuration) runs in the core configuration. The rows marked run AA come from
+`signoff run` of the temperature-true configuration on the tree that draws the reference without
+the n-well that d1cb5e3 had put under its source and trim rows (doc/failures.rst, "The stand-alone
+top passed supply ripple at slow and cold, 1.8 V"), made on 2026-12-27 in 45 minutes on 8 cores,
+and from `signoff sim` on that tree of top_psrr at 1.4 to 1.8 V with `--at vdd=...` and of the
+core configuration's top_dc; its drawn reference is that of 8013137. Run W was `signoff sim` of each bench on the tree of commit 8013137, made on
+2026-12-27, which made the start-up's comparator of whole units and restarts the top's benches
+from their ramps (doc/failures.rst, "The start-up's comparator stood two sigma from its switching
+point"); run V, a clean-clone `bash .ci/run` of 7cd971f, first drew the comparator, of quarter
+units, and the project's CI of that commit ran for 5308 s and failed on the top's big step at
+ss_cold and the trim fault, both mended in 8013137. Run Y (`signoff sim`) and run Z (the
+clean-clone CI of d1cb5e3) were made with the n-well, which no longer stands. The rows marked run T are of the reference before
 either change and were not read again. Run T is one
 `bash .ci/run` on a clean clone of commit 3cae7a5, made on 2026-12-26 with an empty HOME, whose
 circuit and layout are those of 40f8218 (records in `runs/reference`). Run T ends in SIGNOFF PASS
@@ -153,30 +153,31 @@ CPU-minutes).
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
-| Reference supply current, reset code, 1.8 V | at most 40 nA | 28.8 nA | tt | met | extracted, run Y |
-| Top quiescent current, no load, 1.8 V | at most 0.41 uA | 0.387 uA | tt | met (also under the 0.4 uA stretch row) | extracted, run Y |
-| Top output at 10 uA, reset code (analog configuration) | 0.97 to 1.03 V | 0.9739 V | ff_hot (1.0243 V at ss_cold) | met | extracted, run Y |
-| Reference within 1% after release from zero current | at most 200 us | 359 us | ss_cold | open (signoff/pending) | extracted, run Y |
-| Top start-up within 2%, trim pins on the rail | at most 500 us | 367 us | ss_cold | met | extracted, run Y |
-| Top output from 0.5 ms after a 0 to 1.4 V supply ramp of 100 ms, 1 uA into 50 pF | 0.97 to 1.03 V | 0.9805 to 1.0230 V | ff_hot (low), ss_cold (high) | met | extracted, run Y |
-| Untrimmed output at the reset code, mean and three sigma | 0.97 to 1.03 V | 0.933 to 1.064 V | ff_hot (low), ss_cold (high), decided samples of 30 at each corner; tt 0.955 to 1.043 V | open (signoff/pending) | extracted, run Z |
-| Trimmed output at the corner's temperature, mean and three sigma | 0.99 to 1.01 V | 0.988 to 1.014 V | ss_cold (low), ff_hot (high), decided samples; tt 0.994 to 1.003 V | open (signoff/pending) | extracted, run Z |
-| Trimmed output at the corner's temperature | 0.99 to 1.01 V | 0.997 to 1.007 V | nominal draw, all corners | inside (the row is judged on the samples) | extracted, run T |
-| Trim step over the mean step, all 32 codes | 0.5 to 1.5 | 0.56 to 1.16 | ff_hot (low), ss_cold (high), 88 decided samples of 90 | open: runs undecided (signoff/pending) | extracted, run Z |
-| Trim step over the mean step, all 32 codes, nominal draw | at least 0.5 | 0.836 | ff_hot | met | extracted, run T |
-| Top supply rejection at 1 kHz, 10 uA, the corner's supply | at least 30 dB | 18.5 dB | ss_cold (1.4 V) | open below 1.6 V: fails at 1.4 V at every corner (12.0 dB at tt) and at 1.5 V at tt and ss_cold (27.0 and 11.0 dB; ff_hot holds there) (signoff/pending) | extracted, run Y |
-| Top supply rejection at 1 kHz, 10 uA, 1.8 V | at least 30 dB | 38.2 dB | ss_cold (43.9 and 53.7 dB at tt and ff_hot) | met | extracted, run Y |
-| Reference drift, 0 to 70 C, box | 50 ppm/C (stretch) | 44.3 ppm/C in run T | tt | not measured now (stretch, printed): the bench's transient at 20 C stops with a timestep too small in `signoff sim` of 779983c and in the clean-clone CI of d1cb5e3; the cause was not looked for | extracted, run T |
-| Top output noise, 10 Hz to 100 kHz | 300 uV (stretch) | 1136 uV | ff_hot | missed (stretch, printed) | model, run T |
-| Model against the top, reset code, 10 uA | at most 5 mV | 1.44 mV | ss_cold | met | model and extracted, run T |
-| Big step undershoot on the top, 5 pF | at most 200 mV | 477 mV | ss_cold | open (signoff/pending) | extracted, run Y |
-| Lowest 1 trim bit through the big step | at least 0.5 V | 0.547 V | ss_cold | met | extracted, run Y |
-| Supply step on the top | at most 50 mV | 237 mV | ss_cold | open (signoff/pending) | extracted, run Y |
-| Brown-out peak on the top | at most 1.10 V | 1.255 V | tt, dip to 0.6 V (1.179 to 1.214 V at ss_cold and ff_hot) | open (signoff/pending) | extracted, run Y |
+| Reference supply current, reset code, 1.8 V | at most 40 nA | 28.8 nA | tt | met | extracted, run AA |
+| Top quiescent current, no load, 1.8 V | at most 0.41 uA | 0.387 uA | tt | met (also under the 0.4 uA stretch row) | extracted, run AA |
+| Top output at 10 uA, reset code (analog configuration) | 0.97 to 1.03 V | 0.9739 V | ff_hot (1.0243 V at ss_cold) | met | extracted, run AA |
+| Reference within 1% after release from zero current | at most 200 us | 359 us | ss_cold | open (signoff/pending) | extracted, run AA |
+| Top start-up within 2%, trim pins on the rail | at most 500 us | 367 us | ss_cold | met | extracted, run AA |
+| Top output from 0.5 ms after a 0 to 1.4 V supply ramp of 100 ms, 1 uA into 50 pF | 0.97 to 1.03 V | 0.9805 to 1.0230 V | ff_hot (low), ss_cold (high) | met | extracted, run AA |
+| Untrimmed output at the reset code, mean and three sigma | 0.97 to 1.03 V | 0.933 to 1.064 V | ff_hot (low), ss_cold (high), decided samples of 30 at each corner; tt 0.955 to 1.043 V | open (signoff/pending) | extracted, run AA |
+| Trimmed output at the corner's temperature, mean and three sigma | 0.99 to 1.01 V | 0.988 to 1.014 V | ss_cold (low), ff_hot (high), decided samples; tt 0.994 to 1.003 V | open (signoff/pending) | extracted, run AA |
+| Trimmed output at the corner's temperature | 0.99 to 1.01 V | 0.996 to 1.006 V | nominal draw, all corners | inside (the row is judged on the samples) | extracted, run AA |
+| Trim step over the mean step, all 32 codes | 0.5 to 1.5 | 0.56 to 1.16 | ff_hot (low), ss_cold (high), 88 decided samples of 90 | open: runs undecided (signoff/pending) | extracted, run AA |
+| Trim step over the mean step, all 32 codes, nominal draw | at least 0.5 | 0.836 | ff_hot | met | extracted, run AA |
+| Top supply rejection at 1 kHz, 10 uA, the corner's supply | at least 30 dB | 15.9 dB | ss_cold (1.4 V) | open: fails at ss_cold at every supply from 1.4 to 1.8 V (10.2 dB at 1.5 V the lowest), at tt at 1.4 and 1.5 V (11.2 and 23.4 dB) and at ff_hot at 1.4 V (23.9 dB) (signoff/pending) | extracted, run AA |
+| Top supply rejection at 1 kHz, 10 uA, 1.8 V | at least 30 dB | 29.8 dB | ss_cold (32.0 and 34.5 dB at tt and ff_hot) | open after three attempts (signoff/pending) | extracted, run AA |
+| Reference drift, 0 to 70 C, box | 50 ppm/C (stretch) | 44.3 ppm/C in run T | tt | not measured now (stretch, printed): the bench's transient at 20 C stops with a timestep too small in run AA, as in `signoff sim` of 779983c and in the clean-clone CI of d1cb5e3; the cause was not looked for | extracted, run T |
+| Top output noise, 10 Hz to 100 kHz | 300 uV (stretch) | 1098 uV | ff_hot | missed (stretch, printed) | model, run AA |
+| Model against the top, reset code, 10 uA | at most 5 mV | 1.31 mV | ss_cold | met | model and extracted, run AA |
+| Big step undershoot on the top, 5 pF | at most 200 mV | 477 mV | ss_cold | open (signoff/pending) | extracted, run AA |
+| Lowest 1 trim bit through the big step | at least 0.5 V | 0.547 V | ss_cold | met | extracted, run AA |
+| Supply step on the top | at most 50 mV | 241 mV | ss_cold | open (signoff/pending) | extracted, run AA |
+| Brown-out peak on the top | at most 1.10 V | 1.256 V | tt, dip to 0.6 V (1.167 to 1.238 V at ss_cold and ff_hot) | open (signoff/pending) | extracted, run AA |
+| Recovery after a brown-out to 0.6 V on the top at 1.4 V, within 2% for good | at most 100 us | 767 us | ss_cold (372 and 221 us at tt and ff_hot) | open (signoff/pending) | extracted, run AA |
 
 The trim search draws 30 samples at every corner. Since 8013137 it settles its supply ramp again
 by a run restarted from the ramp's node voltages, which the operating points agree with
-(doc/failures.rst). In run Z 88 of its 90 runs decide; in tt sample 11 and ss_cold sample 2 one
+(doc/failures.rst). In run AA, as in run Z, 88 of its 90 runs decide; in tt sample 11 and ss_cold sample 2 one
 code's operating point lands on the dead state, and the bench fails those runs. Over the decided
 samples the trimmed output misses its window at ss_cold and ff_hot: trimmed at 27 C, the samples
 drift apart by the corner's temperature (sigma 2.4 to 2.6 mV against 0.8 mV at tt). Run U, a

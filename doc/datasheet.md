@@ -251,7 +251,7 @@ pnp's Vbe: four lvt pairs add n Vt ln K each (PTAT), and one pair with an nfet_0
 an lvt diode takes their threshold difference back off, which sets where the sum stops moving with
 temperature. A weak-inversion beta multiplier on res_xhigh_po (K = 4) feeds every level, and a
 super source follower drives vref, because the boost's level chains pass a few nanoamps through
-it. The reference draws 28.8 nA at tt (run Y below), and the top 0.387 uA with no load.
+it. The reference draws 28.8 nA at tt (run AA below), and the top 0.387 uA with no load.
 
 The reference starts itself at any supply slope. Its start-up compares a copy of one of the
 generator's K-side units, its source on the resistor, with a copy of a diode-side unit. The two
@@ -272,7 +272,7 @@ charges its storage node, finds the rail inside 0.97 to 1.03 V when it arrives, 
 
 The trim pins draw no current; each gates one nfet and one lvt pfet that steer 2^b equal pfet
 units of about 0.42 nA onto, or away from, the pnp's base resistor. One unit moves vout by about
-2.9 mV (run Y), so the 32 codes span about 90 mV, 46 mV below the reset code and 44 mV above it. The
+2.9 mV (run AA), so the 32 codes span about 90 mV, 46 mV below the reset code and 44 mV above it. The
 registers that drive the pins sit on the rail, so at power-up a 1 bit follows the rail and the
 reset code comes up with it.
 
@@ -288,46 +288,49 @@ vout 1 ms after the write; after 0.5 ms it can still move by more than a millivo
 | Reference supply current | reset code, 1.8 V | at most 40 nA | 28.8 | | | met |
 | Top quiescent current | no load, 1.8 V | at most 0.41 uA | 0.387 | | | met |
 | Output, untrimmed | reset code, 1.4 to 1.8 V, 1 to 100 uA, nominal draw | 0.97 to 1.03 V | 0.999 to 1.003 | 1.020 to 1.025 | 0.977 to 0.982 | |
-| Output, untrimmed, mean and three sigma | as above, decided samples of 30 (run Z) | 0.97 to 1.03 V | 0.955 to 1.043 | 0.976 to 1.064 | 0.933 to 1.022 | open |
+| Output, untrimmed, mean and three sigma | as above, decided samples of 30 (run AA) | 0.97 to 1.03 V | 0.955 to 1.043 | 0.976 to 1.064 | 0.933 to 1.022 | open |
 | Code found at 27 C | 1.8 V, 10 uA, nominal draw | | 15 | 7 | 23 | |
 | Output, trimmed at 27 C | held code, corner's temperature, 1.4 to 1.8 V, 1 to 100 uA, nominal draw | 0.99 to 1.01 V | 0.996 to 1.001 | 0.997 to 1.002 | 1.000 to 1.006 | |
-| Output, trimmed, mean and three sigma | as above, decided samples of 30 (run Z) | 0.99 to 1.01 V | 0.994 to 1.003 | 0.988 to 1.009 | 0.995 to 1.014 | open |
+| Output, trimmed, mean and three sigma | as above, decided samples of 30 (run AA) | 0.99 to 1.01 V | 0.994 to 1.003 | 0.988 to 1.009 | 0.995 to 1.014 | open |
 | Trim step over the mean step | all 32 codes, 27 C, nominal draw | 0.5 to 1.5 | 0.86 to 1.03 | 0.88 to 1.03 | 0.84 to 1.03 | met |
-| Trim step over the mean step | as above, decided samples of 30 (run Z) | 0.5 to 1.5 | 0.59 to 1.15 | 0.60 to 1.16 | 0.56 to 1.14 | open: runs undecided |
+| Trim step over the mean step | as above, decided samples of 30 (run AA) | 0.5 to 1.5 | 0.59 to 1.15 | 0.60 to 1.16 | 0.56 to 1.14 | open: runs undecided |
 | Reference start from zero current | within 1%, steady supply | at most 200 us | 332 | 359 | 254 | open |
-| Start-up from a supply ramp | 0 to the corner's supply in 100 us, within 2% | at most 500 us | 330 | 367 | 267 | met |
+| Start-up from a supply ramp | 0 to the corner's supply in 100 us, within 2% | at most 500 us | 331 | 367 | 269 | met |
 | Output after a slow supply ramp | 0 to 1.4 V in 100 ms, 1 uA into 50 pF, from 0.5 ms after the ramp | 0.97 to 1.03 V | 1.002 | 1.023 | 0.980 | met |
-| Start-up peak above the final level | 100 us ramp, as above | 100 mV (stretch) | 145 | 156 | 116 | printed |
-| Supply rejection | 1 kHz, 10 uA, the corner's supply | at least 30 dB | 43.9 | 18.5 | 53.7 | open below 1.6 V: fails at 1.4 V at every corner (12.0 and 27.0 dB at tt and ff_hot) and at 1.5 V at tt and ss_cold (27.0 and 11.0 dB; ff_hot holds there) |
-| Supply rejection | 1 kHz, 10 uA, 1.8 V | at least 30 dB | 43.9 | 38.2 | 53.7 | met |
-| Drift, code held | 0 to 70 C, box method | 50 ppm/C (stretch) | 44.3 (run T) | | | not measured now: the bench stops at 20 C with a timestep too small (`signoff sim` of 779983c, CI of d1cb5e3) |
-| Model against the top | reset code, 10 uA, DC | at most 5 mV | 0.20 | 1.44 | 0.40 | met |
+| Start-up peak above the final level | 100 us ramp, as above | 100 mV (stretch) | 161 | 156 | 135 | printed |
+| Supply rejection | 1 kHz, 10 uA, the corner's supply | at least 30 dB | 32.0 | 15.9 | 34.5 | open: fails at ss_cold at every supply from 1.4 to 1.8 V, at tt at 1.4 and 1.5 V (11.2 and 23.4 dB) and at ff_hot at 1.4 V (23.9 dB) |
+| Supply rejection | 1 kHz, 10 uA, 1.8 V | at least 30 dB | 32.0 | 29.8 | 34.5 | open at ss_cold |
+| Recovery after a brown-out to 0.6 V | 1.4 V, 1 uA into 50 pF, within 2% of the level before the dip for good | at most 100 us | 372 | 767 | 221 | open |
+| Drift, code held | 0 to 70 C, box method | 50 ppm/C (stretch) | 44.3 (run T) | | | not measured now: the bench stops at 20 C with a timestep too small (run AA, as in `signoff sim` of 779983c and the CI of d1cb5e3) |
+| Model against the top | reset code, 10 uA, DC | at most 5 mV | 0.20 | 1.31 | 0.40 | met |
 
 The reference's temperature figures all come from the temperature-true configuration, which
 scales every res_xhigh_po body to the corner's temperature, since ngspice drops the resistor's
 coefficient; the drift bench scales them again at each 10 C step, and the trim search scales
 them back to 27 C for its search. From a supply ramp the top is up within 0.5 ms at every
 corner, but from zero current at a steady supply the reference takes 254 to 359 us to settle, so
-that row misses. Below 1.6 V the top passes supply ripple at 1 kHz: it fails at 1.4 V at every corner
-and at 1.5 V at tt and ss_cold (ff_hot holds there), where the core alone holds 32 dB at ss_cold
-and 1.4 V; from 1.6 to 1.8 V it holds 30 dB at each of the three corners, 31.8 dB at ss_cold and
-1.6 V the lowest, and at 1.8 V also at ss 70 C, ff 0 C and tt 0 and 70 C (runs/reference). The reference runs on nanoamps, so at 1 kHz femtofarads from
-its supply-following nets to the substrate move the rail: one n-well on vdd under its source and
-trim rows and the channels between them holds their tracks' capacitance to vdd (doc/failures.rst).
+that row misses. The top passes supply ripple at 1 kHz at slow and cold: at ss_cold it fails
+at every supply from 1.4 to 1.8 V (15.9 dB at 1.4 V, 10.2 dB at 1.5 V, 29.8 dB at 1.8 V), where
+the core alone holds 32 dB at ss_cold and 1.4 V; at tt it fails at 1.4 and 1.5 V and at ff_hot at
+1.4 V (runs/reference, run AA). The reference runs on nanoamps, so at 1 kHz femtofarads from its
+supply-following nets to the substrate move the rail (doc/failures.rst).
 The boost's rows run on the top as well, with
 the trim pins riding on the rail; they miss as the core's do (undershoot 477 mV into 5 pF at
-ss_cold, run Y, against the core's 464 in the same configuration, run W), and after the dip to
-0.6 V the reference restarts behind the core: the rail peaks at 1.18 to 1.26 V on the return edge,
-then falls with vref to 0.50 to 0.53 V 30 to 40 us later, and at tt and ss_cold it is still rising
-past 1.03 V when the bench ends 160 us after the edge (run Y). Through the big step the 1 bit
-stays at or above 0.547 V (ss_cold, run Y), so its switch stays on.
+ss_cold against the core's 464 in the same configuration, run AA). After a dip from 1.8 to 0.6 V
+the reference restarts behind the core: the rail peaks at 1.17 to 1.26 V on the return edge, then
+falls with vref to 0.47 to 0.53 V 33 to 45 us later, and it has not settled when the bench ends
+160 us after the edge (run AA). At 1.4 V the restart is slower: the rail falls to 0.18 V at tt
+and ss_cold (0.41 V at ff_hot) and is back within 2% of its level before the dip for good only
+372, 767 and 221 us after the edge at tt, ss_cold and ff_hot (bench top_brownout_1v4, run AA;
+runs/reference). Through the big step the 1 bit
+stays at or above 0.547 V (ss_cold, run AA), so its switch stays on.
 
 In some mismatch samples the top's supply ramp ends in a resting state that neither an operating
 point nor a transient restarted from its node voltages reproduces, 5 to 9 mV below the level
 that both of those give (doc/failures.rst, "One mismatch sample's reference stops off its
 operating point"). The trim search and the top's event benches therefore settle each ramp again
-by such a restart and read from it. The search still fails a run that it cannot decide: in run Z,
-the clean-clone CI of d1cb5e3, 88 of the 90 samples decide (tt sample 11 and ss_cold sample 2 each
+by such a restart and read from it. The search still fails a run that it cannot decide: in run
+AA, 88 of the 90 samples decide (tt sample 11 and ss_cold sample 2 each
 have one code's operating point on the dead state), and the sampled rows stand open. Over the
 decided samples the untrimmed output, mean and three sigma, spans 0.955 to 1.043 V at tt, 0.976 to
 1.064 V at ss_cold and 0.933 to 1.022 V at ff_hot, the trimmed output 0.9943 to 1.0034 V, 0.9884
@@ -336,18 +339,16 @@ drift apart at 0 C and 70 C (sigma 2.6 and 2.4 mV against 0.8 mV at tt), so the 
 misses at ss_cold (0.9884 V) and ff_hot (1.0143 V).
 
 The model holds the reference from a block simulation at each corner: its output at every code,
-its line sensitivity (1.15 to 1.33 mV/V) and its noise density, 8.6 to 10.3 uV/sqrt(Hz) at 1 kHz,
-so the top's output noise from 10 Hz to 100 kHz is 0.96 to 1.14 mVrms, three to four times the
-specification's 300 uV stretch row. The reference's resistors are heard in that estimate: the
+its line sensitivity (0.45 to 0.73 mV/V) and its noise density, 8.7 to 10.3 uV/sqrt(Hz) at 1 kHz,
+so the top's output noise from 10 Hz to 100 kHz is 0.93 to 1.10 mVrms, three to four times the
+specification's 300 uV stretch row (run AA). The reference's resistors are heard in that estimate: the
 kit's res_xhigh_po body is silent in .noise, so the model adds each strip's thermal noise back.
 
 The rows of the reference's supply current, the top's quiescent current, the two starts, the
-slow ramp, the start-up peak, the supply rejection, the nominal trim rows, the big step and the
-brown-out are run Y: `signoff sim` of each bench of the temperature-true configuration, nominal
-draw, on the extracted top of the commit that draws one n-well under the reference's source and
-trim rows (doc/failures.rst, "The stand-alone top passed supply ripple at slow and cold, 1.8 V"),
-made on 2026-12-27 (the supply rejection at 1.4 to 1.7 V with `--at vdd=...`). The sampled rows
-are run Z, the clean-clone `bash .ci/run` of that commit, d1cb5e3, with an empty HOME. The other
+slow ramp, the start-up peak, the supply rejection, the brown-out, the nominal trim rows, the
+sampled rows, the model's rows and its noise estimate are run AA: `signoff run` of the temperature-true configuration on the extracted top
+as drawn now, made on 2026-12-27, with `signoff sim` of the supply rejection at 1.4 to 1.8 V
+(`--at vdd=...`) on the same tree (README, "Stand-alone top"). The other
 figures of this section, and the curves below, are run T (a clean-clone run of 3cae7a5) and run
 U (bcc5aee), made before the start-up was replaced and the generator's resistor shortened by 6%; they were not read again.
 Figures are of the nominal draw unless a count of samples is given (runs/reference). The curves

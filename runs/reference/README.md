@@ -44,10 +44,6 @@ temperature-true configuration on the extracted top of attempt 8, at the commit 
 | 7 | the first try of 6 with XMV 0.42 by 4 um, a 6 um capacitor, XRG strips of 123 um, the comparator's mirror three 0.42 by 2 um pfets on nets pd and pe | 1.0022, 1.0236 and 0.9807 V (F) | 336, 362 and 269 us (F) | 332 and 351 us at tt and ss_cold (F) |
 | 8 (drawn) | as 7 with the comparator of whole units: XMN1 and XMN2 2 by 8 um nfets, its mirror three 2 by 8 um pfets, XRG strips of 117.6 um | 1.0018, 1.0230 and 0.9805 V (W) | 331, 367 and 269 us (W) | 332, 359 and 254 us (W) |
 
-On the drawn cell with the n-well under the source and trim rows (run Y, below) attempt 8's rows
-read 1.0018, 1.0230 and 0.9805 V after the slow ramp, 330, 367 and 267 us for the top's start-up
-and 332, 359 and 254 us for the reference's start from zero current.
-
 `make slopes` runs the top's start from ramps of 0.1 to 100 ms to 1.4, 1.6 and 1.8 V at the
 three corners and at tt 0 C, outside CI (`benches/supply_slopes.py`). Its record, `slopes.txt`,
 was written on attempt 7 with the comparator's mirror still of full units (1.26 by 10.08 um),
@@ -59,25 +55,48 @@ is not judged, because a res_xhigh_po node left every state the circuit can reac
 ## Supply rejection
 
 The top's supply rejection at 1 kHz, 10 uA, 5 and 50 pF (the lower of the two), in dB, from
-`signoff sim` of bench top_psrr in the temperature-true configuration on the extracted top of the
-commit that draws one n-well under the reference's source and trim rows, at each supply with
-`--at vdd=...` (run Y, 2026-12-27):
+`signoff sim` of bench top_psrr in the temperature-true configuration on the extracted top as
+drawn (attempt 8's layout, without the n-well below), at each supply with `--at vdd=...` (run AA,
+2026-12-27):
 
 | Supply | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1.4 V | 12.0 | 18.5 | 27.0 |
-| 1.5 V | 27.0 | 11.0 | 51.5 |
-| 1.6 V | 42.6 | 31.8 | 53.6 |
-| 1.7 V | 43.5 | 37.8 | 53.7 |
-| 1.8 V | 43.9 | 38.2 | 53.7 |
+| 1.4 V | 11.2 | 15.9 | 23.9 |
+| 1.5 V | 23.4 | 10.2 | 33.5 |
+| 1.6 V | 31.3 | 25.9 | 34.2 |
+| 1.7 V | 31.8 | 29.5 | 34.4 |
+| 1.8 V | 32.0 | 29.8 | 34.5 |
 
-The row (limit 30 dB) is open below 1.6 V and holds from 1.6 to 1.8 V at each of the three corners; what limits
-it below 1.6 V was not separated. Four more corners were run the same way from a configuration
-kept outside the repository that adds them, on the same extraction with its res_xhigh_po bodies
-scaled to each temperature by `spice/resistor_temperature.py`: ss at 70 C with high resistors and
-capacitors, ff at 0 C with low ones, and tt at 0 C and at 70 C read 42.8, 45.9, 41.8 and 46.9 dB
-at 1.8 V, and 11.3, 14.3, 11.8 and 16.0 dB at 1.4 V (run Y). The n-well and the attempts before it are in doc/failures.rst
-("The stand-alone top passed supply ripple at slow and cold, 1.8 V").
+The row (limit 30 dB) fails at ss_cold at every supply, at tt at 1.4 and 1.5 V and at ff_hot at
+1.4 V. At ss_cold and 1.8 V (row top_psrr_1v8) three layouts of the reference were tried, each
+judged at 1 kHz on the extracted top (doc/failures.rst, "The stand-alone top passed supply ripple
+at slow and cold, 1.8 V", which gives the cause: the supply-following nets' capacitance to the
+substrate, 76 fF on the generator's mirror gate pg alone):
+
+| Attempt | Layout | top_psrr_1v8 | top_brownout_recovery_1v4, tt, ss_cold, ff_hot | Outcome |
+|---|---|---|---|---|
+| 1 | spines grouped, supply-following nets outside the quiet ones, a vss and a vdd line between | 29.80 dB (plain ngspice AC run of the extracted top) | not run | no gain |
+| 2 | as 1, with one n-well on vdd over the source and trim rows and their channels | 37.9 dB (`signoff sim`) | not run; the layout was not kept | failed: holds the n-well of 3 |
+| 3 | the n-well alone (drawn in d1cb5e3) | 38.2 dB (run Y) | 428, 863 and 257 us, against 372, 767 and 221 us without it (run AA) | failed: recovery 12.5 to 16% slower |
+| drawn | attempt 8's layout, none of the above | 29.82 dB (run AA) | 372, 767 and 221 us (run AA) | row open |
+
+Run Y is `signoff sim` of the temperature-true configuration on the tree of d1cb5e3, which drew
+attempt 3. Run AA's brown-out figures with the n-well come from `signoff sim` of bench
+top_brownout_1v4 on that layout, and those without it from the same bench on the drawn cell, both
+on 2026-12-27. A change that slows a listed miss by more than a tenth is left out, so the drawn
+cell has no n-well over those rows, and the row stands unmet at 29.8 dB, its figure on the drawn
+cell.
+
+## Brown-out at the lowest supply
+
+Bench top_brownout_1v4 takes the top's supply from 0 to 1.4 V in 100 us, holds it to 3 ms, dips
+it to 0.6 V in 10 us for 200 us, brings it back in 10 us and runs 1.78 ms more; 1 uA into 50 pF
+through an nfet mirror that draws nothing from a dead rail, trim pins at the reset code through
+1 kOhm. At ss_cold (run AA) the rail falls to 0.18 V 60 us after the return edge and stays under
+0.35 V until 368 us after it, while vref creeps up from 0.41 V as the generator restarts; it
+then rises with vref, overshoots to 1.030 V 0.87 ms after the edge, falls to 1.018 V at 1.12 ms
+and is back at its level before the dip, 1.023 V, by the end. It is within 2% for good 767 us after the edge (372 us at tt, 221 us
+at ff_hot), against the row's 100 us.
 
 ## Trim
 
@@ -111,13 +130,14 @@ without the restart, 5 stood 8.8 to 9.4 mV off their operating points, 2 had a d
 stepping that true gmin stepping then finished, and 1 had an operating point with src at -0.81 V;
 plain runs of the bench with the restart decide all eight (doc/failures.rst).
 
-Run Z, the clean-clone `bash .ci/run` of d1cb5e3 (the n-well under the source and trim rows, with
-an empty HOME, 2026-12-27), draws the 30 samples at every corner: 88 of 90 decide. tt sample 11
-and ss_cold sample 2 are undecided, one code's operating point on the dead state (src 4.9 and
+Run AA, `signoff run` of the temperature-true configuration on the drawn cell (attempt 8's
+layout, 2026-12-27), draws the 30 samples at every corner: 88 of 90 decide. tt sample 11 and
+ss_cold sample 2 are undecided, one code's operating point on the dead state (src 4.9 and
 5.6 mV). Over the decided samples, mean and three sigma: trimmed 0.9943 to 1.0034 V at tt, 0.9884
 to 1.0090 V at ss_cold and 0.9947 to 1.0143 V at ff_hot (sigma 0.8, 2.6 and 2.4 mV); untrimmed
 0.9550 to 1.0430, 0.9763 to 1.0642 and 0.9329 to 1.0221 V (sigma 13.8 to 14.0 mV); step ratios
-0.59 to 1.15, 0.60 to 1.16 and 0.56 to 1.14. The nominal draw gives run W's codes and steps (run Y).
+0.59 to 1.15, 0.60 to 1.16 and 0.56 to 1.14. The nominal draw gives run W's codes and steps. Run
+Z, the clean-clone CI of d1cb5e3 with the n-well, gave the same figures.
 
 Figures marked C come from the clean-clone CI runs of 07ac3cc and 3cae7a5, whose trim search
 gives the same figures (3cae7a5 only skips the second ramp at tt, where it repeats the first).
