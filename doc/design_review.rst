@@ -727,7 +727,7 @@ extracted top; the runs are named in the Results table of the README):
      - serious
      - None stands: a vdd n-well reached 38.2 dB but slowed the brown-out recovery at 1.4 V by
        12.5% (run AA).
-     - rows top_psrr_1v8, top_psrr (open)
+     - rows top_psrr_1v8, top_psrr (open), top_brownout_recovery_1v4
 
 The plan's review of the reference (above) gives five cases that the reference's rows answer:
 
