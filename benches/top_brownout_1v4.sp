@@ -50,7 +50,7 @@ let settled_delta_mv = (before_level - before_early)*1e3
 let end_delta_mv = (end_level - before_level)*1e3
 print before_level settled_delta_mv end_level end_delta_mv
 
-* the lowest rail after the return edge and when it falls there
+* the lowest rail after the return edge, and the highest from the falling edge on
 meas tran low_after_v min vout from=3.22m to=5m
 meas tran peak_after_v max vout from=3.01m to=5m
 print low_after_v peak_after_v
